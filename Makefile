@@ -1,0 +1,43 @@
+# biasgen build and checks
+
+CELLS := bmr startup casgen abgen pdctl
+BENCHES := reference loop startup function wake powerdown supply compliance classab
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists sim test pytest signoff pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a settings folder in HOME, and the memory undo keeps parallel runs apart
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; rm -f $@; exit 1; }
+
+sim: netlists
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/biasgen.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; test -f signoff/pending && { grep -v "^\s*$$" signoff/pending || true; }
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

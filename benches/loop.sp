@@ -1,0 +1,42 @@
+* biasgen reference loop gain, broken at the mirror gate
+* The top level is repeated here with the mirror gate (vpm) apart from vpg.
+
+.include $ROOT/benches/loads/loads.sp
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xpower vdd 0 en on off vpg vng vbn vcn vbp vcp vabn vabp pdctl
+xreference vdd 0 on off vpg vpm vng iref bmr
+xstart vdd 0 on off vpg vng startup
+xcascode vdd 0 on off vpg vbn vcn vbp vcp casgen
+xclassab vdd 0 on off vpg vbn vcn vabn vabp abgen
+xcap_vbn vbn 0 line_cap
+xcap_vcn vcn 0 line_cap
+xcap_vbp vbp 0 line_cap
+xcap_vcp vcp 0 line_cap
+xcap_vabn vabn 0 line_cap
+xcap_vabp vabp 0 line_cap
+vmon iref mon_hold 0
+vmonhold mon_hold 0 {vdd/2}
+
+* loop break
+* The inductor closes the loop for the operating point and opens it above a few mHz,
+* where the capacitor drives the mirror gate.
+lbreak vpg vpm 1e6
+cbreak vpm drive 1
+vdrive drive 0 dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let monitor = i(vmon)
+if monitor > 5e-6
+  ac dec 20 1 10g
+  let loopgain = mag(v(vpg) / v(vpm))
+  let peak = vecmax(loopgain)
+  echo "gain = $&peak"
+else
+  echo "reference is off at the operating point: no loop gain"
+end
+.endc
+.end

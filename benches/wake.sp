@@ -1,0 +1,17 @@
+* biasgen wake-up from enable
+.include $ROOT/spice/biasgen.sp
+.include $ROOT/benches/loads/loads.sp
+.include $ROOT/benches/loads/classab_stage.sp
+.include $ROOT/benches/harness.sp
+
+vdd vdd 0 {vdd}
+ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 4.5u
+wrdata waves.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
+.endc
+.end

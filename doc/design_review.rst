@@ -1,0 +1,89 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the
+specification. Each finding below was shown with a failing case. The fixes went into the plan before
+design started, and no limit of the specification was changed. Findings S1 to S3 came from a second
+reading of the plan and were worked through with the first transistor cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference was sized with I = n UT ln(K) / R, but M2's body is the substrate, so the drop
+       across R is UT ln(K). With 5 kOhm and K = 4 the current came out near 7.2 uA at tt and under
+       7 uA at slow_cold.
+     - serious
+     - R sized from UT ln(K) / 10 uA, rsil spread carried at 14 %, typical current centred at 10.0
+       to 10.4 uA.
+     - reference bench at every corner; the tt operating point prints V(R)/UT beside ln K
+       (design notes, reference section)
+   * - R2
+     - With en low the vpg clamp leaves M2 alone across the supply, and stacked long devices only
+       halve their leakage. At ff and 85 C the macro would draw several hundred nA against 100 nA.
+     - serious
+     - Every vdd-to-vss path with en low passes an en-gated cut switch of minimum length, never in
+       series with R.
+     - powerdown bench at fast_hot; branch listing with en low in the design notes
+   * - R3
+     - A macro that never starts meets every maximum-only row: zero start-up time, tiny supply
+       current.
+     - serious
+     - A time, supply current or error is printed only when every delivered current is at least
+       half nominal and flat within 0.5 % over the last fifth of the window.
+     - tests of scripts/measure.py with an all-zero and a never-settling waveform
+   * - R4
+     - The wake budget left out the gate capacitance of the leg and mirror devices on each line.
+     - serious
+     - Each line budgeted with its gates at slow_cold.
+     - wake bench, which prints the settling time of every line and delivered current
+   * - R5
+     - A weak-inversion stack of two NMOS diodes on a common body stands at (1 + n) VGS, and the PMOS
+       stack with wells at vdd left no room at 1.14 V. The crossing with best-case rsil at slow_cold
+       is bounded by no locked corner.
+     - serious
+     - NMOS stack budgeted as (1 + n) VGS, every class-AB PMOS in its own well tied to its source,
+       and the bench's holding loop prints no ratio at a rail or with a feed out of its range.
+     - classab bench, and the crossing run before the corners close
+   * - R6
+     - The wide-swing margin was taken as n UT ln(ratio) and aimed at accuracy, while it is
+       UT ln(ratio) and costs output resistance.
+     - minor
+     - Ratio chosen from sink output resistance at fast_hot and the 250 mV end at slow_cold.
+     - compliance bench at both corners
+   * - R7
+     - The 100 us start-up ramp at a 1 ns step takes 35 to 70 s.
+     - minor
+     - The step is bounded only after the ramp.
+     - startup bench (a tick source puts breakpoints after the ramp only)
+   * - S1
+     - The power-down bench cannot print under the liveness rule, because every delivered current is
+       zero with en low. Exempting it lets a dead macro pass, and a clamp whose gate is tied to the
+       wrong rail leaves vbp and vcp floating near their enabled levels while every row passes.
+     - serious
+     - The bench enables the macro first and applies the liveness rule, then drives en low, and
+       prints idd_na only when all six lines sit within 20 mV of their off rails and the sink,
+       source and monitor currents are under 5 % of nominal. The function bench checks the same
+       after each enable cycle.
+     - powerdown and function benches; test_powerdown_needs_lines_at_rails
+   * - S2
+     - A cut switch in M1's source, matching the cuts of the NMOS copies, subtracts its resistance
+       from R: I = UT ln(K) / (R - Rsw), about 13.8 uA instead of 10 uA for a 1 kOhm switch.
+     - serious
+     - The cuts of the NMOS copies sit at their drains. No switch is in the source of M1, of M2 or
+       of any NMOS copy.
+     - schematics of bmr, casgen and abgen; reference bench
+   * - S3
+     - The specification asks for the project's own measurement of two layout rules (LU.b and the
+       spacing beside wide metal), and the plan had none. A 60 um common-centroid array with ties
+       only at its edge would pass every planned check with N+ 30 um from a tie.
+     - serious
+     - A script that measures both rules on every drawn cell, with a short test for each, comes
+       with the drawn core, and the arrays get tie rows inside before drawing.
+     - not built yet; listed in signoff/pending until the core is drawn

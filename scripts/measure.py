@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""Figures of the biasgen benches, read from the waveforms that each deck writes."""
+
+import os
+import sys
+
+import numpy as np
+
+NOMINAL_UA = {"sink": 10.0, "source": 10.0, "iref": 10.0, "stage": 100.0}
+LIVE_FRACTION = 0.5
+FLAT_TOLERANCE = 0.005
+SETTLE_TOLERANCE = 0.02
+OFF_RAIL_V = 0.02
+OFF_CURRENT_FRACTION = 0.05
+COMPLIANCE_MARGIN_V = 0.25
+ROUT_POINT_V = 0.6
+LOOP_DRIVE_MAX = 0.9
+# Start-up counts from the end of the ramp, because the currents follow the supply until then.
+RAMP_END_FRACTION = 0.99999
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform files
+
+def read_columns(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# Names that the decks write, by the figures' own names
+DECK_NAMES = {
+    "vdd": "v(vdd)", "en": "v(en)",
+    "vbn": "v(vbn)", "vcn": "v(vcn)", "vbp": "v(vbp)", "vcp": "v(vcp)",
+    "vabn": "v(vabn)", "vabp": "v(vabp)", "gn": "v(gn)", "gp": "v(gp)",
+    "drive": "v(drive)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
+}
+
+
+def read_bench(path):
+    """Read a deck's waveforms and name them as the figures do; i_vdd excludes the monitor current."""
+    columns = read_columns(path)
+    for name, written in DECK_NAMES.items():
+        if written in columns:
+            columns[name] = columns[written]
+    if "i(vdd)" in columns and "i(vmon)" in columns:
+        columns["i_vdd"] = -columns["i(vdd)"] - columns["i(vmon)"]
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no column {name}; have {', '.join(columns)}")
+    return columns[name]
+
+
+# Basic measures
+
+def window(time, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return mask
+
+
+def mean_over(time, values, start, stop):
+    mask = window(time, start, stop)
+    return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def crossing(time, values, level, rising=True, after=None):
+    """First time that values cross level in the given direction, linearly interpolated."""
+    above = values >= level if rising else values <= level
+    for index in range(1, len(time)):
+        if after is not None and time[index] < after:
+            continue
+        if above[index] and not above[index - 1]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def settle_time(time, values, start, final, tolerance=SETTLE_TOLERANCE):
+    """Time from start until values stay within tolerance of final, or 0 if never outside."""
+    band = tolerance * abs(final)
+    outside = np.nonzero((time >= start) & (np.abs(values - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= len(time):
+        raise MeasureError("never settles within the window")
+    # interpolate the exit from the band
+    edge = final + band if values[index] > final else final - band
+    step = values[index + 1] - values[index]
+    fraction = 0.0 if step == 0 else (edge - values[index]) / step
+    fraction = min(max(fraction, 0.0), 1.0)
+    return float(time[index] + fraction * (time[index + 1] - time[index]) - start)
+
+
+def flat_final(time, values, start, stop, tolerance=FLAT_TOLERANCE):
+    """Mean over the last fifth of [start, stop], or None if it moves by more than tolerance."""
+    begin = stop - (stop - start) / 5
+    mask = window(time, begin, stop)
+    final = mean_over(time, values, begin, stop)
+    spread = np.max(np.abs(values[mask] - final))
+    if final == 0 or spread > tolerance * abs(final):
+        return None
+    return final
+
+
+def live_finals(time, currents, start, stop):
+    """Final value of each delivered current (uA) over [start, stop], or raise if one is dead."""
+    finals = {}
+    for name, values in currents.items():
+        final = flat_final(time, values, start, stop)
+        if final is None:
+            raise MeasureError(f"{name} is not settled within {FLAT_TOLERANCE:.1%} over the last fifth")
+        if final < LIVE_FRACTION * NOMINAL_UA[name]:
+            raise MeasureError(f"{name} is {final:.3g} uA, under half its nominal {NOMINAL_UA[name]:g} uA")
+        finals[name] = final
+    return finals
+
+
+def compliance_error(voltage, current, middle, low, high):
+    """Largest deviation in percent from the current at middle, over outputs from low to high."""
+    if voltage[0] > low or voltage[-1] < high:
+        raise MeasureError(f"sweep {voltage[0]:g} to {voltage[-1]:g} V does not cover {low:g} to {high:g} V")
+    reference = float(np.interp(middle, voltage, current))
+    if reference < LIVE_FRACTION * NOMINAL_UA["sink"]:
+        raise MeasureError(f"current at {middle:g} V is {reference:.3g} uA, under half nominal")
+    mask = (voltage >= low) & (voltage <= high)
+    inside = np.concatenate([current[mask], np.interp([low, high], voltage, current)])
+    return float(np.max(np.abs(inside - reference)) / reference * 100)
+
+
+# Benches
+
+def delivered(columns):
+    """Delivered currents in uA: sink, source, monitor and test stage."""
+    return {name: column(columns, f"i_{name}") * 1e6 for name in NOMINAL_UA}
+
+
+def enable_edges(time, en, vdd):
+    rises, falls = [], []
+    level = vdd / 2
+    for index in range(1, len(time)):
+        if en[index - 1] < level <= en[index]:
+            rises.append(crossing(time, en, level, True, time[index - 1]))
+        elif en[index - 1] >= level > en[index]:
+            falls.append(crossing(time, en, level, False, time[index - 1]))
+    return rises, falls
+
+
+def bench_reference(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    finals = live_finals(time, delivered(columns), time[0], time[-1])
+    return [("iref_ua", finals["iref"])]
+
+
+def bench_supply(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    live_finals(time, delivered(columns), time[0], time[-1])
+    supply = flat_final(time, column(columns, "i_vdd") * 1e6, time[0], time[-1])
+    if supply is None:
+        raise MeasureError("supply current is not settled")
+    return [("idd_ua", supply)]
+
+
+def bench_function(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    vdd = float(np.median(column(columns, "vdd")))
+    rises, falls = enable_edges(time, column(columns, "en"), vdd)
+    if len(rises) < 2 or len(falls) < 1:
+        raise MeasureError(f"{len(rises)} enable rises and {len(falls)} falls, expected two cycles")
+    currents = delivered(columns)
+    figures = []
+    for rise in rises[:2]:
+        stop = min([fall for fall in falls if fall > rise] + [time[-1]])
+        finals = live_finals(time, currents, rise, stop)
+        figures += [("iout_ua", finals["sink"]), ("iout_ua", finals["source"])]
+    for fall in falls:
+        following = [rise for rise in rises if rise > fall]
+        stop = following[0] if following else time[-1]
+        check_off(columns, time, fall, stop, vdd)
+    return figures
+
+
+def check_off(columns, time, start, stop, vdd):
+    """Raise unless every line sits at its off rail and the delivered currents are off."""
+    begin = stop - (stop - start) / 5
+    mask = window(time, begin, stop)
+    for line in ("vbn", "vcn", "vabn"):
+        worst = np.max(np.abs(column(columns, line)[mask]))
+        if worst > OFF_RAIL_V:
+            raise MeasureError(f"{line} is {worst * 1e3:.1f} mV from vss in power-down")
+    for line in ("vbp", "vcp", "vabp"):
+        worst = np.max(np.abs(vdd - column(columns, line)[mask]))
+        if worst > OFF_RAIL_V:
+            raise MeasureError(f"{line} is {worst * 1e3:.1f} mV from vdd in power-down")
+    currents = delivered(columns)
+    for name in ("sink", "source", "iref"):
+        worst = np.max(np.abs(currents[name][mask]))
+        if worst > OFF_CURRENT_FRACTION * NOMINAL_UA[name]:
+            raise MeasureError(f"{name} still carries {worst:.3g} uA in power-down")
+
+
+def bench_powerdown(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    vdd = float(np.median(column(columns, "vdd")))
+    rises, falls = enable_edges(time, column(columns, "en"), vdd)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError("expected one enable rise followed by one fall")
+    live_finals(time, delivered(columns), rises[0], falls[0])
+    check_off(columns, time, falls[0], time[-1], vdd)
+    begin = time[-1] - (time[-1] - falls[0]) / 5
+    supply = mean_over(time, column(columns, "i_vdd"), begin, time[-1]) * 1e9
+    return [("idd_na", supply)]
+
+
+def wake_times(time, columns, start, stop):
+    currents = delivered(columns)
+    finals = live_finals(time, currents, start, stop)
+    return {name: settle_time(time, currents[name], start, finals[name]) for name in finals}
+
+
+def bench_wake(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    vdd = float(np.median(column(columns, "vdd")))
+    rises, _ = enable_edges(time, column(columns, "en"), vdd)
+    if len(rises) != 1:
+        raise MeasureError(f"{len(rises)} enable rises, expected one")
+    times = wake_times(time, columns, rises[0], time[-1])
+    figures = [(f"t_{name}_ns", value * 1e9) for name, value in times.items()]
+    for line in ("vbn", "vcn", "vbp", "vcp", "vabn", "vabp"):
+        values = column(columns, line)
+        final = flat_final(time, values, rises[0], time[-1])
+        if final is None:
+            raise MeasureError(f"{line} is not settled")
+        figures.append((f"t_{line}_ns", settle_time(time, values, rises[0], final) * 1e9))
+    figures.append(("t_wake_ns", max(times.values()) * 1e9))
+    return figures
+
+
+def bench_startup(folder):
+    figures = []
+    for name in ("fast", "slow"):
+        columns = read_bench(os.path.join(folder, f"{name}.txt"))
+        time = column(columns, "time")
+        supply = column(columns, "vdd")
+        start = crossing(time, supply, RAMP_END_FRACTION * float(supply[-1]), True)
+        times = wake_times(time, columns, start, time[-1])
+        figures.append((f"t_{name}_ns", max(times.values()) * 1e9))
+    return figures + [("t_settle_ns", value) for _, value in figures]
+
+
+def bench_compliance(folder):
+    figures = []
+    sink_at_point = None
+    for name, swept, meter in (("sink", "v(sink_hold)", "i(vsink)"), ("source", "v(src_hold)", "i(vsrc)")):
+        columns = read_bench(os.path.join(folder, f"{name}.txt"))
+        voltage = column(columns, swept)
+        current = column(columns, meter) * 1e6
+        vdd = float(np.median(column(columns, "vdd")))
+        monitor = column(columns, "i_iref") * 1e6
+        if np.min(monitor) < LIVE_FRACTION * NOMINAL_UA["iref"]:
+            raise MeasureError(f"monitor current falls to {np.min(monitor):.3g} uA in the {name} sweep")
+        order = np.argsort(voltage)
+        error = compliance_error(voltage[order], current[order], vdd / 2,
+                                 COMPLIANCE_MARGIN_V, vdd - COMPLIANCE_MARGIN_V)
+        figures.append((f"{name}_error_pct", error))
+        if name == "sink":
+            sink_at_point = float(np.interp(ROUT_POINT_V, voltage[order], current[order]))
+    if sink_at_point < LIVE_FRACTION * NOMINAL_UA["sink"]:
+        raise MeasureError(f"sink carries {sink_at_point:.3g} uA at {ROUT_POINT_V} V")
+    columns = read_bench(os.path.join(folder, "rout.txt"))
+    admittance = column(columns, "y_sink")
+    if admittance[0] <= 0:
+        raise MeasureError("sink admittance is not positive")
+    figures.append(("sink_rout_mohm", 1 / admittance[0] / 1e6))
+    return figures
+
+
+def bench_classab(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    vdd = float(np.median(column(columns, "vdd")))
+    finals = live_finals(time, delivered(columns), time[0], time[-1])
+    begin = time[-1] - (time[-1] - time[0]) / 5
+    mask = window(time, begin, time[-1])
+    for node in ("gn", "gp"):
+        values = column(columns, node)[mask]
+        if np.min(values) < COMPLIANCE_MARGIN_V or np.max(values) > vdd - COMPLIANCE_MARGIN_V:
+            raise MeasureError(f"feed at {node} leaves its compliance range "
+                               f"({np.min(values):.3f} to {np.max(values):.3f} V)")
+    drive = column(columns, "drive")[mask]
+    if np.max(np.abs(drive)) > LOOP_DRIVE_MAX:
+        raise MeasureError(f"the holding loop drives {np.max(np.abs(drive)):.0%} of its limit")
+    return [("iq_ratio", finals["stage"] / (10 * finals["iref"]))]
+
+
+BENCHES = {
+    "reference": bench_reference,
+    "supply": bench_supply,
+    "function": bench_function,
+    "powerdown": bench_powerdown,
+    "wake": bench_wake,
+    "startup": bench_startup,
+    "compliance": bench_compliance,
+    "classab": bench_classab,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        # printing nothing fails the row, which is what a dead or unsettled run must do
+        print(f"measure.py {arguments[0]}: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,253 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def lag(time, start, final, tau):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+def macro_waves(time, en_rise, tau, scale=1.0, vdd=1.2):
+    """Waveforms of a macro that wakes with a first-order lag at en_rise."""
+    en = np.where(time < en_rise, 0.0, vdd)
+    columns = {"time": time, "vdd": np.full_like(time, vdd), "en": en}
+    for name, nominal in measure.NOMINAL_UA.items():
+        columns[f"i_{name}"] = lag(time, en_rise, scale * nominal * 1e-6, tau[name])
+    for line, level in (("vbn", 0.3), ("vcn", 0.5), ("vabn", 0.6)):
+        columns[line] = lag(time, en_rise, level, 50e-9)
+    for line, level in (("vbp", 0.3), ("vcp", 0.5), ("vabp", 0.6)):
+        columns[line] = vdd - lag(time, en_rise, level, 50e-9)
+    columns["i_vdd"] = lag(time, en_rise, 60e-6, 50e-9)
+    return columns
+
+
+# Settling
+
+def test_settle_time_of_a_lag_is_tau_ln50():
+    time = np.linspace(0, 5e-6, 50001)
+    values = lag(time, 1e-6, 10.0, 100e-9)
+    found = measure.settle_time(time, values, 1e-6, 10.0)
+    assert found == pytest.approx(100e-9 * math.log(50), rel=0.01)
+
+
+def test_settle_time_from_above():
+    time = np.linspace(0, 5e-6, 50001)
+    values = 10.0 + 5.0 * np.exp(-time / 200e-9)
+    found = measure.settle_time(time, values, 0.0, 10.0)
+    assert found == pytest.approx(200e-9 * math.log(25), rel=0.01)
+
+
+def test_settle_never_inside_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time * 1e6, 0.0, 0.5)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 2, 201)
+    values = np.where(time < 1, time, 2 - time)
+    assert measure.crossing(time, values, 0.5, rising=True) == pytest.approx(0.5)
+    assert measure.crossing(time, values, 0.5, rising=False) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, values, 1.5, rising=True)
+
+
+# Liveness
+
+def test_all_zero_is_dead():
+    time = np.linspace(0, 1e-6, 101)
+    currents = {name: np.zeros_like(time) for name in measure.NOMINAL_UA}
+    with pytest.raises(measure.MeasureError):
+        measure.live_finals(time, currents, 0.0, 1e-6)
+
+
+def test_never_settling_is_dead():
+    time = np.linspace(0, 1e-6, 101)
+    currents = {name: nominal * (0.6 + time / 1e-6) for name, nominal in measure.NOMINAL_UA.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.live_finals(time, currents, 0.0, 1e-6)
+
+
+def test_half_current_is_dead():
+    time = np.linspace(0, 1e-6, 101)
+    currents = {name: np.full_like(time, 0.45 * nominal) for name, nominal in measure.NOMINAL_UA.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.live_finals(time, currents, 0.0, 1e-6)
+
+
+# Compliance
+
+def test_compliance_error_known_slope():
+    voltage = np.linspace(0.0, 1.2, 121)
+    current = 10.0 + 0.5 * (voltage - 0.6)
+    error = measure.compliance_error(voltage, current, 0.6, 0.25, 0.95)
+    assert error == pytest.approx(0.5 * 0.35 / 10.0 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("low_side", [True, False])
+def test_compliance_picks_worst_end(low_side):
+    voltage = np.linspace(0.0, 1.2, 121)
+    if low_side:
+        droop = np.where(voltage < 0.6, 0.3 * (0.6 - voltage), 0.1 * (voltage - 0.6))
+    else:
+        droop = np.where(voltage > 0.6, 0.3 * (voltage - 0.6), 0.1 * (0.6 - voltage))
+    error = measure.compliance_error(voltage, 10.0 - droop, 0.6, 0.25, 0.95)
+    assert error == pytest.approx(0.3 * 0.35 / 10.0 * 100, rel=1e-6)
+
+
+def test_compliance_sweep_too_short():
+    voltage = np.linspace(0.3, 0.9, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.compliance_error(voltage, np.full_like(voltage, 10.0), 0.6, 0.25, 0.95)
+
+
+# Files
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(os.path.join(CASES, "garbled.txt"))
+
+
+def test_short_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(os.path.join(CASES, "short.txt"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(os.path.join(tmp_path, "waves.txt"))
+
+
+# Benches end to end
+
+@pytest.mark.parametrize("order", [("sink", "stage"), ("stage", "sink")])
+def test_wake_reports_slowest_current(tmp_path, order, monkeypatch, capsys):
+    time = np.linspace(0, 4e-6, 40001)
+    tau = {name: 20e-9 for name in measure.NOMINAL_UA}
+    tau[order[0]] = 60e-9
+    tau[order[1]] = 120e-9
+    write_waves(os.path.join(tmp_path, "waves.txt"), macro_waves(time, 1e-6, tau))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t_wake_ns"]) == pytest.approx(120 * math.log(50), rel=0.01)
+    assert float(printed[f"t_{order[0]}_ns"]) == pytest.approx(60 * math.log(50), rel=0.01)
+
+
+def test_dead_macro_prints_nothing(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 4e-6, 4001)
+    tau = {name: 20e-9 for name in measure.NOMINAL_UA}
+    write_waves(os.path.join(tmp_path, "waves.txt"), macro_waves(time, 1e-6, tau, scale=0.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in ("wake", "reference", "supply"):
+        assert measure.main([bench]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_waveform_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in measure.BENCHES:
+        assert measure.main([bench]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_powerdown_needs_lines_at_rails(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-6, 10001)
+    tau = {name: 20e-9 for name in measure.NOMINAL_UA}
+    columns = macro_waves(time, 1e-6, tau)
+    off = time >= 5e-6
+    columns["en"][off] = 0.0
+    for name in measure.NOMINAL_UA:
+        columns[f"i_{name}"][off] = 0.0
+    for line in ("vbn", "vcn", "vabn"):
+        columns[line][off] = 0.0
+    for line in ("vbp", "vcp", "vabp"):
+        columns[line][off] = 1.2
+    columns["i_vdd"][off] = 40e-9
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["powerdown"]) == 0
+    assert capsys.readouterr().out.strip() == "idd_na = 40"
+
+    # a PMOS line left floating near its enabled level must print nothing
+    columns["vbp"][off] = 0.9
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    assert measure.main(["powerdown"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_startup_counts_from_end_of_ramp(tmp_path, monkeypatch, capsys):
+    for name, ramp, tau in (("fast", 100e-9, 50e-9), ("slow", 100e-6, 150e-9)):
+        time = np.linspace(0, ramp + 3e-6, 200001)
+        supply = np.minimum(time / ramp, 1.0) * 1.2
+        columns = {"time": time, "v(vdd)": supply}
+        for meter, nominal in (("i(vsink)", 10), ("i(vsrc)", 10), ("i(vmon)", 10), ("i(vstage)", 100)):
+            columns[meter] = lag(time, ramp, nominal * 1e-6, tau)
+        columns["i(vdd)"] = -lag(time, ramp, 60e-6, tau)
+        write_waves(os.path.join(tmp_path, f"{name}.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["startup"]) == 0
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    settle = [float(value) for name, value in printed if name == "t_settle_ns"]
+    assert settle == pytest.approx([50 * math.log(50), 150 * math.log(50)], rel=0.02)
+
+
+def stage_waves(stage_ua, gn=0.35, gp=0.85, drive=0.01):
+    time = np.linspace(0, 5e-6, 5001)
+    columns = macro_waves(time, 0.5e-6, {name: 20e-9 for name in measure.NOMINAL_UA})
+    columns["i_stage"] = lag(time, 0.5e-6, stage_ua * 1e-6, 20e-9)
+    for name, value in (("gn", gn), ("gp", gp), ("drive", drive)):
+        columns[name] = np.full_like(time, value)
+    return columns
+
+
+def test_classab_ratio_known_answer(tmp_path, monkeypatch, capsys):
+    write_waves(os.path.join(tmp_path, "waves.txt"), stage_waves(120.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["classab"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("fault", [{"gn": 0.2}, {"gp": 1.0}, {"drive": 0.95}, {"drive": -0.95}])
+def test_classab_prints_nothing_off_its_range(tmp_path, monkeypatch, capsys, fault):
+    write_waves(os.path.join(tmp_path, "waves.txt"), stage_waves(100.0, **fault))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["classab"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def sweep(path, swept, meter, slope_ua_per_v, vdd=1.2):
+    voltage = np.linspace(0.0, vdd, 241)
+    current = (10.0 + slope_ua_per_v * (voltage - vdd / 2)) * 1e-6
+    write_waves(path, {swept: voltage, meter: current, "i(vmon)": np.full_like(voltage, 10e-6),
+                       "v(vdd)": np.full_like(voltage, vdd)})
+
+
+@pytest.mark.parametrize("sink_slope, source_slope", [(0.2, -0.5), (-0.5, 0.2)])
+def test_compliance_bench(tmp_path, monkeypatch, capsys, sink_slope, source_slope):
+    sweep(os.path.join(tmp_path, "sink.txt"), "v(sink_hold)", "i(vsink)", sink_slope)
+    sweep(os.path.join(tmp_path, "source.txt"), "v(src_hold)", "i(vsrc)", source_slope)
+    write_waves(os.path.join(tmp_path, "rout.txt"), {"frequency": np.array([1.0, 3.16]),
+                                                    "y_sink": np.array([1.25e-7, 1.25e-7])})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["compliance"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sink_error_pct"]) == pytest.approx(abs(sink_slope) * 0.35 / 10 * 100, rel=1e-3)
+    assert float(printed["source_error_pct"]) == pytest.approx(abs(source_slope) * 0.35 / 10 * 100, rel=1e-3)
+    assert float(printed["sink_rout_mohm"]) == pytest.approx(8.0, rel=1e-6)

@@ -1,0 +1,103 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by pdctl_sch.py, edit the script rather than this file} -500 -1040 0 0 0.3 0.3 {}
+C {iopin.sym} -500 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -500 -580 0 0 {name=p2 lab=vss}
+C {ipin.sym} -500 -560 0 0 {name=p3 lab=en}
+C {iopin.sym} -500 -540 0 0 {name=p4 lab=on}
+C {iopin.sym} -500 -520 0 0 {name=p5 lab=off}
+C {iopin.sym} -500 -500 0 0 {name=p6 lab=vpg}
+C {iopin.sym} -500 -480 0 0 {name=p7 lab=vng}
+C {iopin.sym} -500 -460 0 0 {name=p8 lab=vbn}
+C {iopin.sym} -500 -440 0 0 {name=p9 lab=vcn}
+C {iopin.sym} -500 -420 0 0 {name=p10 lab=vbp}
+C {iopin.sym} -500 -400 0 0 {name=p11 lab=vcp}
+C {iopin.sym} -500 -380 0 0 {name=p12 lab=vabn}
+C {iopin.sym} -500 -360 0 0 {name=p13 lab=vabp}
+T {Every device is of minimum length. The clamps and the inverters carry no current once
+settled, so only their leakage with en low counts against the power-down budget.} -500 -960 0 0 0.25 0.25 {}
+T {enable buffer} 0 -480 0 0 0.3 0.3 {}
+T {clamps} 1200 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first inverter, about 1 ns into 0.2 pF} 140 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=off}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum width for low leakage} 140 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -310 0 1 {name=l5 lab=off}
+C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 20 -250 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -280 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second inverter, stacked pull-up.
+A single device is off with en low and leaks 7 nA at fast_hot.} 140 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -110 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -20 -80 0 0 {name=l10 lab=off}
+C {lab_pin.sym} 20 -50 0 1 {name=l11 lab=on_stack}
+C {lab_pin.sym} 20 -80 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second of the stacked pair, about 2 ns into 0.2 pF} 140 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 10 0 1 {name=l13 lab=on_stack}
+C {lab_pin.sym} -20 40 0 0 {name=l14 lab=off}
+C {lab_pin.sym} 20 70 0 1 {name=l15 lab=on}
+C {lab_pin.sym} 20 40 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum width for low leakage} 140 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 130 0 1 {name=l17 lab=on}
+C {lab_pin.sym} -20 160 0 0 {name=l18 lab=off}
+C {lab_pin.sym} 20 190 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 160 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp to vss, empties 1 pF in a few ns} 1340 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -430 0 1 {name=l21 lab=vng}
+C {lab_pin.sym} 1180 -400 0 0 {name=l22 lab=off}
+C {lab_pin.sym} 1220 -370 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1220 -400 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp to vss, empties 1 pF in a few ns} 1340 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -310 0 1 {name=l25 lab=vbn}
+C {lab_pin.sym} 1180 -280 0 0 {name=l26 lab=off}
+C {lab_pin.sym} 1220 -250 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1220 -280 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp to vss, empties 1 pF in a few ns} 1340 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -190 0 1 {name=l29 lab=vcn}
+C {lab_pin.sym} 1180 -160 0 0 {name=l30 lab=off}
+C {lab_pin.sym} 1220 -130 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1220 -160 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -40 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp to vss, empties 1 pF in a few ns} 1340 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -70 0 1 {name=l33 lab=vabn}
+C {lab_pin.sym} 1180 -40 0 0 {name=l34 lab=off}
+C {lab_pin.sym} 1220 -10 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1220 -40 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 80 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp to vdd, fills 1 pF in about 10 ns} 1340 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 50 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1180 80 0 0 {name=l38 lab=on}
+C {lab_pin.sym} 1220 110 0 1 {name=l39 lab=vpg}
+C {lab_pin.sym} 1220 80 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp to vdd, fills 1 pF in about 10 ns} 1340 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1180 200 0 0 {name=l42 lab=on}
+C {lab_pin.sym} 1220 230 0 1 {name=l43 lab=vbp}
+C {lab_pin.sym} 1220 200 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 320 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp to vdd, fills 1 pF in about 10 ns} 1340 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 290 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1180 320 0 0 {name=l46 lab=on}
+C {lab_pin.sym} 1220 350 0 1 {name=l47 lab=vcp}
+C {lab_pin.sym} 1220 320 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp to vdd, fills 1 pF in about 10 ns} 1340 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 410 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1180 440 0 0 {name=l50 lab=on}
+C {lab_pin.sym} 1220 470 0 1 {name=l51 lab=vabp}
+C {lab_pin.sym} 1220 440 0 1 {name=l52 lab=vdd}
