@@ -34,3 +34,8 @@ vstage sn 0 0
 bloop_n 0 gn i=loop_limit*tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
 bloop_p 0 gp i=loop_limit*tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
 bdrive drive 0 v=tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
+
+* Bleed the stage's gate nodes. With the macro off the feeds are off and the loop sits at its
+* limit, and at -40 C these nodes are then too high-impedance for the operating point to converge.
+rbleed_gn gn 0 1g
+rbleed_gp gp vddl 1g

@@ -20,7 +20,11 @@ RAMP_END_FRACTION = 0.99999
 
 
 class MeasureError(Exception):
-    pass
+    """The waveforms cannot be measured: a missing or garbled file, a missing column or event."""
+
+
+class CircuitFailure(MeasureError):
+    """The circuit did not do what the bench measures, so the figure is withheld."""
 
 
 # Waveform files
@@ -108,7 +112,7 @@ def settle_time(time, values, start, final, tolerance=SETTLE_TOLERANCE):
         return 0.0
     index = outside[-1]
     if index + 1 >= len(time):
-        raise MeasureError("never settles within the window")
+        raise CircuitFailure("never settles within the window")
     # interpolate the exit from the band
     edge = final + band if values[index] > final else final - band
     step = values[index + 1] - values[index]
@@ -134,9 +138,9 @@ def live_finals(time, currents, start, stop):
     for name, values in currents.items():
         final = flat_final(time, values, start, stop)
         if final is None:
-            raise MeasureError(f"{name} is not settled within {FLAT_TOLERANCE:.1%} over the last fifth")
+            raise CircuitFailure(f"{name} is not settled within {FLAT_TOLERANCE:.1%} over the last fifth")
         if final < LIVE_FRACTION * NOMINAL_UA[name]:
-            raise MeasureError(f"{name} is {final:.3g} uA, under half its nominal {NOMINAL_UA[name]:g} uA")
+            raise CircuitFailure(f"{name} is {final:.3g} uA, under half its nominal {NOMINAL_UA[name]:g} uA")
         finals[name] = final
     return finals
 
@@ -147,7 +151,7 @@ def compliance_error(voltage, current, middle, low, high):
         raise MeasureError(f"sweep {voltage[0]:g} to {voltage[-1]:g} V does not cover {low:g} to {high:g} V")
     reference = float(np.interp(middle, voltage, current))
     if reference < LIVE_FRACTION * NOMINAL_UA["sink"]:
-        raise MeasureError(f"current at {middle:g} V is {reference:.3g} uA, under half nominal")
+        raise CircuitFailure(f"current at {middle:g} V is {reference:.3g} uA, under half nominal")
     mask = (voltage >= low) & (voltage <= high)
     inside = np.concatenate([current[mask], np.interp([low, high], voltage, current)])
     return float(np.max(np.abs(inside - reference)) / reference * 100)
@@ -184,7 +188,7 @@ def bench_supply(folder):
     live_finals(time, delivered(columns), time[0], time[-1])
     supply = flat_final(time, column(columns, "i_vdd") * 1e6, time[0], time[-1])
     if supply is None:
-        raise MeasureError("supply current is not settled")
+        raise CircuitFailure("supply current is not settled")
     return [("idd_ua", supply)]
 
 
@@ -215,16 +219,16 @@ def check_off(columns, time, start, stop, vdd):
     for line in ("vbn", "vcn", "vabn"):
         worst = np.max(np.abs(column(columns, line)[mask]))
         if worst > OFF_RAIL_V:
-            raise MeasureError(f"{line} is {worst * 1e3:.1f} mV from vss in power-down")
+            raise CircuitFailure(f"{line} is {worst * 1e3:.1f} mV from vss in power-down")
     for line in ("vbp", "vcp", "vabp"):
         worst = np.max(np.abs(vdd - column(columns, line)[mask]))
         if worst > OFF_RAIL_V:
-            raise MeasureError(f"{line} is {worst * 1e3:.1f} mV from vdd in power-down")
+            raise CircuitFailure(f"{line} is {worst * 1e3:.1f} mV from vdd in power-down")
     currents = delivered(columns)
     for name in ("sink", "source", "iref"):
         worst = np.max(np.abs(currents[name][mask]))
         if worst > OFF_CURRENT_FRACTION * NOMINAL_UA[name]:
-            raise MeasureError(f"{name} still carries {worst:.3g} uA in power-down")
+            raise CircuitFailure(f"{name} still carries {worst:.3g} uA in power-down")
 
 
 def bench_powerdown(folder):
@@ -260,7 +264,7 @@ def bench_wake(folder):
         values = column(columns, line)
         final = flat_final(time, values, rises[0], time[-1])
         if final is None:
-            raise MeasureError(f"{line} is not settled")
+            raise CircuitFailure(f"{line} is not settled")
         figures.append((f"t_{line}_ns", settle_time(time, values, rises[0], final) * 1e9))
     figures.append(("t_wake_ns", max(times.values()) * 1e9))
     return figures
@@ -288,7 +292,7 @@ def bench_compliance(folder):
         vdd = float(np.median(column(columns, "vdd")))
         monitor = column(columns, "i_iref") * 1e6
         if np.min(monitor) < LIVE_FRACTION * NOMINAL_UA["iref"]:
-            raise MeasureError(f"monitor current falls to {np.min(monitor):.3g} uA in the {name} sweep")
+            raise CircuitFailure(f"monitor current falls to {np.min(monitor):.3g} uA in the {name} sweep")
         order = np.argsort(voltage)
         error = compliance_error(voltage[order], current[order], vdd / 2,
                                  COMPLIANCE_MARGIN_V, vdd - COMPLIANCE_MARGIN_V)
@@ -296,11 +300,11 @@ def bench_compliance(folder):
         if name == "sink":
             sink_at_point = float(np.interp(ROUT_POINT_V, voltage[order], current[order]))
     if sink_at_point < LIVE_FRACTION * NOMINAL_UA["sink"]:
-        raise MeasureError(f"sink carries {sink_at_point:.3g} uA at {ROUT_POINT_V} V")
+        raise CircuitFailure(f"sink carries {sink_at_point:.3g} uA at {ROUT_POINT_V} V")
     columns = read_bench(os.path.join(folder, "rout.txt"))
     admittance = column(columns, "y_sink")
     if admittance[0] <= 0:
-        raise MeasureError("sink admittance is not positive")
+        raise CircuitFailure("sink admittance is not positive")
     figures.append(("sink_rout_mohm", 1 / admittance[0] / 1e6))
     return figures
 
@@ -315,11 +319,11 @@ def bench_classab(folder):
     for node in ("gn", "gp"):
         values = column(columns, node)[mask]
         if np.min(values) < COMPLIANCE_MARGIN_V or np.max(values) > vdd - COMPLIANCE_MARGIN_V:
-            raise MeasureError(f"feed at {node} leaves its compliance range "
+            raise CircuitFailure(f"feed at {node} leaves its compliance range "
                                f"({np.min(values):.3f} to {np.max(values):.3f} V)")
     drive = column(columns, "drive")[mask]
     if np.max(np.abs(drive)) > LOOP_DRIVE_MAX:
-        raise MeasureError(f"the holding loop drives {np.max(np.abs(drive)):.0%} of its limit")
+        raise CircuitFailure(f"the holding loop drives {np.max(np.abs(drive)):.0%} of its limit")
     return [("iq_ratio", finals["stage"] / (10 * finals["iref"]))]
 
 
@@ -342,9 +346,12 @@ def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = BENCHES[arguments[0]](folder)
-    except MeasureError as error:
-        # printing nothing fails the row, which is what a dead or unsettled run must do
+    except CircuitFailure as error:
+        # No figure is printed, which fails the row as a circuit that did not work.
         print(f"measure.py {arguments[0]}: no figure: {error}", file=sys.stderr)
+        return 0
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: cannot measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")

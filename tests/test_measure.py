@@ -73,21 +73,21 @@ def test_crossing_direction():
 def test_all_zero_is_dead():
     time = np.linspace(0, 1e-6, 101)
     currents = {name: np.zeros_like(time) for name in measure.NOMINAL_UA}
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.CircuitFailure):
         measure.live_finals(time, currents, 0.0, 1e-6)
 
 
 def test_never_settling_is_dead():
     time = np.linspace(0, 1e-6, 101)
     currents = {name: nominal * (0.6 + time / 1e-6) for name, nominal in measure.NOMINAL_UA.items()}
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.CircuitFailure):
         measure.live_finals(time, currents, 0.0, 1e-6)
 
 
 def test_half_current_is_dead():
     time = np.linspace(0, 1e-6, 101)
     currents = {name: np.full_like(time, 0.45 * nominal) for name, nominal in measure.NOMINAL_UA.items()}
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.CircuitFailure):
         measure.live_finals(time, currents, 0.0, 1e-6)
 
 
@@ -120,8 +120,9 @@ def test_compliance_sweep_too_short():
 # Files
 
 def test_garbled_file_fails():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError) as raised:
         measure.read_columns(os.path.join(CASES, "garbled.txt"))
+    assert not isinstance(raised.value, measure.CircuitFailure)
 
 
 def test_short_file_fails():
@@ -156,7 +157,7 @@ def test_dead_macro_prints_nothing(tmp_path, monkeypatch, capsys):
     write_waves(os.path.join(tmp_path, "waves.txt"), macro_waves(time, 1e-6, tau, scale=0.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for bench in ("wake", "reference", "supply"):
-        assert measure.main([bench]) == 1
+        assert measure.main([bench]) == 0
     assert capsys.readouterr().out == ""
 
 
@@ -188,7 +189,7 @@ def test_powerdown_needs_lines_at_rails(tmp_path, monkeypatch, capsys):
     # a PMOS line left floating near its enabled level must print nothing
     columns["vbp"][off] = 0.9
     write_waves(os.path.join(tmp_path, "waves.txt"), columns)
-    assert measure.main(["powerdown"]) == 1
+    assert measure.main(["powerdown"]) == 0
     assert capsys.readouterr().out == ""
 
 
@@ -228,7 +229,7 @@ def test_classab_ratio_known_answer(tmp_path, monkeypatch, capsys):
 def test_classab_prints_nothing_off_its_range(tmp_path, monkeypatch, capsys, fault):
     write_waves(os.path.join(tmp_path, "waves.txt"), stage_waves(100.0, **fault))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["classab"]) == 1
+    assert measure.main(["classab"]) == 0
     assert capsys.readouterr().out == ""
 
 
