@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists sim test pytest signoff pending clean
+.PHONY: all netlists sim test pytest signoff pending branches clean
 
 all: netlists
 
@@ -41,3 +41,7 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# power-down current of every device at fast_hot, a record for the design notes
+branches: netlists
+	$(PYTHON) scripts/branches.py

@@ -26,10 +26,15 @@ lbreak vpg vpm 1e6
 cbreak vpm drive 1
 vdrive drive 0 dc 0 ac 1
 
+* thermal voltage, to print the drop across the reference resistor in units of UT
+but ut 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19
+
 .control
 set num_threads=1
 op
 let monitor = i(vmon)
+let resistor_drop = v(xreference.sr) / v(ut)
+echo "vr_over_ut = $&resistor_drop"
 if monitor > 5e-6
   ac dec 20 1 10g
   let loopgain = mag(v(vpg) / v(vpm))

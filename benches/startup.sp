@@ -13,15 +13,18 @@ ven en_src vdd 0
 * runs at a coarse step and only the settling is resolved finely.
 vtick tick 0 pulse(0 1 {ramp} 5n 5n 0 10n)
 
+* Both runs start from every node at 0 V (uic), as a power-on does, rather than from an
+* operating point with the loads' supply already up.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3.1u
+tran 1n 3.1u uic
 wrdata fast.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
 alterparam ramp=100u
 reset
-tran 50n 103u
+tran 50n 103u uic
 wrdata slow.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
 .endc
 .end

@@ -22,22 +22,24 @@ reading of the plan and were worked through with the first transistor cut.
      - serious
      - R sized from UT ln(K) / 10 uA, rsil spread carried at 14 %, typical current centred at 10.0
        to 10.4 uA.
-     - reference bench at every corner; the tt operating point prints V(R)/UT beside ln K
-       (design notes, reference section)
+     - reference bench at every corner; the loop bench prints V(R)/UT at its operating point
+       (3.59 against ln 10 = 2.30 at tt, so R is sized by simulation)
    * - R2
      - With en low the vpg clamp leaves M2 alone across the supply, and stacked long devices only
        halve their leakage. At ff and 85 C the macro would draw several hundred nA against 100 nA.
      - serious
      - Every vdd-to-vss path with en low passes an en-gated cut switch of minimum length, never in
        series with R.
-     - powerdown bench at fast_hot; branch listing with en low in the design notes
+     - powerdown bench at fast_hot; ``make branches`` lists every device's current with en low
+       (design notes)
    * - R3
      - A macro that never starts meets every maximum-only row: zero start-up time, tiny supply
        current.
      - serious
      - A time, supply current or error is printed only when every delivered current is at least
        half nominal and flat within 0.5 % over the last fifth of the window.
-     - tests of scripts/measure.py with an all-zero and a never-settling waveform
+     - tests of scripts/measure.py with an all-zero and a never-settling waveform; the planted
+       fault with the vbp and vcp clamp gates at vdd fails the power-down row
    * - R4
      - The wake budget left out the gate capacitance of the leg and mirror devices on each line.
      - serious
@@ -71,13 +73,14 @@ reading of the plan and were worked through with the first transistor cut.
        prints idd_na only when all six lines sit within 20 mV of their off rails and the sink,
        source and monitor currents are under 5 % of nominal. The function bench checks the same
        after each enable cycle.
-     - powerdown and function benches; test_powerdown_needs_lines_at_rails
+     - powerdown and function benches; test_powerdown_needs_lines_at_rails; the planted fault
+       clamp_gates_at_vdd, which the power-down row catches at fast_hot
    * - S2
      - A cut switch in M1's source, matching the cuts of the NMOS copies, subtracts its resistance
        from R: I = UT ln(K) / (R - Rsw), about 13.8 uA instead of 10 uA for a 1 kOhm switch.
      - serious
-     - The cuts of the NMOS copies sit at their drains. No switch is in the source of M1, of M2 or
-       of any NMOS copy.
+     - No switch is in the source of M1, of M2 or of any NMOS mirror device. The P-side legs are
+       now fed by NMOS cascode sinks on vbn and vcn (see below), each with its cut at its top.
      - schematics of bmr, casgen and abgen; reference bench
    * - S3
      - The specification asks for the project's own measurement of two layout rules (LU.b and the
@@ -87,3 +90,29 @@ reading of the plan and were worked through with the first transistor cut.
      - A script that measures both rules on every drawn cell, with a short test for each, comes
        with the drawn core, and the arrays get tie rows inside before drawing.
      - not built yet; listed in signoff/pending until the core is drawn
+
+Changes since the review
+------------------------
+
+Two changes to the plan came out of the first transistor cut. Neither has had the independent review
+that the plan had, and both stand in ``signoff/pending`` until it is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 20
+
+   * - #
+     - Case that forced the change
+     - Change
+     - Covered by
+   * - C1
+     - A W=10u L=1u NMOS unit cascode sink reached only 3.4 MOhm at 0.6 V at fast_hot against
+       5 MOhm, because the LV NMOS Early voltage at 10 uA is only 1.5 to 2.5 V.
+     - The NMOS unit is W=40u L=4u (7.4 MOhm at fast_hot in the whole macro).
+     - compliance bench, sink_output_resistance row
+   * - C2
+     - Plain NMOS copies on vng, with their drains at vcp and vbp, delivered 19 % too much source
+       current at tt and 33 % at fast_hot.
+     - The P-side legs of casgen and abgen are fed by NMOS unit cascode sinks on vbn and vcn. The
+       P-side lines now wake after vbn and vcn.
+     - function and wake benches

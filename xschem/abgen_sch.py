@@ -1,38 +1,23 @@
 # Writes abgen.sch next to this script
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schematic import NMOS_UNIT, PMOS_UNIT, Schematic  # noqa: E402
 
 TOP_COUNT = 5
 FLOAT_COUNT = 2
 NMOS_AB = dict(w="4u", l="1u", ng=1)
 PMOS_AB = dict(w="80u", l="1u", ng=8)
-NMOS_UNIT = dict(w="40u", l="4u", ng=1)
-PMOS_UNIT = dict(w="20u", l="1u", ng=2)
 PSWITCH_W = "4u"
 NSWITCH_W = "2u"
-NMOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
-PMOS_PINS = {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "abgen.sch")
 
-lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-lines.append("T {Written by abgen_sch.py, edit the script rather than this file} -500 -1040 0 0 0.3 0.3 {}")
-label_count = 0
-
-
-def label(x, y, net, right):
-    global label_count
-    label_count += 1
-    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{label_count} lab={net}}}")
+sheet = Schematic("abgen_sch.py")
 
 
 def mos(kind, name, x, y, size, nets, note):
-    pins = NMOS_PINS if kind == "nmos" else PMOS_PINS
-    model = f"sg13_lv_{kind}"
-    lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
-                 f"{{name={name} l={size['l']} w={size['w']} ng={size['ng']} m=1 model={model} spiceprefix=X}}")
-    lines.append(f"T {{{note}}} {x + 140} {y - 10} 0 0 0.2 0.2 {{}}")
-    for pin, net in nets.items():
-        dx, dy = pins[pin]
-        label(x + dx, y + dy, net, pin != "g")
+    sheet.mos(kind, name, x, y, size["w"], size["l"], nets, note, size["ng"])
 
 
 def switch(width):
@@ -40,22 +25,20 @@ def switch(width):
 
 
 # ports
-ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "on"), ("ipin", "off"), ("ipin", "vpg"),
-         ("ipin", "vbn"), ("ipin", "vcn"), ("iopin", "vabn"), ("iopin", "vabp")]
-for index, (kind, net) in enumerate(ports):
-    lines.append(f"C {{{kind}.sym}} -500 {-600 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "on"), ("ipin", "off"), ("ipin", "vpg"),
+             ("ipin", "vbn"), ("ipin", "vcn"), ("iopin", "vabn"), ("iopin", "vabp")])
 
-lines.append("T {vabn sits two NMOS VGS above vss and vabp two PMOS VSG below vdd, so the floating pair of a\n"
-             "class-AB stage repeats the leg and its output devices carry ten leg currents. Each leg has\n"
-             f"{TOP_COUNT} class-AB units in parallel on its floating side against {FLOAT_COUNT} in the stage, "
-             "where they carry\nabout half of the stage's feed. The slightly higher density in the stage "
-             "offsets the output\ndevices sitting at vdd/2 while the leg's output-side diodes sit at one VGS. "
-             "With the sink\nfeed on the P leg, 5 against 2 gives a quiescent current of 1.00 times ten "
-             "reference currents\nat tt (7 against 3 gives 1.06, 8 against 3 gives 0.99).\n"
-             "The P leg is pulled by a copy of the user's unit sink, because a plain NMOS copy on vng\n"
-             "delivers far too much current at the drain voltage of this leg.} -500 -960 0 0 0.25 0.25 {}")
-lines.append("T {vabn leg} 0 -480 0 0 0.3 0.3 {}")
-lines.append("T {vabp leg} 1600 -480 0 0 0.3 0.3 {}")
+sheet.text("vabn sits two NMOS VGS above vss and vabp two PMOS VSG below vdd, so the floating pair of a\n"
+           "class-AB stage repeats the leg and its output devices carry ten leg currents. Each leg has\n"
+           f"{TOP_COUNT} class-AB units in parallel on its floating side against {FLOAT_COUNT} in the stage, "
+           "where they carry\nabout half of the stage's feed. The slightly higher density in the stage "
+           "offsets the output\ndevices sitting at vdd/2 while the leg's output-side diodes sit at one VGS. "
+           "With the sink\nfeed on the P leg, 5 against 2 gives a quiescent current of 1.00 times ten "
+           "reference currents\nat tt (7 against 3 gives 1.06, 8 against 3 gives 0.99).\n"
+           "The P leg is pulled by a copy of the user's unit sink, because a plain NMOS copy on vng\n"
+           "delivers far too much current at the drain voltage of this leg.", -500, -960, 0.25)
+sheet.text("vabn leg", 0, -480, 0.3)
+sheet.text("vabp leg", 1600, -480, 0.3)
 
 # vabn leg
 mos("pmos", "M1", 0, -400, switch(PSWITCH_W), dict(s="vdd", g="off", d="nsource", b="vdd"),
@@ -91,5 +74,4 @@ mos("nmos", f"M{index + 1}", 1600, feed_y + 120, NMOS_UNIT, dict(d="pfeed", g="v
 mos("nmos", f"M{index + 2}", 1600, feed_y + 240, NMOS_UNIT, dict(d="pfeedmid", g="vbn", s="vss", b="vss"),
     "feed bottom, the user's unit sink")
 
-with open(out, "w") as handle:
-    handle.write("\n".join(lines) + "\n")
+sheet.write(out)
