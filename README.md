@@ -53,10 +53,30 @@ yet), at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss
 worst-case resistors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors). Mismatch rows use 20
 fixed-seed samples at tt.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| reference_current (uA) | 7 to 14 | 9.74 | 7.98 | 12.35 | met |
+| reference_mismatch (uA, mean -3 sigma to +3 sigma, 20 samples) | 7 to 14 | 9.35 to 10.15 | | | met |
+| reference_loop_gain | at most 0.8 | 0.370 | 0.374 | 0.366 | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 465 | 441 | 445 | met |
+| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07 | 8.19 | 13.57 | met |
+| wake_time (ns) | at most 1000 | 453 | 413 | 510 | met |
+| wake_time_target (ns, stretch) | at most 300 | 453 | 413 | 510 | missed |
+| powerdown_current (nA) | at most 100 | | | 25.2 | met |
+| supply_current (uA) | at most 200 | 79.5 | | | met |
+| sink_compliance (%) | at most 2 | 0.59 | 0.49 | 1.29 | met |
+| source_compliance (%) | at most 2 | 0.58 | 0.36 | 1.51 | met |
+| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.60, 0.62 | | | met |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 8.93 | 10.21 | 7.41 | met |
+| classab_quiescent | 0.7 to 1.4 | 0.992 | 0.866 | 1.092 | met |
+| classab_quiescent_mismatch (mean -3 sigma to +3 sigma) | 0.7 to 1.4 | 0.923 to 1.062 | | | met |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.938 | 0.831 | 1.011 | met |
+| model_agreement (%) | at most 3 | | | | not built |
 
 The model agreement row has no figure yet, because the Verilog-A model is not built. The wake-up
-stretch goal of 300 ns is missed. Both are listed in `signoff/pending`.
+stretch goal of 300 ns is missed. Both are listed in `signoff/pending`, with the layout, the planted
+faults and the datasheet that are not built yet, so the run ends with `SIGNOFF OPEN`. The macro draws
+79.5 uA at tt, of which casgen takes about 41 uA and the class-AB generator about 21 uA.
 
 ## Building and checking
 
