@@ -37,7 +37,10 @@ signoff: netlists
 pending:
 	@echo "== signoff/pending"; test -f signoff/pending && { grep -v "^\s*$$" signoff/pending || true; }
 
-test: pytest signoff pending
+# the pending list is printed whatever the verdict
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

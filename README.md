@@ -76,7 +76,7 @@ fixed-seed samples at tt.
 The model agreement row has no figure yet, because the Verilog-A model is not built. The wake-up
 stretch goal of 300 ns is missed. Both are listed in `signoff/pending`, with the layout, the planted
 faults and the datasheet that are not built yet, so the run ends with `SIGNOFF OPEN`. The macro draws
-79.5 uA at tt, of which casgen takes about 41 uA and the class-AB generator about 21 uA.
+79.5 uA at tt, of which casgen takes about 41 uA and the class-AB generator about 21 uA (schematic block runs).
 
 ## Building and checking
 
