@@ -7,9 +7,14 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = {"xpower": "pdctl", "xreference": "bmr", "xstart": "startup", "xcascode": "casgen", "xclassab": "abgen"}
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 CORNER = {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 85, "vdd": 1.32}
+
+
+def cells():
+    """Instance and cell of each leaf cell in the top level."""
+    with open(os.path.join(ROOT, "spice", "biasgen.sp")) as stream:
+        return dict(re.findall(r"^(x\S+) .* (\w+)$", stream.read(), re.MULTILINE))
 
 
 def devices(netlist):
@@ -20,7 +25,7 @@ def devices(netlist):
                 yield match.group(1).lower(), match.group(2).lower()
 
 
-def deck(paths):
+def deck(paths, instances):
     lines = [
         "* biasgen power-down current by device",
         f".lib cornerMOSlv.lib {CORNER['mos']}",
@@ -30,17 +35,11 @@ def deck(paths):
         f".param vdd={CORNER['vdd']}",
         ".option method=gear reltol=1e-4",
     ]
-    lines += [f".include {os.path.join(ROOT, 'build', 'xschem', cell + '.spice')}" for cell in CELLS.values()]
-    lines += [
-        f".include {os.path.join(ROOT, 'spice', 'biasgen.sp')}",
-        f".include {os.path.join(ROOT, 'benches', 'loads', 'loads.sp')}",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 0",
-        "xdut vdd 0 en vbn vcn vbp vcp vabn vabp iref biasgen",
-    ]
-    lines += [f"xcap_{line} {line} 0 line_cap" for line in ("vbn", "vcn", "vbp", "vcp", "vabn", "vabp")]
-    lines += ["vmon iref mon_hold 0", "vmonhold mon_hold 0 {vdd/2}", ".control", "set num_threads=1",
-              "tran 10n 20u"]
+    lines += [f".include {os.path.join(ROOT, 'build', 'xschem', cell + '.spice')}" for cell in instances.values()]
+    lines += [f".include {os.path.join(ROOT, *path)}" for path in (
+        ("spice", "biasgen.sp"), ("benches", "loads", "loads.sp"), ("benches", "loads", "classab_stage.sp"),
+        ("benches", "harness.sp"))]
+    lines += ["vdd vdd 0 {vdd}", "ven en_src 0 0", ".control", "set num_threads=1", "tran 10n 20u"]
     lines += [f"print @{path}[ids]" for path in paths]
     lines += ["print -i(vdd)[length(time)-1]", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -49,13 +48,14 @@ def deck(paths):
 def main():
     folder = os.path.join(ROOT, "build", "records", "branches")
     os.makedirs(folder, exist_ok=True)
+    instances = cells()
     paths = []
-    for instance, cell in CELLS.items():
+    for instance, cell in instances.items():
         netlist = os.path.join(ROOT, "build", "xschem", cell + ".spice")
         for name, model in devices(netlist):
             paths.append(f"n.xdut.{instance}.{name}.n{model}")
     with open(os.path.join(folder, "branches.sp"), "w") as stream:
-        stream.write(deck(paths))
+        stream.write(deck(paths, instances))
     with open(os.path.join(MODELS, ".spiceinit")) as source, open(os.path.join(folder, ".spiceinit"), "w") as target:
         target.write(source.read())
     environment = dict(os.environ, PDK="ihp-sg13g2")
@@ -75,7 +75,7 @@ def main():
     print(f"{'cell':<12}{'device':<10}{'current (nA)':>14}")
     for current, instance, name in sorted(rows, reverse=True):
         if current >= 0.1:
-            print(f"{CELLS[instance]:<12}{name:<10}{current:>14.2f}")
+            print(f"{instances[instance]:<12}{name:<10}{current:>14.2f}")
     print(f"{'supply':<22}{float(total[0]) * 1e9:>14.2f}")
     return 0
 

@@ -85,29 +85,29 @@ leaked more (19 nA at 0.3 um, 23 nA at 0.5 um), since the LV threshold falls wit
 is now two minimum-length PMOS in series.
 
 The power-down current by device at fast_hot (ff, 85 C, 1.32 V, best-case resistors) after 20 us with
-en low, from `make branches` on the schematic, is below. Devices in series in one branch show the same
+en low, from `make branches` on the schematic with the benches' own loads, is below. Devices in series in one branch show the same
 current. The largest branches are the clamps, which draw their lines' leakage, and the cuts that stop
 it.
 
 ```
 power-down current at fast_hot (ff, 85 C, 1.32 V, bcs), en low, after 20 us
 cell        device      current (nA)
+pdctl       xm12                5.23
 pdctl       xm9                 5.06
-pdctl       xm12                4.31
 bmr         xms2                4.30
 abgen       xm15                4.24
 abgen       xm16                4.24
 abgen       xm17                4.24
 pdctl       xm1                 3.50
 pdctl       xm4                 2.66
-pdctl       xm8                 2.13
-pdctl       xm7                 2.13
+pdctl       xm8                 2.19
+pdctl       xm7                 2.17
 pdctl       xm6                 2.12
 pdctl       xm5                 2.11
 pdctl       xm13                2.04
 pdctl       xm3                 2.04
-pdctl       xm11                1.91
-pdctl       xm10                1.91
+pdctl       xm11                1.95
+pdctl       xm10                1.92
 pdctl       xm2                 1.87
 casgen      xm27                1.86
 casgen      xm22                1.86
@@ -137,7 +137,7 @@ bmr         xm2b                0.43
 bmr         xm2a                0.43
 startup     xm5                 0.19
 startup     xm6                 0.19
-supply                         28.22
+supply                         29.18
 ```
 
 ## Operating point with the macro off at -40 C
@@ -170,3 +170,10 @@ The kit's `sg13_lv_nmos` and `sg13_lv_pmos` wrappers compute source and drain ar
 when none are given, and the cells give none. For a 40u/4u NMOS unit ngspice reports as = ad =
 13.6 pm2 and ps = pd = 80.7 um, and for a 20u/1u ng=2 PMOS unit as = 6.8 pm2, ad = 3.8 pm2 (an
 operating point with `show`, outside signoff).
+
+## Compliance deck lost its sweep limit
+
+The compliance deck first read vdd into a vector after its operating point and used it as the end of
+both DC sweeps. The first sweep makes a new plot, where that vector no longer exists, so the second
+sweep stopped with a syntax error. The limit is now kept in a control variable (`set`), which
+survives a change of plot.
