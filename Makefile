@@ -1,17 +1,22 @@
 # biasgen build and checks
 
 CELLS := bmr startup casgen abgen pdctl
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 BENCHES := reference loop startup function wake powerdown supply compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists sim test pytest signoff pending branches clean
+.PHONY: all netlists layouts sim test pytest signoff pending branches clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # xschem needs a settings folder in HOME, and the memory undo keeps parallel runs apart
 build/xschem/%.spice: xschem/%.sch
@@ -19,6 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; rm -f $@; exit 1; }
+
+# Magic runs each script in the cell's own folder, where the script writes CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > ../$*.log 2>&1
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds (see build/layout/$*.log)"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 sim: netlists
 	@for bench in $(BENCHES); do \
@@ -28,7 +40,7 @@ sim: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -1,5 +1,6 @@
-* biasgen reference loop gain, broken at the mirror gate
-* The top level is repeated here with the mirror gate (vpm) apart from vpg.
+* biasgen reference loop gain and vbn loop phase margin, each loop broken at one gate
+* The top level is repeated here with the mirror gate (vpm) apart from vpg and the follower
+* gate (nshift) apart from ntop.
 
 .include $ROOT/benches/loads/loads.sp
 
@@ -8,7 +9,7 @@ ven en 0 {vdd}
 xpower vdd 0 en on off vpg vng vbn vcn vbp vcp vabn vabp pdctl
 xreference vdd 0 on off vpg vpm vng iref bmr
 xstart vdd 0 on off vpg vng startup
-xcascode vdd 0 on off vpg vbn vcn vbp vcp casgen
+xcascode vdd 0 on off vpg vbn vcn vbp vcp ntop nshift casgen
 xclassab vdd 0 on off vpg vbn vcn vabn vabp abgen
 xcap_vbn vbn 0 line_cap
 xcap_vcn vcn 0 line_cap
@@ -25,6 +26,9 @@ vmonhold mon_hold 0 {vdd/2}
 lbreak vpg vpm 1e6
 cbreak vpm drive 1
 vdrive drive 0 dc 0 ac 1
+lshift ntop nshift 1e6
+cshift nshift shift_drive 1
+vshift shift_drive 0 dc 0 ac 0
 
 * thermal voltage, to print the drop across the reference resistor in units of UT
 but ut 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19
@@ -40,6 +44,20 @@ if monitor > 5e-6
   let loopgain = mag(v(vpg) / v(vpm))
   let peak = vecmax(loopgain)
   echo "gain = $&peak"
+
+  * vbn loop, negative feedback through the follower
+  alter vdrive acmag=0
+  alter vshift acmag=1
+  ac dec 50 1k 1g
+  let shift_loop = -v(ntop) / v(nshift)
+  let shift_mag = mag(shift_loop)
+  let shift_phase = 180 / pi * cph(shift_loop)
+  meas ac crossover when shift_mag=1 fall=1
+  meas ac crossing_phase find shift_phase at=crossover
+  let margin = 180 + crossing_phase
+  let crossover_mhz = crossover / 1e6
+  echo "phase_margin_deg = $&margin"
+  echo "crossover_mhz = $&crossover_mhz"
 else
   echo "reference is off at the operating point: no loop gain"
 end

@@ -4,7 +4,7 @@
 xpower vdd vss en on off vpg vng vbn vcn vbp vcp vabn vabp pdctl
 xreference vdd vss on off vpg vpg vng iref bmr
 xstart vdd vss on off vpg vng startup
-xcascode vdd vss on off vpg vbn vcn vbp vcp casgen
+xcascode vdd vss on off vpg vbn vcn vbp vcp ntop ntop casgen
 xclassab vdd vss on off vpg vbn vcn vabn vabp abgen
 
 * estimated wire loads

@@ -15,11 +15,8 @@ C {iopin.sym} -500 -480 0 0 {name=p7 lab=vng}
 C {iopin.sym} -500 -460 0 0 {name=p8 lab=iref}
 T {Beta-multiplier reference of about 10 uA. M1 is one NMOS unit and M2 is a row of identical
 units, so the layout can place M1 in the middle of the row. The pair runs in moderate inversion,
-so V(R1) comes out near 3.6 UT at tt rather than ln K = 2.3.
-Over the corners the current goes from 8.3 uA (slow_cold) to 12.9 uA (fast_hot). Of the rise at
-fast_hot, 0.33 uA comes from the supply step to 1.32 V, because the drain of M4 follows vdd.
-vng carries the gates of eleven long units, so the reference needs about 200 ns to settle
-after an enable edge.
+so V(R1) comes out well above UT ln K (the loop bench prints it).
+The drain of M4 follows vdd, so part of the rise at fast_hot comes from the supply.
 In power-down pdctl clamps vpg to vdd and vng to vss, and the cuts open every path across
 the supply. M1 and M2 get no source switch, and R1 none in series, to keep the ratio exact.} -500 -960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -132,8 +129,8 @@ C {lab_pin.sym} 20 1050 0 1 {name=l69 lab=d2}
 C {lab_pin.sym} -20 1080 0 0 {name=l70 lab=vng}
 C {lab_pin.sym} 20 1110 0 1 {name=l71 lab=sr}
 C {lab_pin.sym} 20 1080 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R1 w=0.5u l=715u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {rsil, 0.5 um wide, length set for 10.2 uA at tt.
-One straight strip for now, layout can fold it into equal segments.} 1740 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R1 w=0.5u l=700u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {rsil, 0.5 um wide. Its length centres the delivered currents
+between the limits at slow_cold and fast_hot under mismatch.} 1740 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -30 0 0 {name=l73 lab=sr}
 C {lab_pin.sym} 1600 30 0 0 {name=l74 lab=vss}

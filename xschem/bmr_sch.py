@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic import Schematic  # noqa: E402
 
 UNITS = 10
-LENGTH = "715u"
+LENGTH = "700u"
 PSWITCH_W = "4u"
 NSWITCH_W = "2u"
 
@@ -30,11 +30,8 @@ sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "on"), ("ipin", "off")
 
 sheet.text("Beta-multiplier reference of about 10 uA. M1 is one NMOS unit and M2 is a row of identical\n"
            "units, so the layout can place M1 in the middle of the row. The pair runs in moderate inversion,\n"
-           "so V(R1) comes out near 3.6 UT at tt rather than ln K = 2.3.\n"
-           "Over the corners the current goes from 8.3 uA (slow_cold) to 12.9 uA (fast_hot). Of the rise at\n"
-           "fast_hot, 0.33 uA comes from the supply step to 1.32 V, because the drain of M4 follows vdd.\n"
-           "vng carries the gates of eleven long units, so the reference needs about 200 ns to settle\n"
-           "after an enable edge.\n"
+           "so V(R1) comes out well above UT ln K (the loop bench prints it).\n"
+           "The drain of M4 follows vdd, so part of the rise at fast_hot comes from the supply.\n"
            "In power-down pdctl clamps vpg to vdd and vng to vss, and the cuts open every path across\n"
            "the supply. M1 and M2 get no source switch, and R1 none in series, to keep the ratio exact.",
            -500, -960, 0.25)
@@ -63,8 +60,7 @@ for index in range(args.units):
 # reference resistor
 sheet.symbol("sg13g2_pr/rsil.sym", 1600, 0,
              f"name=R1 w=0.5u l={args.length} model=rsil body=vss spiceprefix=X b=0 m=1")
-sheet.text("rsil, 0.5 um wide, length set for 10.2 uA at tt.\nOne straight strip for now, "
-           "layout can fold it into equal segments.", 1740, -10)
+sheet.text("rsil, 0.5 um wide. Its length centres the delivered currents\nbetween the limits at slow_cold and fast_hot under mismatch.", 1740, -10)
 sheet.label(1600, -30, "sr", False)
 sheet.label(1600, 30, "vss", False)
 

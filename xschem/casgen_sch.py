@@ -5,8 +5,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic import Schematic  # noqa: E402
 
-NDIODE = 9
-PDIODE = 6
+NDIODE = dict(w="6u", l="4u")
+PDIODE = dict(w="3u", l="1u")
+FOLLOWER = dict(w="8u", l="2u")
+COMPENSATION = "28u"
 PSWITCH_W = "4u"
 NSWITCH_W = "1u"
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "casgen.sch")
@@ -23,14 +25,16 @@ def feed(index, x, y, leg, tag):
 
 # ports
 sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "on"), ("ipin", "off"), ("ipin", "vpg"),
-             ("iopin", "vbn"), ("iopin", "vcn"), ("iopin", "vbp"), ("iopin", "vcp")])
+             ("iopin", "vbn"), ("iopin", "vcn"), ("iopin", "vbp"), ("iopin", "vcp"),
+             ("iopin", "ntop"), ("ipin", "nshift")])
 
-sheet.text("The series diodes set nmid and pmid, the drain-source voltage of the unit sink and source.\n"
-           "We picked both counts in one sweep over the three corners. Nine NMOS units keep the sink above\n"
-           "8.3 MOhm at every corner with at most 1.1 % error at 250 mV (fast_hot). Eight units give only\n"
-           "7.5 MOhm at fast_hot and eleven raise the error there to 1.35 %. Six PMOS units give the lowest\n"
-           "source error at fast_hot. Series units rather than one narrow device keep the ratio free of\n"
-           "narrow-width effects.\n"
+sheet.text("The undersized diodes set nmid and pmid, the drain-source voltage of the unit sink and source.\n"
+           "Each is one device, because it sets only a margin and needs no matching, and its small gate keeps\n"
+           "vcn and vcp quick to wake. Their sizes come from one compliance sweep over the three corners.\n"
+           "The top of the regenerating N stack (ntop) sits one follower VGS above vbn, so its cascode stays\n"
+           "saturated where vbn is low (ff, 85 C). The follower closes a loop through vbn, which the MIM\n"
+           "capacitor from ntop to vbn compensates. ntop and nshift are apart only so that a bench can break\n"
+           "the loop; the top level joins them.\n"
            "The P legs are pulled by copies of the user's unit sink, because a plain NMOS copy on vng\n"
            "delivers far too much current at the drain voltage of these legs.",
            -500, -960, 0.25)
@@ -41,28 +45,36 @@ for x, leg in [(0, "vcn"), (800, "vbn"), (1600, "vcp"), (2400, "vbp")]:
 sheet.pmos("M1", 0, -400, "vdd", "off", "nsource1", PSWITCH_W, "0.13u",
            "cut, same size as the cut of the vpg diode so the drops match")
 sheet.unit_p("M2", 0, -280, "nsource1", "vpg", "vcn", "unit copy, 10 uA")
-nodes = ["vcn"] + [f"ndiode{i}" for i in range(1, NDIODE)] + ["vss"]
-for i in range(NDIODE):
-    sheet.unit_n(f"M{3 + i}", 0, -160 + 120 * i, nodes[i], "vcn", nodes[i + 1],
-           f"series diode, W/L of a unit over {NDIODE}" if i == 0 else f"diode unit {i + 1} of {NDIODE}")
-index = 3 + NDIODE
+sheet.nmos("M3", 0, -160, "vcn", "vcn", "vss", NDIODE["w"], NDIODE["l"],
+           "undersized diode, W/L about a ninth of the unit")
+index = 4
 
 # vbn leg
 sheet.pmos(f"M{index}", 800, -400, "vdd", "off", "nsource2", PSWITCH_W, "0.13u", "cut, as M1")
-sheet.unit_p(f"M{index + 1}", 800, -280, "nsource2", "vpg", "vbn", "unit copy, 10 uA")
-sheet.unit_n(f"M{index + 2}", 800, -160, "vbn", "vcn", "nmid", "unit cascode, as in the user's sink.\n"
-       "At fast_hot it runs in triode with about 30 mV across it, so nmid sits 75 mV below the\n"
-       "user's and the sink delivers about 8 % more than this leg carries.")
+sheet.unit_p(f"M{index + 1}", 800, -280, "nsource2", "vpg", "ntop", "unit copy, 10 uA")
+sheet.unit_n(f"M{index + 2}", 800, -160, "ntop", "vcn", "nmid", "unit cascode, as in the user's sink")
 sheet.unit_n(f"M{index + 3}", 800, -40, "nmid", "vbn", "vss", "unit bottom, as in the user's sink")
-index += 4
+
+# level shift
+sheet.pmos(f"M{index + 4}", 1200, -400, "vdd", "off", "fdrain", "0.5u", "0.13u",
+           "cut, narrow because its drain sits near vss in power-down")
+sheet.nmos(f"M{index + 5}", 1200, -280, "fdrain", "nshift", "vbn", FOLLOWER["w"], FOLLOWER["l"],
+           "follower, shorter than the unit for a higher threshold")
+sheet.unit_n(f"M{index + 6}", 1200, -160, "vbn", "vbn", "vss",
+           "follower load, one unit. Its current sets the\nsecond pole of the vbn loop.")
+for number, x in ((1, 1200), (2, 1400)):
+    sheet.symbol("sg13g2_pr/cap_cmim.sym", x, 0, f"name=C{number} model=cap_cmim w={COMPENSATION} "
+                 f"l={COMPENSATION} m=1 spiceprefix=X")
+    sheet.label(x, -30, "ntop", False)
+    sheet.label(x, 30, "vbn", False)
+sheet.text("loop compensation, two MIM of about 1.2 pF each\n(the largest that the layout generator draws)", 1240, 60)
+index += 7
 
 # vcp leg
-pnodes = ["vdd"] + [f"pdiode{i}" for i in range(1, PDIODE)] + ["vcp"]
-for i in range(PDIODE):
-    sheet.unit_p(f"M{index + i}", 1600, -400 + 120 * i, pnodes[i], "vcp", pnodes[i + 1],
-           f"series diode, W/L of a unit over {PDIODE}" if i == 0 else f"diode unit {i + 1} of {PDIODE}")
-index += PDIODE
-feed(index, 1600, -400 + 120 * PDIODE, "vcp", 1)
+sheet.pmos(f"M{index}", 1600, -400, "vdd", "vcp", "vcp", PDIODE["w"], PDIODE["l"],
+           "undersized diode, W/L about a sixth of the unit")
+index += 1
+feed(index, 1600, -280, "vcp", 1)
 index += 3
 
 # vbp leg

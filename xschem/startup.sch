@@ -22,14 +22,13 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=off}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=pull}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up, 0.27 to 0.35 uA over the corners} 140 -90 0 0 0.2 0.2 {}
+T {weak pull-up, well under 1 uA} 140 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=pull}
 C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=off}
 C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=kick}
 C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M3 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sense. Trips 69 mV below the operating vng at tt,
-39 mV at slow_cold and 101 mV at fast_hot.} 140 30 0 0 0.2 0.2 {}
+T {sense, of the unit's length so that its threshold follows M1} 140 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 10 0 1 {name=l9 lab=kick}
 C {lab_pin.sym} -20 40 0 0 {name=l10 lab=vng}
 C {lab_pin.sym} 20 70 0 1 {name=l11 lab=vss}

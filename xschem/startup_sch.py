@@ -29,11 +29,11 @@ sheet.text("Start-up for bmr. While vng is low, the weak pull-up raises kick and
 
 # pull-up
 sheet.pmos("M1", 0, -200, "vdd", "off", "pull", "0.15u", "0.13u", "cut, minimum size")
-sheet.pmos("M2", 0, -80, "pull", "off", "kick", "0.15u", "20u", "weak pull-up, 0.27 to 0.35 uA over the corners")
+sheet.pmos("M2", 0, -80, "pull", "off", "kick", "0.15u", "20u", "weak pull-up, well under 1 uA")
 
 # sense and hold
 sheet.nmos("M3", 0, 40, "kick", "vng", "vss", args.sense_width, args.sense_length,
-           "sense. Trips 69 mV below the operating vng at tt,\n39 mV at slow_cold and 101 mV at fast_hot.")
+           "sense, of the unit's length so that its threshold follows M1")
 sheet.nmos("M4", 800, 40, "kick", "off", "vss", "0.15u", "0.13u", "holds kick low in power-down")
 
 # injector
