@@ -3,6 +3,7 @@
 CELLS := bmr startup casgen abgen pdctl
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 BENCHES := reference loop startup function wake powerdown supply compliance classab
+CROSSING_BENCHES := reference loop startup function powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -10,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layouts sim test pytest signoff pending branches clean
+.PHONY: all netlists layouts sim test pytest signoff pending branches crossings clean
 
 all: netlists layouts
 
@@ -60,3 +61,10 @@ clean:
 # power-down current of every device at fast_hot, a record for the design notes
 branches: netlists
 	$(PYTHON) scripts/branches.py
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --samples 0 | tee build/crossings/$$bench.txt; \
+	done

@@ -201,10 +201,20 @@ def bench_function(folder):
         raise MeasureError(f"{len(rises)} enable rises and {len(falls)} falls, expected two cycles")
     currents = delivered(columns)
     figures = []
+    deviation = {"sink": 0.0, "source": 0.0}
+    cycles = {"sink": [], "source": []}
     for rise in rises[:2]:
         stop = min([fall for fall in falls if fall > rise] + [time[-1]])
         finals = live_finals(time, currents, rise, stop)
         figures += [("iout_ua", finals["sink"]), ("iout_ua", finals["source"])]
+        for name in deviation:
+            cycles[name].append(finals[name])
+            percent = (finals[name] / finals["iref"] - 1) * 100
+            deviation[name] = max(deviation[name], percent, key=abs)
+
+    # one value a run for the mismatch statistics
+    figures += [(f"{name}_ua", float(np.mean(values))) for name, values in cycles.items()]
+    figures += [(f"{name}_from_monitor_pct", value) for name, value in deviation.items()]
     for fall in falls:
         following = [rise for rise in rises if rise > fall]
         stop = following[0] if following else time[-1]
@@ -260,6 +270,11 @@ def bench_wake(folder):
         raise MeasureError(f"{len(rises)} enable rises, expected one")
     times = wake_times(time, columns, rises[0], time[-1])
     figures = [(f"t_{name}_ns", value * 1e9) for name, value in times.items()]
+    currents = delivered(columns)
+    finals = live_finals(time, currents, rises[0], time[-1])
+    after = time >= rises[0]
+    for name in ("sink", "source"):
+        figures.append((f"{name}_peak_over_final", float(np.max(currents[name][after])) / finals[name]))
     for line in ("vbn", "vcn", "vbp", "vcp", "vabn", "vabp"):
         values = column(columns, line)
         final = flat_final(time, values, rises[0], time[-1])

@@ -7,13 +7,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic import Schematic  # noqa: E402
 
 UNITS = 10
-LENGTH = "700u"
+SEGMENTS = 10
+SEGMENT_LENGTH = "69u"
 PSWITCH_W = "4u"
 NSWITCH_W = "2u"
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--units", type=int, default=UNITS, help="NMOS units in M2")
-parser.add_argument("--length", default=LENGTH, help="length of the rsil resistor")
+parser.add_argument("--length", default=SEGMENT_LENGTH, help="length of each rsil segment")
 parser.add_argument("--folder", default=os.path.dirname(os.path.abspath(__file__)))
 args = parser.parse_args()
 
@@ -57,11 +58,16 @@ for index in range(args.units):
     sheet.unit_n(f"M2{chr(ord('A') + index)}", 0, 120 * index, "d2", "vng", "sr",
            f"NMOS unit {index + 1} of K = {args.units}, body on the substrate")
 
-# reference resistor
-sheet.symbol("sg13g2_pr/rsil.sym", 1600, 0,
-             f"name=R1 w=0.5u l={args.length} model=rsil body=vss spiceprefix=X b=0 m=1")
-sheet.text("rsil, 0.5 um wide. Its length centres the delivered currents\nbetween the limits at slow_cold and fast_hot under mismatch.", 1740, -10)
-sheet.label(1600, -30, "sr", False)
-sheet.label(1600, 30, "vss", False)
+# reference resistor, drawn as equal segments in series
+nodes = ["sr"] + [f"r{index}" for index in range(1, SEGMENTS)] + ["vss"]
+for index in range(SEGMENTS):
+    y = 120 * index
+    sheet.symbol("sg13g2_pr/rsil.sym", 1600, y,
+                 f"name=R1{chr(ord('A') + index)} w=0.5u l={args.length} model=rsil body=vss spiceprefix=X b=0 m=1")
+    sheet.label(1600, y - 30, nodes[index], False)
+    sheet.label(1600, y + 30, nodes[index + 1], False)
+sheet.text("rsil, 0.5 um wide, in ten segments as drawn, so the schematic carries the\n"
+           "contact resistance of every segment. The length centres the delivered currents\n"
+           "between the limits at slow_cold and fast_hot under mismatch.", 1740, -10)
 
 sheet.write(os.path.join(args.folder, "bmr.sch"))
