@@ -7,11 +7,12 @@ CROSSING_BENCHES := reference loop startup function powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/layout_%.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layouts sim test pytest signoff pending branches crossings clean
+.PHONY: all netlists layouts pictures sim test pytest signoff pending branches crossings clean
 
 all: netlists layouts
 
@@ -32,6 +33,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > ../$*.log 2>&1
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds (see build/layout/$*.log)"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# the layout plots in doc/ are committed, so this runs by hand after a layout change
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@
 
 sim: netlists
 	@for bench in $(BENCHES); do \

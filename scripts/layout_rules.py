@@ -53,6 +53,21 @@ def read_top(path, cell_name):
     return layout, tops[0]
 
 
+def check_netlist(path, cell_name):
+    """The simulated netlist must hold this layout's own cell, or the figures belong to another circuit."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().lower().splitlines()
+    except OSError as error:
+        raise LayoutError(f"{path}: cannot read the netlist: {error}") from None
+    wanted = cell_name.lower()
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0] == ".subckt" and words[1] == wanted:
+            return
+    raise LayoutError(f"{path}: no subcircuit {cell_name}, so this layout is not the one simulated")
+
+
 def region(layout, top, pair):
     index = layout.find_layer(*pair)
     if index is None:
@@ -131,9 +146,12 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only one)")
+    parser.add_argument("--netlist", help="simulated netlist, which must hold the top cell")
     options = parser.parse_args(arguments)
     try:
         layout, top = read_top(options.gds, options.cell)
+        if options.netlist:
+            check_netlist(options.netlist, top.name)
         distance = tie_distance(layout, top)
         violations = wide_spacing_violations(layout, top)
     except LayoutError as error:

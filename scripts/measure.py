@@ -17,6 +17,7 @@ ROUT_POINT_V = 0.6
 LOOP_DRIVE_MAX = 0.9
 # Start-up counts from the end of the ramp, because the currents follow the supply until then.
 RAMP_END_FRACTION = 0.99999
+HIGH_FRACTION = 0.99
 
 
 class MeasureError(Exception):
@@ -175,6 +176,14 @@ def enable_edges(time, en, vdd):
     return rises, falls
 
 
+def edge_start(time, en, fall, vdd):
+    """Last time before the fall crossing at which en is still fully high."""
+    high = np.nonzero((time <= fall) & (en >= HIGH_FRACTION * vdd))[0]
+    if len(high) == 0:
+        raise MeasureError(f"en is never high before its fall at {fall:g} s")
+    return float(time[high[-1]])
+
+
 def bench_reference(folder):
     columns = read_bench(os.path.join(folder, "waves.txt"))
     time = column(columns, "time")
@@ -203,8 +212,10 @@ def bench_function(folder):
     figures = []
     deviation = {"sink": 0.0, "source": 0.0}
     cycles = {"sink": [], "source": []}
+    # The enabled window ends where en starts to fall, since the edge couples into the currents.
+    en = column(columns, "en")
     for rise in rises[:2]:
-        stop = min([fall for fall in falls if fall > rise] + [time[-1]])
+        stop = min([edge_start(time, en, fall, vdd) for fall in falls if fall > rise] + [time[-1]])
         finals = live_finals(time, currents, rise, stop)
         figures += [("iout_ua", finals["sink"]), ("iout_ua", finals["source"])]
         for name in deviation:

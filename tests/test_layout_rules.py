@@ -25,8 +25,8 @@ def write_gds(path, boxes):
     return path
 
 
-def run(path):
-    result = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
+def run(path, *options):
+    result = subprocess.run([sys.executable, SCRIPT, str(path), *options], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line and not line.startswith("#"):
@@ -111,4 +111,23 @@ def test_truncated_layout_fails(tmp_path):
     cut = tmp_path / "cut.gds"
     cut.write_bytes(data[:len(data) // 2])
     code, figures = run(cut)
+    assert code != 0 and not figures
+
+
+def test_netlist_with_the_cell_passes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt top a b\n.ends\n")
+    code, figures = run(write_gds(tmp_path / "tie.gds", finger_with_tie(10.0)), "--netlist", str(netlist))
+    assert code == 0 and figures["tie_distance_um"] < 20
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt other a b\n.ends\n")
+    code, figures = run(write_gds(tmp_path / "tie.gds", finger_with_tie(10.0)), "--netlist", str(netlist))
+    assert code != 0 and not figures
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, figures = run(write_gds(tmp_path / "tie.gds", finger_with_tie(10.0)), "--netlist", str(tmp_path / "absent.spice"))
     assert code != 0 and not figures
