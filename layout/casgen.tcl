@@ -1,0 +1,334 @@
+# casgen cell: kit devices from magic::gencell, wired by hand on Metal1 to TopMetal1
+
+drc off
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# 0.2 um wires whose ends pass the end points by 0.15 um, enough to enclose a via there
+proc hwire {layer y x1 x2} {
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+}
+
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal3 track at y, dropping a Via2 onto the stripe or gate pad at each x
+proc track {y x1 x2 args} {
+    hwire metal3 $y $x1 $x2
+    foreach x $args {
+        cut via2 $x $y
+    }
+}
+
+# Metal4 riser with a Via3 at both ends
+proc riser {x y1 y2} {
+    vwire metal4 $x $y1 $y2
+    cut via3 $x $y1
+    cut via3 $x $y2
+}
+
+# Guard ring to a Metal3 track, on a ring side shared by two devices
+proc ringtie {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    cut via1 $x $y
+    cut via2 $x $y
+}
+
+# Kit device with its own guard ring, boundary corner at x y
+proc place {name device x y l w nf args} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::$device $name w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$args
+    set height [expr {$w / $nf + 1.18}]
+    if {$l < 0.2} {
+        set height [expr {$height + 0.4}]
+    }
+    set ::device($name) [list $x $y $l $height [expr {1.02 + $nf * ($l + 0.38)}] $nf]
+}
+
+proc right {name} {
+    lassign $::device($name) x y l height width
+    expr {$x + $width}
+}
+
+# Stripe k (0 is the left drain) and gate k of a placed device
+proc sd {name k} {
+    lassign $::device($name) x y l
+    expr {$x + 0.51 + $k * ($l + 0.38)}
+}
+
+proc gate {name k} {
+    lassign $::device($name) x y l
+    expr {$x + 0.51 + ($k + 0.5) * ($l + 0.38)}
+}
+
+proc bottom {name} {
+    expr {[lindex $::device($name) 1] + 0.37}
+}
+
+proc top {name} {
+    lassign $::device($name) x y l height
+    expr {$y + $height - 0.37}
+}
+
+# Metal1 bars from the lower gate pads of a dummy into its ring
+proc dummy {name} {
+    lassign $::device($name) x y l height width nf
+    for {set k 0} {$k < $nf} {incr k} {
+        set center [gate $name $k]
+        rect metal1 [expr {$center - 0.14}] $y [expr {$center + 0.14}] [expr {$y + 0.4}]
+    }
+}
+
+# Right-hand source stripe of a one-finger device to its ring, in Metal1
+proc sourcetie {name y} {
+    set x [sd $name 1]
+    rect metal1 [expr {$x - 0.1}] [expr {$y - 0.15}] [right $name] [expr {$y + 0.15}]
+}
+
+# The 0.13 um gate pads are below the Metal2 minimum area
+proc stub {name} {
+    set x [gate $name 0]
+    foreach y [list [bottom $name] [top $name]] {
+        rect metal2 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]
+    }
+}
+
+# Port label on a bare stretch of Metal3, clear of any via
+proc pin {name x y} {
+    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
+        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
+    label $name center metal3
+    port make
+}
+
+load casgen_parts
+
+# Floorplan
+# The 40 um units are single fingers, as in the schematic and in the users' unit
+# sinks. Two 20 um fingers carry about a quarter less current at the same gate voltage
+# in this kit's model, which would skew every copy of vbn.
+# Neighbouring guard rings overlap exactly, so each pitch is the device boundary.
+set npitch 5.4
+set ppitch 3.78
+set rowd 41.18
+set rowa 43.68
+set nudge {gate_to_polycont 0.42}
+
+# NMOS row, sinks on vbn interleaved with cascodes on vcn around M6
+set nrow {DN0 M14 M13 M7 M6 M10 M18 M19 DN1}
+set index 0
+foreach name $nrow {
+    place $name sg13_lv_nmos [expr {$index * $npitch}] 0 4 40 1
+    incr index
+}
+
+# PMOS unit row, then the PMOS switches and the vcp diode in the same well
+set index 0
+foreach name {DA0 M2 M5 M15 M16 DA1} {
+    place $name sg13_lv_pmos [expr {$index * $ppitch}] $rowa 1 20 2
+    incr index
+}
+place M1 sg13_lv_pmos [right DA1] $rowa 0.13 4 1 {*}$nudge
+place M4 sg13_lv_pmos [right M1] $rowa 0.13 4 1 {*}$nudge
+place M8 sg13_lv_pmos [right M4] $rowa 0.13 0.5 1 {*}$nudge
+place M11 sg13_lv_pmos [right M8] $rowa 1 3 1
+
+# Small NMOS on top of the NMOS row, sharing its ring
+place M3 sg13_lv_nmos 32.0 $rowd 4 6 1
+place M9 sg13_lv_nmos [right M3] $rowd 2 8 1
+place M12 sg13_lv_nmos [right M9] $rowd 0.13 1 1 {*}$nudge
+place M17 sg13_lv_nmos [right M12] $rowd 0.13 1 1 {*}$nudge
+
+# MIM pair beside the arrays, bottom plates abutting
+set capx [expr {[right DN1] + 1.2}]
+box [format %.3fum $capx] 0um [format %.3fum $capx] 0um
+magic::gencell sg13g2::cap_cmim C1 w 28 l 28
+box [format %.3fum $capx] 29.2um [format %.3fum $capx] 29.2um
+magic::gencell sg13g2::cap_cmim C2 w 28 l 28
+
+select top cell
+flatten -nolabels casgen
+load casgen
+
+# Dummies
+foreach name {DN0 DN1 DA0 DA1} {
+    dummy $name
+}
+
+# Small device fixes
+# One well over the switches, because the short M8 leaves a notch in it
+rect nwell [expr {[right DA1] - 0.46}] [expr {$rowa - 0.46}] [expr {[right M11] + 0.46}] [expr {$rowa + 6.04}]
+foreach name {M1 M4 M8 M12 M17} {
+    stub $name
+}
+# The 0.5 um stripes of M8 are too small for Metal2, so widen them sideways
+rect metal2 [expr {[sd M8 0] - 0.61}] [expr {$rowa + 0.82}] [sd M8 0] [expr {$rowa + 1.26}]
+rect metal2 [sd M8 1] [expr {$rowa + 0.82}] [expr {[sd M8 1] + 0.61}] [expr {$rowa + 1.26}]
+
+# Diodes, drain to upper gate pad in Metal1
+foreach name {M3 M11} {
+    set x [sd $name 0]
+    set y [top $name]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.5}] [expr {$y + 0.105}]
+}
+
+# vdd
+sourcetie M1 [expr {$rowa + 2.14}]
+sourcetie M4 [expr {$rowa + 2.14}]
+sourcetie M8 [expr {$rowa + 1.04}]
+sourcetie M11 [expr {$rowa + 1.14}]
+set y [expr {$rowa + 9.74}]
+track $y 0 [right DA1] [sd DA0 0] [sd DA0 1] [sd DA0 2] [sd M15 1] [sd DA1 0] [sd DA1 1] [sd DA1 2]
+for {set index 0} {$index <= 6} {incr index} {
+    ringtie [expr {$index * $ppitch}] $y
+}
+set vdd [list 2.58 $y]
+
+# vss
+sourcetie M3 [expr {$rowd + 2.64}]
+set y 2.0
+track $y 0 [right DN1] [sd DN0 0] [sd DN0 1] [sd M14 0] [sd M7 0] [sd M10 1] [sd M19 1] [sd DN1 0] [sd DN1 1]
+for {set index 0} {$index <= [llength $nrow]} {incr index} {
+    ringtie [expr {$index * $npitch}] $y
+}
+set vss [list 2.7 $y]
+
+# Stack midpoints, each across one shared ring
+foreach {left right} [list [sd M14 1] [sd M13 0] [sd M7 1] [sd M6 0] [sd M18 1] [sd M19 0]] {
+    track 4.0 $left $right $left $right
+}
+
+# vbn
+set y [top M7]
+set gates {}
+foreach name {M14 M7 M10 M19} {
+    lappend gates [gate $name 0]
+}
+track $y [gate M14 0] [expr {$capx - 0.7}] {*}$gates
+set x [sd M10 0]
+vwire metal3 $x 39.0 $y
+cut via2 $x 39.0
+track [expr {$rowd + 1.64}] 39.5 [sd M9 1] [sd M9 1]
+riser 39.5 [expr {$rowd + 1.64}] $y
+set vbn [list [gate M13 0] $y]
+
+# vbn onto the MIM bottom plates
+rect metal4 [expr {$capx - 0.9}] [expr {$y - 0.2}] [expr {$capx - 0.5}] [expr {$y + 0.2}]
+rect metal5 [expr {$capx - 0.9}] [expr {$y - 0.2}] [expr {$capx + 0.1}] [expr {$y + 0.2}]
+cut via3 [expr {$capx - 0.7}] $y
+cut via4 [expr {$capx - 0.7}] $y
+
+# vcn
+set y [bottom M6]
+track $y 5.5 [gate M18 0] [gate M13 0] [gate M6 0] [gate M18 0]
+set x [gate M3 0]
+set yb [bottom M3]
+rect metal3 [expr {$x - 0.1}] [expr {$yb - 0.4}] [expr {$x + 0.1}] [expr {$yb + 0.4}]
+cut via2 $x $yb
+riser $x $y $yb
+set ya [expr {$rowa + 6.14}]
+track $ya [sd M2 0] [sd M2 2] [sd M2 0] [sd M2 2]
+riser 5.5 $y $ya
+set vcn [list [gate M7 0] $y]
+
+# vpg
+set y [top M2]
+track $y [gate M2 0] [gate M5 1] [gate M2 0] [gate M2 1] [gate M5 0] [gate M5 1]
+set vpg [list 7.5 $y]
+
+# nsource1 and nsource2
+track [expr {$rowa + 2.14}] [sd M2 1] [sd M1 0] [sd M2 1] [sd M1 0]
+track [expr {$rowa + 2.74}] [sd M5 1] [sd M4 0] [sd M5 1] [sd M4 0]
+
+# pmid
+track [expr {$rowa + 8.54}] [sd M15 0] [sd M16 1] [sd M15 0] [sd M15 2] [sd M16 1]
+
+# off
+set y [bottom M1]
+track $y [gate M1 0] [gate M8 0] [gate M1 0] [gate M4 0] [gate M8 0]
+set off [list 24.2 $y]
+
+# fdrain
+set y [expr {$rowa + 1.04}]
+track $y [sd M8 0] [sd M9 0] [sd M8 0] [sd M9 0]
+
+# ntop
+set x [expr {$capx - 1.6}]
+set yb 36.0
+set ya [expr {$rowa + 7.34}]
+track $yb [sd M6 1] $x [sd M6 1]
+track $ya [sd M5 0] $x [sd M5 0] [sd M5 2]
+riser $x $yb $ya
+set ntop [list [expr {[sd M6 1] + 2.0}] $yb]
+
+# ntop onto the MIM top plates, through a Metal5 island
+set y 46.0
+cut via4 $x $y
+rect metal5 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$capx + 1.5}] [expr {$y + 0.9}]
+# The plates are 1.6 um apart, short of the TopMetal1 space, so join them edge to edge
+rect metal6 [expr {$capx + 0.8}] 28.0 [expr {$capx + 28.4}] 30.4
+
+# vcp
+set y [top M16]
+track $y [gate M16 0] [gate M16 1] [gate M16 0] [gate M16 1]
+set ya [expr {$rowa + 1.54}]
+set x [expr {[sd M16 1] - 0.01}]
+riser $x $ya $y
+set yd [expr {$rowd + 1.29}]
+track $ya $x [sd M12 0] [sd M11 0]
+vwire metal3 [sd M12 0] $yd $ya
+cut via2 [sd M12 0] $yd
+set vcp [list 30.0 $ya]
+
+# vbp
+set y [bottom M15]
+track $y [gate M15 0] 14.3 [gate M15 0] [gate M15 1]
+set ya [expr {$rowa + 3.34}]
+riser 14.3 $y $ya
+track $ya 14.3 [sd M17 0] [sd M16 0] [sd M16 2]
+vwire metal3 [sd M17 0] $yd $ya
+cut via2 [sd M17 0] $yd
+set vbp [list 30.0 $ya]
+
+# pfeed1 and pfeed2, from the switches down to the cascode drains
+foreach {switch drain y} [list M12 [sd M13 1] 8.0 M17 [sd M18 0] 10.0] {
+    set x [sd $switch 1]
+    rect metal3 [expr {$x - 0.1}] [expr {$yd - 0.4}] [expr {$x + 0.1}] [expr {$yd + 0.4}]
+    cut via2 $x $yd
+    track $y $drain $x $drain
+    riser $x $y $yd
+}
+
+# on
+set y [bottom M12]
+track $y [gate M12 0] [gate M17 0] [gate M12 0] [gate M17 0]
+set on [list [expr {([gate M12 0] + [gate M17 0]) / 2}] $y]
+
+# nshift
+set x [gate M9 0]
+set y [top M9]
+rect metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 1.0}] [expr {$y + 0.1}]
+cut via2 $x $y
+set nshift [list [expr {$x + 0.6}] $y]
+
+# Ports in schematic order
+foreach name {vdd vss on off vpg vbn vcn vbp vcp ntop nshift} {
+    pin $name {*}[set $name]
+}
+
+select top cell
+gds write casgen
+quit -noprompt
