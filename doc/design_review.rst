@@ -89,7 +89,59 @@ reading of the plan and were worked through with the first transistor cut.
      - serious
      - A script that measures both rules on every drawn cell, with a short test for each, comes
        with the drawn core, and the arrays get tie rows inside before drawing.
-     - not built yet; listed in signoff/pending until the core is drawn
+     - ``scripts/layout_rules.py``, run as a command bench of each drawn cell's configuration, with
+       its tests in ``tests/test_layout_rules.py``
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut met every transistor row on the schematic at the three corners. A second reading of it
+found four faults, each shown with a failing case. None of the fixes eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The regenerating stack's cascode had its drain on vbn, 0.144 V at fast_hot, and ran in
+       triode there. The delivered currents sat about 10 % above the monitor (13.57 against
+       12.35 uA), and twelve fixed-seed samples of the function bench at fast_hot put the mean plus
+       three sigma at 14.04 uA, over the function row's 14 uA before any extraction.
+     - serious
+     - An NMOS follower lifts the stack's top one VGS above vbn, so the cascode saturates at every
+       corner. Two MIM capacitors from ntop to vbn compensate the loop that the follower closes, and
+       R was recentred for equal margin at both extreme corners.
+     - loop bench and its phase-margin row at the three corners; the reference, function and
+       class-AB rows with 20 fixed-seed samples at slow_cold and fast_hot; the function bench's
+       printed deviation from the monitor; ``make crossings``
+   * - F2
+     - vcn carried about 37 pF of gate oxide, 22 pF of it in the nine-unit series diode, and settled
+       last. Wake was 413 to 510 ns, and at fast_hot the delivered currents overshot by about 22 %
+       some 200 ns after enable.
+     - serious for the stretch row
+     - The vcn and vcp diodes are one device each, sized on the compliance rows. The attempts at the
+       300 ns stretch row are in the design notes, and the row stays listed where it is missed.
+     - wake bench, which prints each line's settling time and the peak delivered current over its
+       final value; the compliance rows
+   * - F3
+     - A single 40 um finger with substrate ties only at its ends has its middle 20.21 um from a
+       tie, over the 20 um of LU.b.
+     - serious for layout
+     - Every long unit is drawn with its own guard ring, whose sides run along the finger.
+     - ``scripts/layout_rules.py`` on every drawn cell, with its tie-distance row in each cell's
+       configuration and short tests of shapes just inside and just outside the rule
+   * - F4
+     - Figures disagreed between documents: the excess at fast_hot was 13 % in one design note and
+       10 % in another, and bmr's schematic note gave currents from an older run.
+     - minor
+     - Every figure in the documents names the run that made it, and the schematic notes carry no
+       simulated figures.
+     - reading the documents at each change
 
 Changes since the review
 ------------------------

@@ -259,7 +259,8 @@ def bench_powerdown(folder):
     rises, falls = enable_edges(time, column(columns, "en"), vdd)
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
         raise MeasureError("expected one enable rise followed by one fall")
-    live_finals(time, delivered(columns), rises[0], falls[0])
+    en = column(columns, "en")
+    live_finals(time, delivered(columns), rises[0], edge_start(time, en, falls[0], vdd))
     check_off(columns, time, falls[0], time[-1], vdd)
     begin = time[-1] - (time[-1] - falls[0]) / 5
     supply = mean_over(time, column(columns, "i_vdd"), begin, time[-1]) * 1e9

@@ -279,3 +279,25 @@ def test_function_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsys
     assert measure.main(["function"]) == 0
     printed = capsys.readouterr().out
     assert "sink_ua = 10" in printed.replace("10.0", "10")
+
+
+def test_powerdown_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-6, 100001)
+    vdd = 1.2
+    rise, fall = 1e-6, 5e-6
+    en = (np.clip((time - rise) / 10e-9, 0, 1) - np.clip((time - fall) / 10e-9, 0, 1)) * vdd
+    on = en > 0.5 * vdd
+    columns = {"time": time, "vdd": np.full_like(time, vdd), "en": en}
+    for name, nominal in measure.NOMINAL_UA.items():
+        columns[f"i_{name}"] = np.where(on, nominal * 1e-6, 0.0)
+    kick = (time > fall + 1e-9) & (time < fall + 5e-9)
+    columns["i_iref"] = np.where(kick, 1.03 * columns["i_iref"], columns["i_iref"])
+    for line in ("vbn", "vcn", "vabn"):
+        columns[line] = np.where(on, 0.3, 0.0)
+    for line in ("vbp", "vcp", "vabp"):
+        columns[line] = np.where(on, vdd - 0.3, vdd)
+    columns["i_vdd"] = np.where(on, 60e-6, 40e-9)
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["powerdown"]) == 0
+    assert capsys.readouterr().out.strip() == "idd_na = 40"

@@ -24,13 +24,48 @@ changes the plan: P-side lines now wake after vbn and vcn, and vng feeds only th
 
 ## Regenerating cascode in triode at fast_hot
 
-At fast_hot vbn is only 0.144 V, so the cascode of the regenerating stack, whose drain is vbn, runs
-in triode with about 30 mV across it. Its source then sits at 0.113 V while a user's sink settles at
-0.187 V, and the delivered current is 8 % above the regenerated one (schematic, casgen second cut).
-Together with the PMOS copy error (+4 % at fast_hot) the delivered currents are 13 % above the
-reference at fast_hot and 4 % above it at tt. This is within the 7 to 14 uA of the function rows while
-the reference stays near 10 uA, but it leaves little room. A level shift between the regenerating
-stack and vbn would remove it.
+At fast_hot vbn is only 0.144 V, and in the second cut the cascode of the regenerating stack had its
+drain on vbn, so it ran in triode with about 30 mV across it. Its source sat at 0.113 V while a user's
+sink settled at 0.187 V, and the delivered currents came out 10 % above the monitor (13.57 against
+12.35 uA, schematic, `signoff run` of the second cut). Twelve fixed-seed samples of the function bench
+at fast_hot gave 13.29 to 13.87 uA with a sigma of 0.16 uA, so the mean plus three sigma (14.04 uA)
+missed the function row with nothing left for extraction.
+
+The stack's top (ntop) now sits one follower VGS above vbn. An NMOS follower (8u/2u, gate on ntop,
+source on vbn) drives the vbn diode, which is one unit, so the cascode stays saturated at every
+corner. The delivered currents now sit within 1.6 % of the monitor at the three corners and at
+every crossing (function bench, `make crossings`, schematic).
+
+## Stability of the level-shift loop
+
+The follower closes a loop from ntop through vbn and the stack's bottom device back to ntop. Without
+compensation the loop bench, which breaks it at the follower's gate, gave a phase margin of about
+-10 degrees (schematic, tt). A 0.3 pF capacitor from ntop to vbn raised it only to 23 to 31 degrees,
+and 1 pF from ntop to vss to 11 to 14 degrees, because the second pole at vbn is set by the follower
+load and the large gate area there. Two MIM capacitors of 28 um by 28 um (about 1.2 pF each, the
+largest that the layout generator draws) from ntop to vbn give 58 to 62 degrees with crossover at 2.5
+to 4.3 MHz over the three corners and the crossings (`make crossings`, schematic). The loop bench
+keeps this as the row shift_loop_phase_margin (at least 45 degrees).
+
+## Slow wake of vcn
+
+In the second cut vcn carried about 37 pF of gate oxide, 22 pF of it in the nine-unit series diode
+that set it. vcn was the last line to settle (wake 413 to 510 ns over the corners), and at fast_hot
+vbn settled first, so the sink and source currents overshot by about 22 % some 200 ns after enable
+(schematic, wake bench of the second cut). The attempts at the 300 ns stretch row, all schematic wake
+bench runs at the three corners:
+
+| Attempt | Result |
+|---|---|
+| nine-unit diode kept, with the follower and a 0.3 pF loop capacitor | 1488 ns at slow_cold, the loop slowed vbn |
+| 20 um MIM loop capacitor with a 10 uA follower load | 800 to 1100 ns, vbn rang before it settled |
+| 10 um wide follower load | 450 to 550 ns, slow recovery of vbn after the first overshoot |
+| vcn and vcp diodes as one device each (NMOS 6u/4u, PMOS 3u/1u), one-unit follower load, two 28 um MIM capacitors | met at fast_hot and tt, missed at slow_cold (see the results in the README) |
+
+The single-device diodes set only the margin of the unit sink and source, so they need no matching,
+and their ratio was set from one compliance sweep over the three corners. They take about 22 pF off
+vcn. What is left at slow_cold is the slowest delivered current, limited by the gates of the users'
+own unit devices on vbn and vcn, and the stretch row stays listed as missed.
 
 ## Reference pair in moderate inversion
 
@@ -41,14 +76,25 @@ loop --corner tt`). R was therefore sized by sweeping it in simulation. K = 4 sa
 ends of the reference row (7.8 uA at slow_cold, 13.5 uA at fast_hot, schematic block runs), and the
 fast_hot to tt ratio falls only slowly with K (1.30 at K = 4, 1.27 at K = 10), so K = 10 was taken.
 
-## Reference centred on the delivered current
+## Reference centred for mismatch at both corners
 
-The plan centred the monitor current at 10.0 to 10.4 uA. The delivered currents sit 3 % above the
-monitor at tt and 10 % above it at fast_hot (see the regenerating cascode above), and with the
-monitor at 10.16 uA the function row failed at fast_hot with 14.13 uA (schematic, `signoff run`).
-The resistor was lengthened from 690 um to 715 um, which puts the monitor at 9.74 uA and the
-delivered currents at 10.07 uA at tt, and the fast_hot function figure at 13.58 uA. The reference row
-keeps its margin at slow_cold (7.98 uA).
+With the delivered currents 10 % above the monitor at fast_hot, R had first been lengthened from 690
+to 715 um to pull the fast_hot function figure under 14 uA. After the level shift the excess is gone,
+so R was shortened again to centre the mean plus and minus three sigma between 7 and 14 uA at both
+extreme corners. It is now ten series rsil segments of 0.5 um by 69 um, which the layout folds into
+equal strips.
+
+With 20 fixed-seed samples (`signoff sim signoff/biasgen.toml BENCH --corner CORNER --samples 20`, bmr
+extracted, the other cells schematic) the margins are:
+
+| Figure | slow_cold, mean - 3 sigma | fast_hot, mean + 3 sigma |
+|---|---|---|
+| reference (uA) | 7.77 | 12.94 |
+| function, sink (uA) | 7.67 | 13.15 |
+| function, source (uA) | 7.52 | 13.36 |
+| class-AB quiescent ratio | 0.775 | 1.169 |
+
+The source current is the tighter line, with 0.52 uA left at slow_cold and 0.64 uA at fast_hot.
 
 ## Mismatched cut switches between cells
 
@@ -177,3 +223,30 @@ The compliance deck first read vdd into a vector after its operating point and u
 both DC sweeps. The first sweep makes a new plot, where that vector no longer exists, so the second
 sweep stopped with a syntax error. The limit is now kept in a control variable (`set`), which
 survives a change of plot.
+
+## Enable edge in the function window
+
+With bmr extracted, the function bench printed nothing at fast_hot. The monitor current was flat at
+12.58 uA over each enabled window but rose by 1.5 % in the last sample, where en had already started
+to fall and its edge coupled into the monitor through the wiring capacitance, so the flatness test of
+the window failed (`signoff sim signoff/biasgen.toml function --corner fast_hot`). The enabled window
+now ends at the last sample where en is still at 99 % of vdd, and a test with a 3 % kick on the
+falling edge keeps this.
+
+## Layout
+
+The drawn cells met these failures on the way to a clean DRC, LVS and extraction:
+
+| Cell | Failure | Cause | Fix |
+|---|---|---|---|
+| bmr | LVS found open gates on the long units | the generator's `botc 0` moved the gate contacts off the lower pad | both gate contacts kept, lower pads extended on Metal2 |
+| bmr | Metal2 minimum area on the resistor ends | rsil with `vias 1` draws 0.104 um2 Metal2 pads | `vias 0`, with Via1 and Metal2 drawn in the script |
+| bmr | EXTB.c, 0.23 um against 0.31 um | the rsil block layer sat too close to the neighbouring active | `res_diff_spacing 0.6` and `end_spacing 0.6` on the resistor |
+| casgen | sink output resistance 6.0 to 7.1 MOhm extracted against 9.3 MOhm on the schematic, and the unit sink at 13.6 uA against 10.0 uA at tt | each 40u/4u unit was first drawn as two 20 um fingers, which LVS merges but the extracted netlist simulates as two 20u/4u devices, and the model does not scale those like one 40u/4u (a small deck gave 10.0 against 13.6 uA at the same bias) | every unit is one 40 um finger, as on the schematic, with its own guard ring along both sides for LU.b |
+| casgen | port labels moved from Metal3 to Via2 | the labels sat on a via | each port is labelled on a bare stretch of Metal3 |
+| all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
+
+A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
+20 um of LU.b. Every long unit therefore has its own guard ring, whose sides run along the finger, and
+the largest distance to a tie is 2.56 um in every cell (`scripts/layout_rules.py`, each cell's
+`signoff run`).
