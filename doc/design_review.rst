@@ -146,8 +146,8 @@ found four faults, each shown with a failing case. None of the fixes eased a lim
 Changes since the review
 ------------------------
 
-Two changes to the plan came out of the first transistor cut. Neither has had the independent review
-that the plan had, and both stand in ``signoff/pending`` until it is done.
+Two changes to the plan came out of the first transistor cut, and a third out of finding F1. None has
+had the independent review that the plan had, and all stand in ``signoff/pending`` until it is done.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,8 @@ that the plan had, and both stand in ``signoff/pending`` until it is done.
    * - C1
      - A W=10u L=1u NMOS unit cascode sink reached only 3.4 MOhm at 0.6 V at fast_hot against
        5 MOhm, because the LV NMOS Early voltage at 10 uA is only 1.5 to 2.5 V.
-     - The NMOS unit is W=40u L=4u (7.4 MOhm at fast_hot in the whole macro).
+     - The NMOS unit is W=40u L=4u (7.89 MOhm at fast_hot, casgen extracted, ``signoff run
+       signoff/biasgen.toml``).
      - compliance bench, sink_output_resistance row
    * - C2
      - Plain NMOS copies on vng, with their drains at vcp and vbp, delivered 19 % too much source
@@ -168,3 +169,8 @@ that the plan had, and both stand in ``signoff/pending`` until it is done.
      - The P-side legs of casgen and abgen are fed by NMOS unit cascode sinks on vbn and vcn. The
        P-side lines now wake after vbn and vcn.
      - function and wake benches
+   * - C3
+     - The regenerating stack's cascode ran in triode at fast_hot with its drain on vbn (finding F1).
+     - An NMOS follower between the stack's top and vbn, with two MIM capacitors compensating the
+       loop that it closes.
+     - loop bench and its phase-margin row, function bench

@@ -4,7 +4,7 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in about half a microsecond.
+clamping every line to its off rail, and wakes it again in 175 to 372 ns over the corners.
 
 ```
             en ──► pdctl ──► clamps on every line, cuts in every branch
@@ -48,35 +48,54 @@ when both sides of the translinear loop see the same body effect.
 
 ## Results
 
-All figures come from `signoff run signoff/biasgen.toml` on the schematic netlists (no layout is drawn
-yet), at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C,
-worst-case resistors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors). Mismatch rows use 20
-fixed-seed samples at tt.
+The figures below come from `signoff run signoff/biasgen.toml` at the three corners of the
+specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors) and fast_hot (ff,
+1.32 V, 85 C, best-case resistors). The drawn core (bmr, startup and casgen) is simulated from its
+extracted layout with wiring capacitance, and pdctl and abgen from their schematics. Mismatch rows use
+20 fixed-seed samples.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 9.74 | 7.98 | 12.35 | met |
-| reference_mismatch (uA, mean -3 sigma to +3 sigma, 20 samples) | 7 to 14 | 9.35 to 10.15 | | | met |
-| reference_loop_gain | at most 0.8 | 0.370 | 0.374 | 0.366 | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 465 | 441 | 445 | met |
-| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07 | 8.19 | 13.57 | met |
-| wake_time (ns) | at most 1000 | 453 | 413 | 510 | met |
-| wake_time_target (ns, stretch) | at most 300 | 453 | 413 | 510 | missed |
-| powerdown_current (nA) | at most 100 | | | 25.2 | met |
-| supply_current (uA) | at most 200 | 79.5 | | | met |
-| sink_compliance (%) | at most 2 | 0.59 | 0.49 | 1.29 | met |
-| source_compliance (%) | at most 2 | 0.58 | 0.36 | 1.51 | met |
-| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.60, 0.62 | | | met |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 8.93 | 10.21 | 7.41 | met |
-| classab_quiescent | 0.7 to 1.4 | 0.992 | 0.866 | 1.092 | met |
-| classab_quiescent_mismatch (mean -3 sigma to +3 sigma) | 0.7 to 1.4 | 0.923 to 1.062 | | | met |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.938 | 0.831 | 1.011 | met |
-| model_agreement (%) | at most 3 | | | | not built |
+| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| reference_current (uA) | 7 to 14 | 10.12 | 8.32 | 12.80 | core extracted | met |
+| reference_mismatch (uA, mean -3 sigma to +3 sigma) | 7 to 14 | 9.71 to 10.47 | 7.90 to 8.67 | 12.36 to 13.16 | core extracted | met |
+| reference_loop_gain | at most 0.8 | 0.372 | 0.376 | 0.369 | core extracted | met |
+| shift_loop_phase_margin (degrees) | at least 45 | 60.6 | 62.3 | 58.5 | core extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 485 | 470 | 449 | core extracted | met |
+| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.18 | 8.22 | 13.00 | core extracted | met |
+| function sink over mismatch (uA, mean -3 sigma to +3 sigma) | 7 to 14 | | 7.67 to 8.73 | 12.39 to 13.48 | core extracted | met |
+| function source over mismatch (uA, mean -3 sigma to +3 sigma) | 7 to 14 | | 7.43 to 8.83 | 12.16 to 13.63 | core extracted | met |
+| wake_time (ns) | at most 1000 | 301 | 372 | 175 | core extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 301 | 372 | 175 | core extracted | missed |
+| powerdown_current (nA) | at most 100 | | | 28.0 | core extracted | met |
+| supply_current (uA) | at most 200 | 92.0 | | | core extracted | met |
+| sink_compliance (%) | at most 2 | 0.65 | 0.46 | 1.38 | core extracted | met |
+| source_compliance (%) | at most 2 | 0.59 | 0.34 | 1.41 | core extracted | met |
+| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.67, 0.61 | | | core extracted | met |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 9.18 | 10.70 | 7.89 | core extracted | met |
+| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.090 | core extracted | met |
+| classab_quiescent_mismatch (mean -3 sigma to +3 sigma) | 0.7 to 1.4 | 0.922 to 1.079 | 0.788 to 0.961 | 1.030 to 1.170 | core extracted | met |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.826 | 1.006 | core extracted | met |
+| model_agreement (%) | at most 3 | | | | | not built |
 
-The model agreement row has no figure yet, because the Verilog-A model is not built. The wake-up
-stretch goal of 300 ns is missed. Both are listed in `signoff/pending`, with the layout, the planted
-faults and the datasheet that are not built yet, so the run ends with `SIGNOFF OPEN`. The macro draws
-79.5 uA at tt, of which casgen takes about 41 uA and the class-AB generator about 21 uA (schematic block runs).
+The delivered currents stay within 1.6 % of the monitor at every corner, and the peak delivered
+current after enable is at most 11 % over its final value (the function and wake benches print
+both). The model agreement row has no figure yet, because the Verilog-A model is not built. The
+wake-up stretch goal of 300 ns is missed at tt and slow_cold, where the class-AB line vabp settles
+last. Both are listed in `signoff/pending`, with the planted faults and the datasheet that are not
+built yet, so the run ends with `SIGNOFF OPEN`.
+
+Each drawn cell has its own configuration, whose run passes DRC, LVS and extraction, its own row on
+the extracted cell at the three corners, and the project's measurement of LU.b and of the spacing
+beside wide metal (`scripts/layout_rules.py`).
+
+| Cell | Area (um2) | Row on the extracted cell | tt | slow_cold | fast_hot | Largest distance to a substrate tie (um) | Run |
+|---|---|---|---|---|---|---|---|
+| bmr | 5714 | reference_current (uA) | 10.12 | 8.32 | 12.80 | 2.56 | `signoff run signoff/bmr.toml` |
+| startup | 278 | startup (ns) | 486 | 470 | 451 | 2.56 | `signoff run signoff/startup.toml` |
+| casgen | 4655 | sink_output_resistance (MOhm) | 9.31 | 10.86 | 7.99 | 2.56 | `signoff run signoff/casgen.toml` |
+
+The plots in `doc/` (`layout_bmr.png`, `layout_startup.png`, `layout_casgen.png`) are made from the
+GDS by `make pictures`.
 
 ## Building and checking
 

@@ -52,20 +52,22 @@ keeps this as the row shift_loop_phase_margin (at least 45 degrees).
 In the second cut vcn carried about 37 pF of gate oxide, 22 pF of it in the nine-unit series diode
 that set it. vcn was the last line to settle (wake 413 to 510 ns over the corners), and at fast_hot
 vbn settled first, so the sink and source currents overshot by about 22 % some 200 ns after enable
-(schematic, wake bench of the second cut). The attempts at the 300 ns stretch row, all schematic wake
-bench runs at the three corners:
+(schematic, wake bench of the second cut). The attempts at the 300 ns stretch row were wake bench
+runs at the three corners, on the schematic except the last, which has the core extracted:
 
 | Attempt | Result |
 |---|---|
 | nine-unit diode kept, with the follower and a 0.3 pF loop capacitor | 1488 ns at slow_cold, the loop slowed vbn |
 | 20 um MIM loop capacitor with a 10 uA follower load | 800 to 1100 ns, vbn rang before it settled |
 | 10 um wide follower load | 450 to 550 ns, slow recovery of vbn after the first overshoot |
-| vcn and vcp diodes as one device each (NMOS 6u/4u, PMOS 3u/1u), one-unit follower load, two 28 um MIM capacitors | met at fast_hot and tt, missed at slow_cold (see the results in the README) |
+| vcn and vcp diodes as one device each (NMOS 6u/4u, PMOS 3u/1u), one-unit follower load, two 28 um MIM capacitors | 175 to 372 ns, met at fast_hot only |
 
 The single-device diodes set only the margin of the unit sink and source, so they need no matching,
 and their ratio was set from one compliance sweep over the three corners. They take about 22 pF off
-vcn. What is left at slow_cold is the slowest delivered current, limited by the gates of the users'
-own unit devices on vbn and vcn, and the stretch row stays listed as missed.
+vcn, and vcn now settles in 170 to 234 ns. The last current is now the class-AB test stage, whose
+vabp line settles in 345 ns at slow_cold, so wake is 301 ns at tt, 372 ns at slow_cold and 175 ns at
+fast_hot, and the peak delivered current is at most 11 % over its final value (`signoff run
+signoff/biasgen.toml`, core extracted). The stretch row stays listed as missed.
 
 ## Reference pair in moderate inversion
 
@@ -79,22 +81,44 @@ fast_hot to tt ratio falls only slowly with K (1.30 at K = 4, 1.27 at K = 10), s
 ## Reference centred for mismatch at both corners
 
 With the delivered currents 10 % above the monitor at fast_hot, R had first been lengthened from 690
-to 715 um to pull the fast_hot function figure under 14 uA. After the level shift the excess is gone,
+to 715 um to pull the fast_hot function figure under 14 uA. After the level shift the excess was gone,
 so R was shortened again to centre the mean plus and minus three sigma between 7 and 14 uA at both
-extreme corners. It is now ten series rsil segments of 0.5 um by 69 um, which the layout folds into
-equal strips.
+extreme corners. It is ten series rsil segments of 0.5 um by 68 um, which the layout folds into equal
+strips. With 69 um segments the source current kept 0.30 uA at slow_cold against 0.60 uA at fast_hot,
+and 68 um evens them out.
 
-With 20 fixed-seed samples (`signoff sim signoff/biasgen.toml BENCH --corner CORNER --samples 20`, bmr
-extracted, the other cells schematic) the margins are:
+The margins from 20 fixed-seed samples (`signoff run signoff/biasgen.toml`, core extracted, pdctl and
+abgen schematic) are:
 
 | Figure | slow_cold, mean - 3 sigma | fast_hot, mean + 3 sigma |
 |---|---|---|
-| reference (uA) | 7.77 | 12.94 |
-| function, sink (uA) | 7.67 | 13.15 |
-| function, source (uA) | 7.52 | 13.36 |
-| class-AB quiescent ratio | 0.775 | 1.169 |
+| reference (uA) | 7.90 | 13.16 |
+| function, sink (uA) | 7.67 | 13.48 |
+| function, source (uA) | 7.43 | 13.63 |
+| class-AB quiescent ratio | 0.788 | 1.170 |
 
-The source current is the tighter line, with 0.52 uA left at slow_cold and 0.64 uA at fast_hot.
+The source current is the tighter line, with 0.43 uA left at slow_cold and 0.37 uA at fast_hot.
+
+## Crossings of the ranges
+
+The corners of the specification pair the slow process with the cold end and the low supply, and the
+fast process with the hot end and the high supply. `make crossings` runs each block's shortest bench
+once at the crossings of those ranges, on the schematic netlists of every cell, with the limits of the
+matching rows. Every bench worked at every crossing and every figure is within its row's limit:
+
+| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 10.12 | 60.6, 3.27 | 485 | 10.18, 10.18 | +0.5, +0.6 | -0.7 | 0.65, 0.59 | 9.18 | 0.988 |
+| ss, -40 C, 1.14 V, best-case rsil | 11.59 | 60.8, 4.36 | 459 | 11.43, 11.41 | -1.4, -1.6 | -0.4 | 0.46, 0.42 | 7.95 | 0.840 |
+| ff, 85 C, 1.14 V, worst-case rsil | 8.94 | 61.1, 2.49 | 423 | 9.06, 9.07 | +1.4, +1.5 | 24.5 | 0.92, 0.78 | 10.44 | 1.074 |
+| ss, -40 C, 1.32 V | 10.21 | 60.5, 4.09 | 523 | 10.19, 10.19 | -0.2, -0.2 | 0.6 | 0.56, 0.42 | 8.82 | 0.945 |
+| sf, 27 C, 1.2 V | 10.11 | 60.8, 3.24 | 473 | 10.14, 10.14 | +0.2, +0.2 | -0.1 | 0.67, 0.57 | 9.06 | 0.973 |
+| fs, 27 C, 1.2 V | 10.12 | 60.4, 3.29 | 491 | 10.20, 10.20 | +0.8, +0.8 | -3.4 | 0.63, 0.60 | 9.32 | 1.003 |
+
+The power-down figures near zero are the mean supply current over the last fifth of the power-down
+window, where the leakage is below the bench's numerical noise, so small negative values appear. The
+mismatch at the extreme corners is kept as rows of the project's own configuration (see the entry on
+centring R above).
 
 ## Mismatched cut switches between cells
 
