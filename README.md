@@ -99,17 +99,20 @@ GDS by `make pictures`.
 
 ## Building and checking
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off command, which is installed on the design machines.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout with
+its Python module, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command,
+which is installed on the design machines.
 `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells into `build/xschem/` |
+| `make` | netlists the xschem cells into `build/xschem/` and draws the layouts into `build/layout/` |
 | `make sim` | builds, then prints every bench's figures at tt |
 | `make test` | the Python tests, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make branches` | a record of every device's power-down current at fast_hot |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, once, outside CI |
+| `make pictures` | the layout plots in `doc/` from the drawn cells |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 
@@ -120,7 +123,11 @@ CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 | `xschem/` | leaf cells (bmr, startup, casgen, abgen, pdctl), each with the script that types it out |
 | `spice/biasgen.sp` | top level, with estimated wire loads on the nets between cells |
 | `benches/` | ngspice decks, one for each figure group, and the bench loads in `benches/loads/` |
+| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen) |
 | `scripts/measure.py` | the measurements that a `.meas` cannot make, run after each deck |
-| `tests/` | tests of the measurements, their cases, and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `scripts/layout_rules.py` | LU.b and the spacing beside wide metal, measured on a drawn cell's GDS |
+| `scripts/layout_png.py` | the layout plots in `doc/` |
+| `tests/` | tests of the measurements and of the layout rules, their cases, and the planted faults |
+| `signoff/` | the sign-off configurations (the whole macro and each drawn cell), the locked limits and the pending list |
+| `crossings/` | the configuration of the one-off runs at the crossings of the ranges |
+| `doc/` | design notes, the design review table and the layout plots |

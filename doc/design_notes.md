@@ -170,29 +170,33 @@ abgen       xm16                4.24
 abgen       xm17                4.24
 pdctl       xm1                 3.50
 pdctl       xm4                 2.66
+pdctl       xm6                 2.60
+casgen      xm9                 2.48
+casgen      xm8                 2.47
 pdctl       xm8                 2.19
 pdctl       xm7                 2.17
-pdctl       xm6                 2.12
 pdctl       xm5                 2.11
 pdctl       xm13                2.04
 pdctl       xm3                 2.04
+casgen      xm6                 1.98
+casgen      xm7                 1.98
 pdctl       xm11                1.95
 pdctl       xm10                1.92
 pdctl       xm2                 1.87
-casgen      xm27                1.86
-casgen      xm22                1.86
-casgen      xm28                1.86
-casgen      xm23                1.86
-casgen      xm29                1.86
-casgen      xm24                1.86
+casgen      xm17                1.86
+casgen      xm12                1.86
+casgen      xm18                1.86
+casgen      xm13                1.86
+casgen      xm19                1.86
+casgen      xm14                1.86
 bmr         xm4                 1.64
 abgen       xm2                 1.64
 casgen      xm2                 1.64
-casgen      xm13                1.64
+casgen      xm5                 1.64
 bmr         xms4                1.64
 abgen       xm1                 1.64
-casgen      xm12                1.64
 casgen      xm1                 1.64
+casgen      xm4                 1.64
 bmr         xm5                 1.64
 bmr         xms5                1.63
 bmr         xm2j                0.43
@@ -207,7 +211,7 @@ bmr         xm2b                0.43
 bmr         xm2a                0.43
 startup     xm5                 0.19
 startup     xm6                 0.19
-supply                         29.18
+supply                         31.66
 ```
 
 ## Operating point with the macro off at -40 C
