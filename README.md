@@ -114,7 +114,9 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make crossings` | each block's shortest bench at the crossings of the ranges, once, outside CI |
 | `make pictures` | the layout plots in `doc/` from the drawn cells |
 
-CI runs `.ci/run`, which installs what the checks use and calls `make test`.
+CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
+empty HOME it took 274 s on an 8-core design machine, of which the whole macro's `signoff run` took
+about 4 minutes.
 
 ## Layout of the repository
 
