@@ -91,8 +91,8 @@ beside wide metal (`scripts/layout_rules.py`).
 | Cell | Area (um2) | Row on the extracted cell | tt | slow_cold | fast_hot | Largest distance to a substrate tie (um) | Run |
 |---|---|---|---|---|---|---|---|
 | bmr | 5714 | reference_current (uA) | 10.12 | 8.32 | 12.80 | 2.56 | `signoff run signoff/bmr.toml` |
-| startup | 278 | startup (ns) | 486 | 470 | 451 | 2.56 | `signoff run signoff/startup.toml` |
-| casgen | 4655 | sink_output_resistance (MOhm) | 9.31 | 10.86 | 7.99 | 2.56 | `signoff run signoff/casgen.toml` |
+| startup | 278 | startup (ns) | 485 | 470 | 450 | 2.56 | `signoff run signoff/startup.toml` |
+| casgen | 4655 | sink_output_resistance (MOhm) | 9.18 | 10.70 | 7.89 | 2.56 | `signoff run signoff/casgen.toml` |
 
 The plots in `doc/` (`layout_bmr.png`, `layout_startup.png`, `layout_casgen.png`) are made from the
 GDS by `make pictures`.
