@@ -205,7 +205,8 @@ def bench_function(folder):
     columns = read_bench(os.path.join(folder, "waves.txt"))
     time = column(columns, "time")
     vdd = float(np.median(column(columns, "vdd")))
-    rises, falls = enable_edges(time, column(columns, "en"), vdd)
+    en = column(columns, "en")
+    rises, falls = enable_edges(time, en, vdd)
     if len(rises) < 2 or len(falls) < 1:
         raise MeasureError(f"{len(rises)} enable rises and {len(falls)} falls, expected two cycles")
     currents = delivered(columns)
@@ -213,7 +214,6 @@ def bench_function(folder):
     deviation = {"sink": 0.0, "source": 0.0}
     cycles = {"sink": [], "source": []}
     # The enabled window ends where en starts to fall, since the edge couples into the currents.
-    en = column(columns, "en")
     for rise in rises[:2]:
         stop = min([edge_start(time, en, fall, vdd) for fall in falls if fall > rise] + [time[-1]])
         finals = live_finals(time, currents, rise, stop)
@@ -256,10 +256,10 @@ def bench_powerdown(folder):
     columns = read_bench(os.path.join(folder, "waves.txt"))
     time = column(columns, "time")
     vdd = float(np.median(column(columns, "vdd")))
-    rises, falls = enable_edges(time, column(columns, "en"), vdd)
+    en = column(columns, "en")
+    rises, falls = enable_edges(time, en, vdd)
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
         raise MeasureError("expected one enable rise followed by one fall")
-    en = column(columns, "en")
     live_finals(time, delivered(columns), rises[0], edge_start(time, en, falls[0], vdd))
     check_off(columns, time, falls[0], time[-1], vdd)
     begin = time[-1] - (time[-1] - falls[0]) / 5
@@ -267,10 +267,10 @@ def bench_powerdown(folder):
     return [("idd_na", supply)]
 
 
-def wake_times(time, columns, start, stop):
-    currents = delivered(columns)
+def wake_times(time, currents, start, stop):
+    """Settling time of each delivered current from start, and its final value."""
     finals = live_finals(time, currents, start, stop)
-    return {name: settle_time(time, currents[name], start, finals[name]) for name in finals}
+    return {name: settle_time(time, currents[name], start, finals[name]) for name in finals}, finals
 
 
 def bench_wake(folder):
@@ -280,10 +280,9 @@ def bench_wake(folder):
     rises, _ = enable_edges(time, column(columns, "en"), vdd)
     if len(rises) != 1:
         raise MeasureError(f"{len(rises)} enable rises, expected one")
-    times = wake_times(time, columns, rises[0], time[-1])
-    figures = [(f"t_{name}_ns", value * 1e9) for name, value in times.items()]
     currents = delivered(columns)
-    finals = live_finals(time, currents, rises[0], time[-1])
+    times, finals = wake_times(time, currents, rises[0], time[-1])
+    figures = [(f"t_{name}_ns", value * 1e9) for name, value in times.items()]
     after = time >= rises[0]
     for name in ("sink", "source"):
         figures.append((f"{name}_peak_over_final", float(np.max(currents[name][after])) / finals[name]))
@@ -304,7 +303,7 @@ def bench_startup(folder):
         time = column(columns, "time")
         supply = column(columns, "vdd")
         start = crossing(time, supply, RAMP_END_FRACTION * float(supply[-1]), True)
-        times = wake_times(time, columns, start, time[-1])
+        times, _ = wake_times(time, delivered(columns), start, time[-1])
         figures.append((f"t_{name}_ns", max(times.values()) * 1e9))
     return figures + [("t_settle_ns", value) for _, value in figures]
 

@@ -254,18 +254,15 @@ def test_compliance_bench(tmp_path, monkeypatch, capsys, sink_slope, source_slop
     assert float(printed["sink_rout_mohm"]) == pytest.approx(8.0, rel=1e-6)
 
 
-def test_function_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 8e-6, 80001)
-    vdd = 1.2
-    edges = [(0.5e-6, 3.5e-6), (4.5e-6, 7.5e-6)]
+def cycled_waves(time, edges, off_supply, vdd=1.2):
+    """A macro switched by en with 10 ns edges, and a 3 % kick on the monitor as en starts to fall."""
     en = np.zeros_like(time)
     for rise, fall in edges:
-        en += np.clip((time - rise) / 10e-9, 0, 1) * vdd - np.clip((time - fall) / 10e-9, 0, 1) * vdd
-    columns = {"time": time, "vdd": np.full_like(time, vdd), "en": en}
+        en += (np.clip((time - rise) / 10e-9, 0, 1) - np.clip((time - fall) / 10e-9, 0, 1)) * vdd
     on = en > 0.5 * vdd
+    columns = {"time": time, "vdd": np.full_like(time, vdd), "en": en}
     for name, nominal in measure.NOMINAL_UA.items():
-        columns[f"i_{name}"] = np.where(on, nominal * 1e-6, 1e-10)
-    # a 3 % kick on the monitor while en falls, before it crosses vdd/2
+        columns[f"i_{name}"] = np.where(on, nominal * 1e-6, 0.0)
     for _, fall in edges:
         kick = (time > fall + 1e-9) & (time < fall + 5e-9)
         columns["i_iref"] = np.where(kick, 1.03 * columns["i_iref"], columns["i_iref"])
@@ -273,30 +270,23 @@ def test_function_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsys
         columns[line] = np.where(on, 0.3, 0.0)
     for line in ("vbp", "vcp", "vabp"):
         columns[line] = np.where(on, vdd - 0.3, vdd)
-    columns["i_vdd"] = np.where(on, 60e-6, 1e-10)
+    columns["i_vdd"] = np.where(on, 60e-6, off_supply)
+    return columns
+
+
+def test_function_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 8e-6, 80001)
+    columns = cycled_waves(time, [(0.5e-6, 3.5e-6), (4.5e-6, 7.5e-6)], 1e-10)
     write_waves(os.path.join(tmp_path, "waves.txt"), columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["function"]) == 0
-    printed = capsys.readouterr().out
-    assert "sink_ua = 10" in printed.replace("10.0", "10")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sink_ua"]) == pytest.approx(10.0)
 
 
 def test_powerdown_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 10e-6, 100001)
-    vdd = 1.2
-    rise, fall = 1e-6, 5e-6
-    en = (np.clip((time - rise) / 10e-9, 0, 1) - np.clip((time - fall) / 10e-9, 0, 1)) * vdd
-    on = en > 0.5 * vdd
-    columns = {"time": time, "vdd": np.full_like(time, vdd), "en": en}
-    for name, nominal in measure.NOMINAL_UA.items():
-        columns[f"i_{name}"] = np.where(on, nominal * 1e-6, 0.0)
-    kick = (time > fall + 1e-9) & (time < fall + 5e-9)
-    columns["i_iref"] = np.where(kick, 1.03 * columns["i_iref"], columns["i_iref"])
-    for line in ("vbn", "vcn", "vabn"):
-        columns[line] = np.where(on, 0.3, 0.0)
-    for line in ("vbp", "vcp", "vabp"):
-        columns[line] = np.where(on, vdd - 0.3, vdd)
-    columns["i_vdd"] = np.where(on, 60e-6, 40e-9)
+    columns = cycled_waves(time, [(1e-6, 5e-6)], 40e-9)
     write_waves(os.path.join(tmp_path, "waves.txt"), columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["powerdown"]) == 0
