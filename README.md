@@ -4,7 +4,8 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 175 to 372 ns over the corners.
+clamping every line to its off rail, and wakes it again in 175 to 372 ns over the corners (core
+extracted, see the results below).
 
 ```
             en ──► pdctl ──► clamps on every line, cuts in every branch
@@ -77,9 +78,9 @@ extracted layout with wiring capacitance, and pdctl and abgen from their schemat
 | classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.826 | 1.006 | core extracted | met |
 | model_agreement (%) | at most 3 | | | | | not built |
 
-The delivered currents stay within 1.6 % of the monitor at every corner, and the peak delivered
-current after enable is at most 11 % over its final value (the function and wake benches print
-both). The model agreement row has no figure yet, because the Verilog-A model is not built. The
+In the same run the delivered currents stay within 1.6 % of the monitor at every corner, and the
+peak delivered current after enable is at most 11 % over its final value (the function and wake
+benches print both). The model agreement row has no figure yet, because the Verilog-A model is not built. The
 wake-up stretch goal of 300 ns is missed at tt and slow_cold, where the class-AB line vabp settles
 last. Both are listed in `signoff/pending`, with the planted faults and the datasheet that are not
 built yet, so the run ends with `SIGNOFF OPEN`.

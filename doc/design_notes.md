@@ -252,14 +252,16 @@ both DC sweeps. The first sweep makes a new plot, where that vector no longer ex
 sweep stopped with a syntax error. The limit is now kept in a control variable (`set`), which
 survives a change of plot.
 
-## Enable edge in the function window
+## Enable edge in the function and power-down windows
 
 With bmr extracted, the function bench printed nothing at fast_hot. The monitor current was flat at
 12.58 uA over each enabled window but rose by 1.5 % in the last sample, where en had already started
 to fall and its edge coupled into the monitor through the wiring capacitance, so the flatness test of
-the window failed (`signoff sim signoff/biasgen.toml function --corner fast_hot`). The enabled window
-now ends at the last sample where en is still at 99 % of vdd, and a test with a 3 % kick on the
-falling edge keeps this.
+the window failed (`signoff sim signoff/biasgen.toml function --corner fast_hot`). With the whole core
+extracted the power-down bench failed the same way at fast_hot, and the planted clamp fault then
+counted as catching nothing, since the row failed without it (`signoff run signoff/biasgen.toml`).
+Both enabled windows now end at the last sample where en is still at 99 % of vdd, and tests with a
+3 % kick on the falling edge keep this.
 
 ## Layout
 
