@@ -116,7 +116,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make pictures` | the layout plots in `doc/` from the drawn cells |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
-empty HOME it took 274 s on an 8-core design machine, of which the whole macro's `signoff run` took
+empty HOME it took 289 s on an 8-core design machine, of which the whole macro's `signoff run` took
 about 4 minutes.
 
 ## Layout of the repository
