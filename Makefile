@@ -2,7 +2,7 @@
 
 CELLS := bmr startup casgen abgen pdctl
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
-BENCHES := reference loop startup function wake powerdown supply compliance classab
+BENCHES := reference loop startup function wake powerdown supply compliance classab model
 CROSSING_BENCHES := reference loop startup function powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -12,13 +12,19 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layouts pictures sim test pytest signoff pending branches crossings clean
+.PHONY: all netlists layouts model pictures sim test pytest signoff pending branches crossings clean
 
-all: netlists layouts
+all: netlists layouts model
 
 netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
+
+model: build/model/biasgen.osdi
+
+build/model/biasgen.osdi: model/biasgen.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # xschem needs a settings folder in HOME, and the memory undo keeps parallel runs apart
 build/xschem/%.spice: xschem/%.sch
@@ -40,7 +46,7 @@ pictures: $(PICTURES)
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< $@
 
-sim: netlists
+sim: netlists model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/biasgen.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; \
 	done
@@ -48,7 +54,7 @@ sim: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layouts
+signoff: netlists layouts model
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Fits the Verilog-A model of biasgen at one corner and compares it with the transistors."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import CircuitFailure, MeasureError  # noqa: E402
+
+# The fit and the comparison use different temperatures, so the comparison shows how the
+# polynomial does between and beyond its points. Both ends of the range are comparison points.
+FIT_TEMPS_C = (-25.0, 5.0, 35.0, 65.0)
+CHECK_TEMPS_C = (-40.0, -10.0, 20.0, 50.0, 70.0, 85.0)
+FIT_SUPPLIES_V = (1.14, 1.32)
+OUTPUTS = ("iref", "sink", "source")
+WAVES = "v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)"
+SETTLED_FRACTION = measure.SETTLE_TOLERANCE
+STEADY_STOP_S = 2.5e-6
+WAKE_STOP_S = 3e-6
+
+
+# Fit
+
+def fit_temperature(temps_c, currents, tnom):
+    """I0, a and b of I0 (1 + a dT + b dT^2) by least squares, dT from tnom."""
+    temps_c = np.asarray(temps_c, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(temps_c) != len(currents) or len(temps_c) < 3:
+        raise MeasureError(f"a quadratic fit needs three or more points, got {len(temps_c)}")
+    if np.any(currents <= 0):
+        raise CircuitFailure("a fit current is not positive")
+    quadratic, linear, constant = np.polyfit(temps_c - tnom, currents, 2)
+    return float(constant), float(linear / constant), float(quadratic / constant)
+
+
+def fit_supply(supplies, currents, i0):
+    """c of (1 + c dV), from the current at two supplies, relative to I0."""
+    (low, high), (i_low, i_high) = supplies, currents
+    if high == low:
+        raise MeasureError("the supply fit needs two different supplies")
+    return float((i_high - i_low) / (high - low) / i0)
+
+
+def lag_time_constant(wake_s):
+    """Time constant of a first-order lag that is within the settling band after wake_s."""
+    if wake_s <= 0:
+        raise CircuitFailure("the wake time is not positive")
+    return wake_s / math.log(1 / SETTLED_FRACTION)
+
+
+def worst_error_pct(model, transistor):
+    """Largest deviation of model from transistor in percent, with its sign."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or len(model) == 0:
+        raise MeasureError("model and transistor points do not pair up")
+    errors = (model / transistor - 1) * 100
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def drift_ppm_per_k(temps_c, currents):
+    """Box drift: the spread over the range, per kelvin, relative to the mean."""
+    currents = np.asarray(currents, dtype=float)
+    span = max(temps_c) - min(temps_c)
+    if span <= 0:
+        raise MeasureError("drift needs two temperatures")
+    return float((currents.max() - currents.min()) / currents.mean() / span * 1e6)
+
+
+# Decks
+
+def transistor_deck(root, header, netlist, vdd, points, wake_point):
+    """One deck for every transistor point: steady runs, then one wake transient."""
+    lines = [
+        "* biasgen over temperature and supply, for the model fit",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/biasgen.sp",
+        f".include {root}/benches/loads/loads.sp",
+        f".include {root}/benches/loads/classab_stage.sp",
+        f".include {root}/benches/harness.sp",
+        "",
+        "vdd vdd 0 {vdd}",
+        "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for name, temp_c, supply, step, stop in points + [wake_point]:
+        lines += [
+            f"alterparam vdd={supply:g}",
+            "reset",
+            f"option temp={temp_c:g}",
+            f"tran {step} {stop:g}",
+            f"wrdata {name}.txt {WAVES}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_card(parameters, name="biasgen_fit"):
+    values = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
+    return f".model {name} biasgen {values}\n"
+
+
+def model_deck(card, vdd, points, wake_point):
+    """The model with its pins held as the harness holds the macro's outputs. The compiled model
+    comes from the sign-off run's own spiceinit."""
+    lines = [
+        "* biasgen model over temperature and its wake transient",
+        f".include {card}",
+        "nbias vdd 0 en iref sink source biasgen_fit",
+        f".param vdd={vdd:g}",
+        "vdd vdd 0 {vdd}",
+        "ren en_src en 1k",
+        "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "vmon iref mon_hold 0",
+        "vmonhold mon_hold 0 {vdd/2}",
+        "vsink sink_hold sink 0",
+        "vsinkhold sink_hold 0 {vdd/2}",
+        "vsrc source src_hold 0",
+        "vsrchold src_hold 0 {vdd/2}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for name, temp_c, _, step, stop in points + [wake_point]:
+        lines += [
+            f"option temp={temp_c:g}",
+            f"tran {step} {stop:g}",
+            f"wrdata {name}.txt v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vdd)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(deck_path, folder):
+    log = os.path.splitext(deck_path)[0] + ".log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    with open(log) as stream:
+        text = stream.read()
+    if result.returncode != 0 or "\nError" in text or text.startswith("Error"):
+        raise MeasureError(f"ngspice failed on {deck_path} (see {log})")
+    return text
+
+
+# Measurements of the runs
+
+def delivered(columns):
+    return {name: measure.column(columns, f"i_{name}") * 1e6 for name in OUTPUTS}
+
+
+def steady_currents(path):
+    """Final delivered currents (uA) and supply current (uA) of a steady run."""
+    columns = measure.read_bench(path)
+    time = measure.column(columns, "time")
+    vdd = float(np.median(measure.column(columns, "vdd")))
+    rises, _ = measure.enable_edges(time, measure.column(columns, "en"), vdd)
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: {len(rises)} enable rises, expected one")
+    finals = measure.live_finals(time, delivered(columns), rises[0], time[-1])
+    supply = measure.flat_final(time, measure.column(columns, "i_vdd") * 1e6, rises[0], time[-1])
+    if supply is None:
+        raise CircuitFailure(f"{path}: supply current is not settled")
+    finals["supply"] = supply
+    return finals
+
+
+def wake_seconds(path):
+    """Time from en's rise until every modelled output is within the band of its final value."""
+    columns = measure.read_bench(path)
+    time = measure.column(columns, "time")
+    vdd = float(np.median(measure.column(columns, "vdd")))
+    rises, _ = measure.enable_edges(time, measure.column(columns, "en"), vdd)
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: {len(rises)} enable rises, expected one")
+    times, _ = measure.wake_times(time, delivered(columns), rises[0], time[-1])
+    return max(times.values())
+
+
+def write_csv(path, rows, vdd):
+    with open(path, "w") as stream:
+        stream.write("temp_c,vdd,iref_ua,sink_ua,source_ua\n")
+        for row in rows:
+            stream.write(f"{row['temp_c']:g},{vdd:g},{row['iref']:.6g},{row['sink']:.6g},{row['source']:.6g}\n")
+
+
+# Bench
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def bench(root):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = environment("SIGNOFF_DIR")
+    tnom = float(environment("SIGNOFF_TEMP"))
+    vnom = float(environment("SIGNOFF_VDD"))
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such file")
+
+    # transistor runs
+    points = [(f"fit_{index}", temp_c, vnom, "1n", STEADY_STOP_S) for index, temp_c in enumerate(FIT_TEMPS_C)]
+    points += [(f"supply_{index}", tnom, supply, "1n", STEADY_STOP_S) for index, supply in enumerate(FIT_SUPPLIES_V)]
+    points += [(f"check_{index}", temp_c, vnom, "1n", STEADY_STOP_S) for index, temp_c in enumerate(CHECK_TEMPS_C)]
+    wake_point = ("wake", tnom, vnom, "0.5n", WAKE_STOP_S)
+    deck = os.path.join(folder, "transistor.sp")
+    with open(deck, "w") as stream:
+        stream.write(transistor_deck(root, header, netlist, vnom, points, wake_point))
+    run_ngspice(deck, folder)
+
+    steady = {name: steady_currents(os.path.join(folder, f"{name}.txt")) for name, *_ in points}
+
+    # fit
+    fit = [steady[f"fit_{index}"] for index in range(len(FIT_TEMPS_C))]
+    i0, a, b = fit_temperature(FIT_TEMPS_C, [point["iref"] for point in fit], tnom)
+    supplies = [steady[f"supply_{index}"]["iref"] for index in range(len(FIT_SUPPLIES_V))]
+    c = fit_supply(FIT_SUPPLIES_V, supplies, i0)
+    wake = wake_seconds(os.path.join(folder, "wake.txt"))
+    parameters = {
+        "i0": i0 * 1e-6, "tnom": tnom, "vnom": vnom, "a": a, "b": b, "c": c,
+        "sink_ratio": float(np.mean([point["sink"] / point["iref"] for point in fit])),
+        "source_ratio": float(np.mean([point["source"] / point["iref"] for point in fit])),
+        "tau": lag_time_constant(wake),
+        "supply_ratio": float(np.mean([point["supply"] / point["iref"] for point in fit])),
+    }
+    card = os.path.join(folder, "model.spice")
+    with open(card, "w") as stream:
+        stream.write(f"* biasgen model fitted at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, "
+                     "written by scripts/model_bench.py\n")
+        stream.write(model_card(parameters))
+
+    # model runs at the comparison temperatures, then its wake at the corner's own
+    model_points = [(f"model_{name}", temp_c, supply, step, stop)
+                    for name, temp_c, supply, step, stop in points if name.startswith("check_")]
+    deck = os.path.join(folder, "model.sp")
+    with open(deck, "w") as stream:
+        stream.write(model_deck(card, vnom, model_points, ("model_wake",) + wake_point[1:]))
+    run_ngspice(deck, folder)
+    modelled = [dict(steady_currents(os.path.join(folder, f"{name}.txt")), temp_c=temp_c)
+                for name, temp_c, *_ in model_points]
+    model_wake = wake_seconds(os.path.join(folder, "model_wake.txt"))
+
+    checks = [dict(steady[f"check_{index}"], temp_c=temp_c) for index, temp_c in enumerate(CHECK_TEMPS_C)]
+    write_csv(os.path.join(folder, "transistor.csv"), checks, vnom)
+    write_csv(os.path.join(folder, "model.csv"), modelled, vnom)
+
+    figures = [("iref_error_pct", abs(worst_error_pct([m["iref"] for m in modelled], [t["iref"] for t in checks])))]
+    for name in ("sink", "source"):
+        figures.append((f"{name}_error_pct",
+                        abs(worst_error_pct([m[name] for m in modelled], [t[name] for t in checks]))))
+    figures += [
+        ("i0_ua", i0),
+        ("a_ppm_per_k", a * 1e6),
+        ("b_ppm_per_k2", b * 1e6),
+        ("c_pct_per_v", c * 100),
+        ("sink_ratio", parameters["sink_ratio"]),
+        ("source_ratio", parameters["source_ratio"]),
+        ("supply_ratio", parameters["supply_ratio"]),
+        ("tau_ns", parameters["tau"] * 1e9),
+        ("t_wake_ns", wake * 1e9),
+        ("model_t_wake_ns", model_wake * 1e9),
+        ("drift_ppm_per_k", drift_ppm_per_k(CHECK_TEMPS_C, [t["iref"] for t in checks])),
+    ]
+    return figures
+
+
+def main(arguments):
+    if arguments:
+        print("usage: model_bench.py, from the project's root in a sign-off run", file=sys.stderr)
+        return 2
+    try:
+        figures = bench(os.getcwd())
+    except CircuitFailure as error:
+        # No figure is printed, which fails the rows as a circuit that did not work.
+        print(f"model_bench.py: no figure: {error}", file=sys.stderr)
+        return 0
+    except MeasureError as error:
+        print(f"model_bench.py: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
