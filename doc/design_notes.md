@@ -263,6 +263,19 @@ counted as catching nothing, since the row failed without it (`signoff run signo
 Both enabled windows now end at the last sample where en is still at 99 % of vdd, and tests with a
 3 % kick on the falling edge keep this.
 
+## Bench loop ringing in power-down
+
+The power-down supply current at fast_hot swung by about 0.8 uA either way at 28 MHz, before enable
+and again from about 1 us after the fall, and the 28.0 nA of the row was the mean of that ringing
+over the window (`signoff run signoff/biasgen.toml`, core extracted). The cause was the bench's own
+ideal loop around the class-AB test stage. With the macro off the stage has no bias, the loop rang
+against it, and the stage's floating gates coupled the ringing onto vabn and vabp and through their
+clamps into the macro's supply. A first stage biased from the macro would be off too, so the loop
+now runs only while en is high. The ringing is gone, the power-down current is 30.1 nA flat before
+enable and 34.9 nA at the end of the window, and the wake at slow_cold is 358 ns against 372 ns
+(`signoff sim signoff/biasgen.toml powerdown --corner fast_hot` and `wake --corner slow_cold`, core
+extracted). The function and class-AB figures did not move.
+
 ## Layout
 
 The drawn cells met these failures on the way to a clean DRC, LVS and extraction:
