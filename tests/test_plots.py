@@ -1,0 +1,107 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+from PIL import Image
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import plots  # noqa: E402
+
+HEADER = "temp_c,vdd,iref_ua,sink_ua,source_ua\n"
+CORNER_SUPPLIES = {"slow_cold": 1.14, "tt": 1.2, "fast_hot": 1.32}
+
+CELLS = """* The cells of bench compliance
+* bmr, extracted by Magic
+.subckt bmr vdd vss iref
+X0 iref iref vss vss sg13_lv_nmos w=2u l=1u
+C0 iref vss 1.2f
+Rfloat0 net_1 0 1e15
+.ends bmr
+
+* pdctl
+.subckt pdctl vdd vss en
+X0 en en vss vss sg13_lv_nmos w=1u l=0.13u
+.ends pdctl
+"""
+
+
+def write_table(path, columns):
+    with open(path, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def compliance_runs(root):
+    """A run folder holding only the compliance bench, with a cascode-like knee at each end."""
+    for corner, vdd in CORNER_SUPPLIES.items():
+        folder = root / "spec" / "compliance" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(CELLS)
+        voltage = np.arange(0, vdd + 1e-9, 5e-3)
+        sink = 10e-6 * (1 - np.exp(-voltage / 0.04))
+        source = 10e-6 * (1 - np.exp(-(vdd - voltage) / 0.04))
+        common = {"i(vmon)": np.full_like(voltage, 10e-6), "v(vdd)": np.full_like(voltage, vdd)}
+        write_table(folder / "sink.txt", {"v-sweep": voltage, "v(sink_hold)": voltage, "i(vsink)": sink, **common})
+        write_table(folder / "source.txt", {"v-sweep": voltage, "v(src_hold)": voltage, "i(vsrc)": source, **common})
+    return root
+
+
+# Temperature tables
+
+def test_temperature_table_is_read_and_sorted(tmp_path):
+    path = tmp_path / "temperature_tt.csv"
+    path.write_text(HEADER + "85,1.2,10.9,10.8,10.85\n-40,1.2,9.4,9.3,9.35\n27,1.2,10.1,10.0,10.05\n")
+    table = plots.read_temperature(str(path))
+    assert list(table["temp_c"]) == [-40, 27, 85]
+    assert list(table["iref_ua"]) == [9.4, 10.1, 10.9]
+    assert set(table) == set(plots.TEMPERATURE_COLUMNS)
+
+
+def test_missing_temperature_table_names_the_file(tmp_path):
+    path = tmp_path / "temperature_tt.csv"
+    with pytest.raises(plots.PlotError, match="temperature_tt.csv"):
+        plots.read_temperature(str(path))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HEADER,
+    "temp,vdd,iref_ua,sink_ua,source_ua\n27,1.2,10,10,10\n",
+    HEADER + "27,1.2,10,10\n",
+    HEADER + "27,1.2,ten,10,10\n",
+    HEADER + "27,1.2,nan,10,10\n",
+])
+def test_garbled_temperature_table_is_refused(tmp_path, text):
+    path = tmp_path / "temperature_tt.csv"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError, match="temperature_tt.csv"):
+        plots.read_temperature(str(path))
+
+
+# Plots
+
+def test_compliance_plot_from_a_small_run(tmp_path):
+    runs = compliance_runs(tmp_path / "runs")
+    out = tmp_path / "out"
+    assert plots.main(["--runs", str(runs), "--out", str(out), "compliance"]) == 0
+
+    path = out / "plot_compliance.png"
+    assert path.stat().st_size < 60_000
+    with Image.open(path) as image:
+        assert image.size == (640, 420)
+        note = image.text["Comment"]
+    assert "bmr from extracted layout (C only)" in note
+    assert "pdctl from schematic" in note
+
+
+def test_missing_input_fails_with_its_name(tmp_path, capsys):
+    runs = compliance_runs(tmp_path / "runs")
+    os.remove(runs / "spec" / "compliance" / "fast_hot" / "source.txt")
+    assert plots.main(["--runs", str(runs), "--out", str(tmp_path / "out"), "compliance"]) != 0
+
+    message = capsys.readouterr().err.strip()
+    assert len(message.splitlines()) == 1
+    assert os.path.join("fast_hot", "source.txt") in message
+    assert not (tmp_path / "out" / "plot_compliance.png").exists()
