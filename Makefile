@@ -81,3 +81,19 @@ crossings: netlists
 	@for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench --samples 0 | tee build/crossings/$$bench.txt; \
 	done
+
+# records of the Verilog-A model from the cards of a sign-off run, once, outside CI
+RUN ?= build/signoff/biasgen
+MODEL_RECORDS := temperature supply duty
+
+.PHONY: records $(MODEL_RECORDS:%=records-%) plots
+
+records: model
+	$(PYTHON) scripts/records.py --run $(RUN) --out build/records $(MODEL_RECORDS)
+
+$(MODEL_RECORDS:%=records-%): records-%: model
+	$(PYTHON) scripts/records.py --run $(RUN) --out build/records $*
+
+# the datasheet plots in doc/ are committed, so this runs by hand after a sign-off run and the records
+plots:
+	$(PYTHON) scripts/plots.py --runs $(RUN) --records build/records --out doc
