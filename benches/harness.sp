@@ -28,14 +28,13 @@ vsrchold src_hold 0 {vdd/2}
 * class-AB test stage on the loads' supply
 * The bench's own loop holds the stage output at vdd/2 by a limited current into both gates, as
 * an amplifier's first stage would. It is ideal and belongs to the bench only.
-* The loop is on only while en is high, as a first stage biased from the macro would be. Left on
-* in power-down it rings at about 28 MHz against the unbiased stage and couples into the lines.
-.param loop_gm=1m loop_limit=2u
+* Its linear range is loop_limit/loop_gm, 40 mV either side. A narrower one turned the loop into a
+* relay in power-down, where the unbiased stage has a very high gain, and it rang at about 28 MHz.
+.param loop_gm=50u loop_limit=2u
 xstage vddl 0 vbn vcn vbp vcp vabn vabp sout gn gp sn classab_stage
 vstage sn 0 0
-bloop_on loop_on 0 v=0.5*(1+tanh((v(en)-vdd/2)/0.02))
-bloop_n 0 gn i=v(loop_on)*loop_limit*tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
-bloop_p 0 gp i=v(loop_on)*loop_limit*tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
+bloop_n 0 gn i=loop_limit*tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
+bloop_p 0 gp i=loop_limit*tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
 bdrive drive 0 v=tanh(loop_gm*(v(sout)-vdd/2)/loop_limit)
 
 * Bleed the stage's gate nodes. With the macro off the feeds are off and the loop sits at its

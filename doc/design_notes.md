@@ -268,13 +268,23 @@ Both enabled windows now end at the last sample where en is still at 99 % of vdd
 The power-down supply current at fast_hot swung by about 0.8 uA either way at 28 MHz, before enable
 and again from about 1 us after the fall, and the 28.0 nA of the row was the mean of that ringing
 over the window (`signoff run signoff/biasgen.toml`, core extracted). The cause was the bench's own
-ideal loop around the class-AB test stage. With the macro off the stage has no bias, the loop rang
-against it, and the stage's floating gates coupled the ringing onto vabn and vabp and through their
-clamps into the macro's supply. A first stage biased from the macro would be off too, so the loop
-now runs only while en is high. The ringing is gone, the power-down current is 30.1 nA flat before
-enable and 34.9 nA at the end of the window, and the wake at slow_cold is 358 ns against 372 ns
-(`signoff sim signoff/biasgen.toml powerdown --corner fast_hot` and `wake --corner slow_cold`, core
-extracted). The function and class-AB figures did not move.
+ideal loop around the class-AB test stage. Its linear range was only 2 mV either side of vdd/2, so
+with the stage unbiased and its gain very high the loop acted as a relay, and the stage's floating
+gates coupled the ringing onto vabn and vabp and through their clamps into the macro's supply.
+
+We first turned the loop off while en was low, as a first stage biased from the macro would be. That
+stopped the ringing, but at 85 C leakage then pulled gp down to 0.35 to 0.50 V with only the 1 GOhm
+bleed to hold it, and after enable the loop needed about 1.4 us to slew it back at its 2 uA limit.
+The wake bench then measured the loop instead of the macro, 1511 ns at fast_hot against the 1000 ns
+of the row (found by the review of the changes after the first cut, `signoff sim signoff/biasgen.toml
+wake --corner fast_hot`). That version was dropped.
+
+The loop now stays on with its transconductance lowered from 1 mS to 50 uS, so that its linear range
+is 40 mV either side. The ringing is gone, the power-down current is 29.7 nA flat both before enable
+and at the end of the window, wake is 298, 360 and 176 ns at tt, slow_cold and fast_hot, and the
+class-AB ratios did not move (`signoff sim` of the powerdown, wake and classab benches, core
+extracted). The power-down figures in the table of crossings above were taken with the ringing loop,
+which is why some of them are negative.
 
 ## Layout
 
