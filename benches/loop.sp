@@ -20,12 +20,32 @@ xcap_vabp vabp 0 line_cap
 vmon iref mon_hold 0
 vmonhold mon_hold 0 {vdd/2}
 
+* the harness's unit sink and source, and the top level's wire loads
+* The class-AB test stage is left out. Its gates are held only by the harness's ideal loop, and
+* with it in place the ratio across the break showed peaks that no transient run shows.
+vddl vddl 0 {vdd}
+xsink sink vbn vcn 0 unit_sink
+vsinkhold sink 0 {vdd/2}
+xsource source vbp vcp vddl unit_source
+vsrchold source 0 {vdd/2}
+cwire_vpg vpg 0 30f
+cwire_vng vng 0 30f
+cwire_on on 0 30f
+cwire_off off 0 30f
+cwire_vbn vbn 0 15f
+cwire_vcn vcn 0 15f
+cwire_vbp vbp 0 15f
+cwire_vcp vcp 0 15f
+cwire_vabn vabn 0 15f
+cwire_vabp vabp 0 15f
+cwire_iref iref 0 10f
+
 * loop break
 * The inductor closes the loop for the operating point and opens it above a few mHz,
 * where the capacitor drives the mirror gate.
 lbreak vpg vpm 1e6
-cbreak vpm drive 1
-vdrive drive 0 dc 0 ac 1
+cbreak vpm break_drive 1
+vdrive break_drive 0 dc 0 ac 1
 lshift ntop nshift 1e6
 cshift nshift shift_drive 1
 vshift shift_drive 0 dc 0 ac 0

@@ -47,6 +47,17 @@ largest that the layout generator draws) from ntop to vbn give 58 to 62 degrees 
 to 4.3 MHz over the three corners and the crossings (`make crossings`, schematic). The loop bench
 keeps this as the row shift_loop_phase_margin (at least 45 degrees).
 
+The loop bench first loaded each line with its 1 pF alone. It now carries the harness's unit sink
+and source and the top level's wire loads as well, and the margin is 58.8, 60.7 and 56.4 degrees at
+tt, slow_cold and fast_hot (`signoff sim signoff/biasgen.toml loop`, core extracted). The class-AB
+test stage is left out of it. With the stage and the harness's ideal loop in place, the ratio across
+the reference loop's break showed sharp peaks at fast_hot, 3.5 near 7 kHz, and still 1.05 with the
+stage's gates held at AC ground by 1 F, and the shift loop's margin fell to 54.4 degrees. A 300 us
+transient of the whole harness at fast_hot, with 1 uA kicks of 100 ns on vcn and on vabn, settled
+within 5 us of each kick with no ringing (a one-off run of the wake deck, core extracted), so we
+read the peaks as the small-signal picture of the bench's ideal loop around the stage's
+high-impedance gates rather than of the macro.
+
 ## Slow wake of vcn
 
 In the second cut vcn carried about 37 pF of gate oxide, 22 pF of it in the nine-unit series diode
