@@ -146,8 +146,8 @@ found four faults, each shown with a failing case. None of the fixes eased a lim
 Changes since the review
 ------------------------
 
-Two changes to the plan came out of the first transistor cut, and a third out of finding F1. None has
-had the independent review that the plan had, and all stand in ``signoff/pending`` until it is done.
+Two changes to the plan came out of the first transistor cut, and a third out of finding F1. They
+had their own independent review, whose findings follow this table.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ had the independent review that the plan had, and all stand in ``signoff/pending
    * - C1
      - A W=10u L=1u NMOS unit cascode sink reached only 3.4 MOhm at 0.6 V at fast_hot against
        5 MOhm, because the LV NMOS Early voltage at 10 uA is only 1.5 to 2.5 V.
-     - The NMOS unit is W=40u L=4u (7.89 MOhm at fast_hot, casgen extracted, ``signoff run
-       signoff/biasgen.toml``).
+     - The NMOS unit is W=40u L=4u, four 10 um fingers since finding M2 below (6.18 MOhm at
+       fast_hot, casgen extracted, ``signoff run signoff/casgen.toml``).
      - compliance bench, sink_output_resistance row
    * - C2
      - Plain NMOS copies on vng, with their drains at vcp and vbp, delivered 19 % too much source
@@ -174,3 +174,62 @@ had the independent review that the plan had, and all stand in ``signoff/pending
      - An NMOS follower between the stack's top and vbn, with two MIM capacitors compensating the
        loop that it closes.
      - loop bench and its phase-margin row, function bench
+
+Review of the changes
+---------------------
+
+One reviewer who had no part in the design read the specification, the plan with its changes, the
+landed netlists, benches and design notes, and worked the cases by hand and with decks of their own
+and ``signoff sim`` runs in a copy of the project. The bench change that had just landed (the
+class-AB holding loop turned off with en) was in scope too. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the bench's holding loop off while en was low, leakage at 85 C pulled the test stage's
+       gate gp down to 0.35 to 0.50 V, and after enable the loop slewed it back at its 2 uA limit.
+       Wake was 1511 ns at fast_hot against 1000 ns, 558 ns at tt, and 1482 ns at ff, 85 C,
+       1.14 V with worst-case rsil, all set by the bench's loop rather than the macro.
+     - serious
+     - The loop stays on, with its transconductance lowered from 1 mS to 50 uS, which also stops
+       the ringing that turning it off was meant to cure. Wake was then 298, 360 and 176 ns,
+       before the unit change of M2.
+     - wake bench at the three corners; power-down bench at fast_hot, flat at 29.7 nA
+   * - M1
+     - The loop bench loaded each line with 1 pF only. With the harness's mirror devices and the
+       wire loads the shift loop's margin fell from 58.4 to 54.4 degrees at fast_hot and to 53.3 at
+       ff, -40 C, 1.32 V with best-case rsil.
+     - minor
+     - The loop bench carries the unit sink and source and the wire loads (56.4 to 60.7 degrees).
+       The class-AB test stage stays out of it, because with the bench's ideal loop around its gates
+       the small-signal ratio across the reference loop's break showed peaks that a 300 us transient
+       with kicks on vcn and vabn does not show (design notes, stability of the level-shift loop).
+     - loop bench and its phase-margin row
+   * - M2
+     - The NMOS unit was one 40 um finger, outside the kit's LV model range of 0.15 to 10 um per
+       finger. At L = 4 um and VGS = 0.25 V the model gives 0.61 uA per um of width at 40 um against
+       0.355 uA at 10 um. With four 10 um fingers the sink output resistance at fast_hot falls from
+       7.89 to 6.18 MOhm. No row failed, but the margins rested on the model outside its range.
+     - minor
+     - Every NMOS unit is W=40u L=4u ng=4 on the schematics and loads, drawn as four 10 um fingers,
+       and bmr and casgen were redrawn. Every row still holds. The wake at fast_hot grew from 176 to
+       302 ns, from the model of the unit (the schematics alone give the same change).
+     - ``signoff run`` of bmr.toml and casgen.toml (DRC, LVS, extraction, their rows); the whole
+       macro's rows in ``signoff/biasgen.toml``
+
+Checked with no failing case: the reference extremes at the crossings (the locked corners bound them,
+8.32 to 12.80 uA), the follower keeping the regenerating cascode saturated (at least 0.22 V across it
+at fast_hot, delivered currents within 1.6 % of the monitor), the level-shift loop (one crossover,
+8.4 dB gain margin at fast_hot), start-up and the follower (a single equilibrium, and the follower
+never touches vpg or vng), power-down paths (every new P-side feed is cut at its top, 32 nA from an
+operating point at fast_hot), the compliance rows, the class-AB ratio at the headroom crossing (0.840),
+the single-device vcn diode (about 0.8 mV sigma, which sets only the margin), and the wake order at
+the cold crossings.
+

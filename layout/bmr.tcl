@@ -35,22 +35,46 @@ proc short {x y right heights} {
 load bmr_parts
 
 # Floorplan
-# Neighbouring guard rings overlap exactly, which sets the device pitch to L + 1.4 um.
+# Neighbouring guard rings overlap exactly, so the NMOS pitch is the device boundary,
+# 1.02 + 4 (L + 0.38) um across and the 10 um finger plus 1.18 um up.
 set x0 2.5
-set npitch 5.4
+set nwidth 18.54
+set nheight 11.18
 set ppitch 2.4
 set spitch 1.53
 set ytop 45.0
 set xswitch [expr {$x0 + 16.35}]
 set xmirror [expr {$xswitch + 5 * $spitch}]
-set xres [expr {$x0 + 13 * $npitch}]
+set xres [expr {$x0 + 5 * $nwidth}]
 
-# NMOS row, M1 in the middle of the M2 units
-set nrow {DN0 M2A M2B M2C M2D M2E M1 M2F M2G M2H M2I M2J DN1}
-foreach name $nrow {
-    set index [lsearch $nrow $name]
-    set nx($name) [expr {$x0 + $index * $npitch}]
-    place $name sg13_lv_nmos $nx($name) 0 w 40 l 4 nf 1 guard 1
+# NMOS array, M1 at the centre of the M2 units and a dummy at each corner
+# Every unit is four 10 um fingers, as simulated (ng=4), because the kit's model covers
+# at most 10 um per finger. Stripes 0, 2 and 4 are sources, 1 and 3 drains.
+set narray {
+    {DN0 M2A M2B M2C DN1}
+    {M2D M2E M1 M2F M2G}
+    {DN2 M2H M2I M2J DN3}
+}
+set row 0
+foreach names $narray {
+    set column 0
+    foreach name $names {
+        set nx($name) [expr {$x0 + $column * $nwidth}]
+        set ny($name) [expr {$row * $nheight}]
+        set nrow($name) $row
+        place $name sg13_lv_nmos $nx($name) $ny($name) w 10 l 4 nf 4 guard 1
+        incr column
+    }
+    incr row
+}
+set units [lsort [array names nx M2?]]
+
+proc stripe {name k} {
+    expr {$::nx($name) + 0.51 + 4.38 * $k}
+}
+
+proc gate {name k} {
+    expr {$::nx($name) + 2.7 + 4.38 * $k}
 }
 set xms2 [expr {$x0 - $spitch}]
 place MS2 sg13_lv_nmos $xms2 0 w 2 l 0.13 nf 1 guard 1
@@ -79,12 +103,18 @@ set seglength 68
 place R1 rsil $xres 0 w 0.5 l $seglength nx $segments bar 0 vias 0 res_diff_spacing 0.6 end_spacing 0.6
 
 # Dummies and tied sources
-foreach name {DN0 DN1} {
-    short $nx($name) 0 $npitch {10 20 30}
-    vwire metal1 [expr {$nx($name) + 2.7}] 40.95 41.05
+# The dummy gates go to the outer ring, on the pads that no gate line covers.
+foreach name {DN0 DN1 DN2 DN3} {
+    short $nx($name) $ny($name) $nwidth {3 5.5 8}
+    set y [expr {$nrow($name) == 0 ? $ny($name) : $ny($name) + $nheight - 0.4}]
+    for {set k 0} {$k < 4} {incr k} {
+        rect metal1 [expr {[gate $name $k] - 0.14}] $y [expr {[gate $name $k] + 0.14}] [expr {$y + 0.4}]
+    }
 }
-foreach height {10 20 30} {
-    rect metal1 [expr {$nx(M1) + 4.74}] $height [expr {$nx(M1) + 5.48}] [expr {$height + 0.2}]
+foreach height {3 5.5 8} {
+    set y [expr {$ny(M1) + $height}]
+    rect metal1 [expr {$nx(M1) - 0.08}] $y [expr {[stripe M1 0] + 0.15}] [expr {$y + 0.2}]
+    rect metal1 [expr {[stripe M1 4] - 0.15}] $y [expr {$nx(M1) + $nwidth + 0.08}] [expr {$y + 0.2}]
 }
 foreach name {DP0 DP1} {
     short $px($name) $ytop $ppitch {3 7}
@@ -104,31 +134,69 @@ foreach x [list $xms2 $sx(DS0) $sx(MS3) $sx(MS4) $sx(MS5) $sx(DS1)] y [list 0 $y
     rect metal2 [expr {$x + 0.665}] [expr {$y - 0.3}] [expr {$x + 0.865}] [expr {$y + 0.515}]
 }
 
-# NMOS gates on vng
-set ygate 41.75
-foreach name [lrange $nrow 1 end-1] {
-    vwire metal2 [expr {$nx($name) + 2.7}] 40.95 $ygate
+# NMOS gates on vng, one Metal3 strip over each ring shared by two rows
+set xstrip [expr {$x0 + 5 * $nwidth - 0.5}]
+set ystrips [list $nheight [expr {2 * $nheight}]]
+foreach y $ystrips {
+    rect metal3 [expr {$x0 + 0.5}] [expr {$y - 0.57}] $xstrip [expr {$y + 0.57}]
 }
-hwire metal2 [expr {$nx(M2A) + 2.7}] [expr {$nx(M2J) + 2.7}] $ygate
+foreach name [concat $units M1] {
+    set y [expr {$ny($name) + 0.37}]
+    if {$nrow($name) == 0} {
+        set y [expr {$ny($name) + $nheight - 0.37}]
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        cut via2 [gate $name $k] $y
+    }
+}
+foreach name [lindex $narray 1] {
+    for {set k 0} {$k < 4} {incr k} {
+        cut via2 [gate $name $k] [expr {$ny($name) + $nheight - 0.37}]
+    }
+}
 
-# M1 diode, drain up to the gate line on Metal3
-set xdrain [expr {$nx(M1) + 0.51}]
-set xgate [expr {$nx(M1) + 2.7}]
-set xvng [expr {$nx(M1) + 1.5}]
-cut via2 $xdrain 40.3
-vwire metal3 $xdrain 40.3 $ygate
-hwire metal3 $xdrain $xgate $ygate
-cut via2 $xgate $ygate
+# M1 diode, sources to vss and drains up to the gate strip
+set y [expr {$ny(M1) + 7.0}]
+hwire metal3 [stripe M1 0] [stripe M1 4] $y
+foreach k {0 2 4} {
+    cut via2 [stripe M1 $k] $y
+}
+set y [expr {$ny(M1) + 9.0}]
+hwire metal3 [stripe M1 1] [stripe M1 3] $y
+foreach k {1 3} {
+    cut via2 [stripe M1 $k] $y
+}
+vwire metal3 [stripe M1 1] $y [lindex $ystrips 1]
 
-# d2 and sr across the row
+# d2 and sr along each row, joined on Metal4 over the left column
+set xd2 [expr {$x0 + 1.6}]
+set xsr [expr {$x0 + 3.4}]
 set yd2 1.15
 set ysr 2.15
-hwire metal3 [expr {$xms2 + 1.02}] [expr {$nx(M2J) + 0.51}] $yd2
-hwire metal3 [expr {$nx(M2A) + 4.89}] [expr {$xres + 0.93}] $ysr
+set xend [stripe DN1 4]
+hwire metal3 [expr {$xms2 + 1.02}] $xend $yd2
+hwire metal3 [stripe DN0 0] [expr {$xres + 0.93}] $ysr
 cut via2 [expr {$xms2 + 1.02}] $yd2
-foreach name [lsearch -all -inline $nrow M2?] {
-    cut via2 [expr {$nx($name) + 0.51}] $yd2
-    cut via2 [expr {$nx($name) + 4.89}] $ysr
+vwire metal4 $xd2 $yd2 [expr {2 * $nheight + $yd2}]
+vwire metal4 $xsr $ysr [expr {2 * $nheight + $ysr}]
+for {set row 0} {$row < 3} {incr row} {
+    set y [expr {$row * $nheight}]
+    if {$row > 0} {
+        hwire metal3 [stripe DN0 0] $xend [expr {$y + $yd2}]
+        hwire metal3 [stripe DN0 0] $xend [expr {$y + $ysr}]
+    }
+    cut via3 $xd2 [expr {$y + $yd2}]
+    cut via3 $xsr [expr {$y + $ysr}]
+}
+foreach name $units {
+    set y [expr {$ny($name) + $yd2}]
+    foreach k {1 3} {
+        cut via2 [stripe $name $k] $y
+    }
+    set y [expr {$ny($name) + $ysr}]
+    foreach k {0 2 4} {
+        cut via2 [stripe $name $k] $y
+    }
 }
 
 # Resistor chain, sr at the first segment and vss at the last
@@ -195,12 +263,14 @@ foreach name {MS3 MS4 MS5} {
 }
 hwire metal2 0 [expr {$sx(MS5) + 0.765}] $yoff
 
-# Metal4 risers for vpg and vng
+# Metal4 risers for vpg and vng, vng within the drain line of M4A and M4B
+set xvng 35.0
 vwire metal4 $xvpg 2.6 $yp(vpg)
 cut via3 $xvpg $yp(vpg)
-vwire metal4 $xvng $ygate $yp(vng)
-cut via3 $xvng $ygate
-cut via3 $xvng $yp(vng)
+vwire metal4 $xvng [lindex $ystrips 0] $yp(vng)
+foreach y [concat $ystrips $yp(vng)] {
+    cut via3 $xvng $y
+}
 
 # Flat copy with the ports
 flatten -nolabels bmr
@@ -211,12 +281,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin vdd metal1 [expr {$px(DP1) + 1.05}] [expr {$ytop + 10.95}] [expr {$px(DP1) + 1.35}] [expr {$ytop + 11.05}]
-pin vss metal1 [expr {$nx(DN0) + 2.55}] 40.95 [expr {$nx(DN0) + 2.85}] 41.05
+pin vss metal1 [expr {[gate DN0 0] - 0.14}] 0 [expr {[gate DN0 0] + 0.14}] 0.4
 pin on metal2 0 [expr {$yon - 0.15}] 0.3 [expr {$yon + 0.15}]
 pin off metal2 0 [expr {$yoff - 0.15}] 0.3 [expr {$yoff + 0.15}]
 pin vpg metal3 [expr {$xvpg - 0.15}] [expr {$yp(vpg) - 0.15}] [expr {$xvpg + 0.15}] [expr {$yp(vpg) + 0.15}]
 pin vpm metal2 0 [expr {$yvpm - 0.15}] 0.3 [expr {$yvpm + 0.15}]
-pin vng metal3 [expr {$xvng - 0.15}] [expr {$ygate - 0.15}] [expr {$xvng + 0.15}] [expr {$ygate + 0.15}]
+pin vng metal3 [expr {$xvng + 1.0}] [expr {$nheight - 0.15}] [expr {$xvng + 1.3}] [expr {$nheight + 0.15}]
 pin iref metal3 0 [expr {$yp(iref) - 0.15}] 0.3 [expr {$yp(iref) + 0.15}]
 
 gds write bmr

@@ -71,6 +71,20 @@ proc gate {name k} {
     expr {$x + 0.51 + ($k + 0.5) * ($l + 0.38)}
 }
 
+# Every stripe in ks, and every gate, of a placed device
+proc stripes {name ks} {
+    lmap k $ks {sd $name $k}
+}
+
+proc gates {name} {
+    set nf [lindex $::device($name) 5]
+    set result {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend result [gate $name $k]
+    }
+    return $result
+}
+
 proc bottom {name} {
     expr {[lindex $::device($name) 1] + 0.37}
 }
@@ -114,21 +128,23 @@ proc pin {name x y} {
 load casgen_parts
 
 # Floorplan
-# The 40 um units are single fingers, as in the schematic and in the users' unit
-# sinks. Two 20 um fingers carry about a quarter less current at the same gate voltage
-# in this kit's model, which would skew every copy of vbn.
+# The 40 um units are four 10 um fingers, as in the schematic and in the users' unit
+# sinks, because the kit's model covers at most 10 um per finger. Stripes 0, 2 and 4
+# are sources and 1 and 3 drains.
 # Neighbouring guard rings overlap exactly, so each pitch is the device boundary.
-set npitch 5.4
+set npitch 18.54
 set ppitch 3.78
-set rowd 41.18
-set rowa 43.68
+set rowd 11.18
+set rowa 13.68
+set sources {0 2 4}
+set drains {1 3}
 set nudge {gate_to_polycont 0.42}
 
 # NMOS row, sinks on vbn interleaved with cascodes on vcn around M6
 set nrow {DN0 M14 M13 M7 M6 M10 M18 M19 DN1}
 set index 0
 foreach name $nrow {
-    place $name sg13_lv_nmos [expr {$index * $npitch}] 0 4 40 1
+    place $name sg13_lv_nmos [expr {$index * $npitch}] 0 4 40 4
     incr index
 }
 
@@ -149,11 +165,12 @@ place M9 sg13_lv_nmos [right M3] $rowd 2 8 1
 place M12 sg13_lv_nmos [right M9] $rowd 0.13 1 1 {*}$nudge
 place M17 sg13_lv_nmos [right M12] $rowd 0.13 1 1 {*}$nudge
 
-# MIM pair beside the arrays, bottom plates abutting
-set capx [expr {[right DN1] + 1.2}]
-box [format %.3fum $capx] 0um [format %.3fum $capx] 0um
+# MIM pair above the NMOS row, right of the small devices, bottom plates abutting
+set capx 48.0
+set capy [expr {$rowd + 1.2}]
+box [format %.3fum $capx] [format %.3fum $capy] [format %.3fum $capx] [format %.3fum $capy]
 magic::gencell sg13g2::cap_cmim C1 w 28 l 28
-box [format %.3fum $capx] 29.2um [format %.3fum $capx] 29.2um
+box [format %.3fum [expr {$capx + 29.2}]] [format %.3fum $capy] [format %.3fum [expr {$capx + 29.2}]] [format %.3fum $capy]
 magic::gencell sg13g2::cap_cmim C2 w 28 l 28
 
 select top cell
@@ -198,40 +215,47 @@ set vdd [list 2.58 $y]
 # vss
 sourcetie M3 [expr {$rowd + 2.64}]
 set y 2.0
-track $y 0 [right DN1] [sd DN0 0] [sd DN0 1] [sd M14 0] [sd M7 0] [sd M10 1] [sd M19 1] [sd DN1 0] [sd DN1 1]
+set taps [concat [stripes DN0 {0 1 2 3 4}] [stripes DN1 {0 1 2 3 4}]]
+foreach name {M14 M7 M10 M19} {
+    lappend taps {*}[stripes $name $sources]
+}
+track $y 0 [right DN1] {*}$taps
 for {set index 0} {$index <= [llength $nrow]} {incr index} {
     ringtie [expr {$index * $npitch}] $y
 }
 set vss [list 2.7 $y]
 
-# Stack midpoints, each across one shared ring
-foreach {left right} [list [sd M14 1] [sd M13 0] [sd M7 1] [sd M6 0] [sd M18 1] [sd M19 0]] {
-    track 4.0 $left $right $left $right
+# Stack midpoints
+foreach {bottom cascode} {M14 M13 M7 M6 M19 M18} {
+    set xs [concat [stripes $bottom $drains] [stripes $cascode $sources]]
+    track 3.2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] {*}$xs
 }
 
 # vbn
 set y [top M7]
-set gates {}
+set xs {}
 foreach name {M14 M7 M10 M19} {
-    lappend gates [gate $name 0]
+    lappend xs {*}[gates $name]
 }
-track $y [gate M14 0] [expr {$capx - 0.7}] {*}$gates
-set x [sd M10 0]
-vwire metal3 $x 39.0 $y
-cut via2 $x 39.0
+track $y [gate M14 0] [gate M19 3] {*}$xs
+set ydiode 8.0
+track $ydiode [sd M10 1] [sd M10 3] {*}[stripes M10 $drains]
+vwire metal3 [sd M10 1] $ydiode $y
 track [expr {$rowd + 1.64}] 39.5 [sd M9 1] [sd M9 1]
 riser 39.5 [expr {$rowd + 1.64}] $y
 set vbn [list [gate M13 0] $y]
 
 # vbn onto the MIM bottom plates
-rect metal4 [expr {$capx - 0.9}] [expr {$y - 0.2}] [expr {$capx - 0.5}] [expr {$y + 0.2}]
-rect metal5 [expr {$capx - 0.9}] [expr {$y - 0.2}] [expr {$capx + 0.1}] [expr {$y + 0.2}]
-cut via3 [expr {$capx - 0.7}] $y
-cut via4 [expr {$capx - 0.7}] $y
+set x [expr {$capx - 0.7}]
+set yb [expr {$capy + 1.0}]
+vwire metal4 $x $y $yb
+cut via3 $x $y
+rect metal5 [expr {$capx - 0.9}] [expr {$yb - 0.2}] [expr {$capx + 0.1}] [expr {$yb + 0.2}]
+cut via4 $x $yb
 
 # vcn
 set y [bottom M6]
-track $y 5.5 [gate M18 0] [gate M13 0] [gate M6 0] [gate M18 0]
+track $y 5.5 [gate M18 3] {*}[gates M13] {*}[gates M6] {*}[gates M18]
 set x [gate M3 0]
 set yb [bottom M3]
 rect metal3 [expr {$x - 0.1}] [expr {$yb - 0.4}] [expr {$x + 0.1}] [expr {$yb + 0.4}]
@@ -265,21 +289,21 @@ track $y [sd M8 0] [sd M9 0] [sd M8 0] [sd M9 0]
 
 # ntop
 set x [expr {$capx - 1.6}]
-set yb 36.0
+set yb 6.8
 set ya [expr {$rowa + 7.34}]
-track $yb [sd M6 1] $x [sd M6 1]
+track $yb [sd M6 3] $x {*}[stripes M6 $drains]
 track $ya [sd M5 0] $x [sd M5 0] [sd M5 2]
 riser $x $yb $ya
 set ntop [list [expr {[sd M6 1] + 2.0}] $yb]
 
 # ntop onto the MIM top plates, through a Metal5 island
-set y 46.0
+set y 16.0
 cut via4 $x $y
 rect metal5 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
 rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$capx + 1.5}] [expr {$y + 0.9}]
 # The plates are 1.6 um apart, short of the TopMetal1 space, so join them edge to edge
-rect metal6 [expr {$capx + 0.8}] 28.0 [expr {$capx + 28.4}] 30.4
+rect metal6 [expr {$capx + 28.0}] [expr {$capy + 0.8}] [expr {$capx + 30.4}] [expr {$capy + 28.4}]
 
 # vcp
 set y [top M16]
@@ -304,11 +328,11 @@ cut via2 [sd M17 0] $yd
 set vbp [list 30.0 $ya]
 
 # pfeed1 and pfeed2, from the switches down to the cascode drains
-foreach {switch drain y} [list M12 [sd M13 1] 8.0 M17 [sd M18 0] 10.0] {
+foreach {switch cascode y} {M12 M13 4.4 M17 M18 5.6} {
     set x [sd $switch 1]
     rect metal3 [expr {$x - 0.1}] [expr {$yd - 0.4}] [expr {$x + 0.1}] [expr {$yd + 0.4}]
     cut via2 $x $yd
-    track $y $drain $x $drain
+    track $y $x [sd $cascode 3] {*}[stripes $cascode $drains]
     riser $x $y $yd
 }
 

@@ -119,13 +119,13 @@ C {lab_pin.sym} 1620 290 0 1 {name=l57 lab=vabp}
 C {lab_pin.sym} 1580 320 0 0 {name=l58 lab=on}
 C {lab_pin.sym} 1620 350 0 1 {name=l59 lab=pfeed}
 C {lab_pin.sym} 1620 320 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=M16 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=M16 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed cascode, the user's unit sink} 1740 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 410 0 1 {name=l61 lab=pfeed}
 C {lab_pin.sym} 1580 440 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 1620 470 0 1 {name=l63 lab=pfeedmid}
 C {lab_pin.sym} 1620 440 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=M17 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=M17 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed bottom, the user's unit sink} 1740 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 530 0 1 {name=l65 lab=pfeedmid}
 C {lab_pin.sym} 1580 560 0 0 {name=l66 lab=vbn}

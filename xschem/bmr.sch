@@ -63,67 +63,67 @@ C {lab_pin.sym} 20 -190 0 1 {name=l25 lab=vpg}
 C {lab_pin.sym} -20 -160 0 0 {name=l26 lab=on}
 C {lab_pin.sym} 20 -130 0 1 {name=l27 lab=d2}
 C {lab_pin.sym} 20 -160 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit diode. No drain cut, vng is clamped to vss in power-down.} 940 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=vng}
 C {lab_pin.sym} 780 0 0 0 {name=l30 lab=vng}
 C {lab_pin.sym} 820 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2A l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2A l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 1 of K = 10, body on the substrate} 140 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} -20 0 0 0 {name=l34 lab=vng}
 C {lab_pin.sym} 20 30 0 1 {name=l35 lab=sr}
 C {lab_pin.sym} 20 0 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2B l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2B l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 2 of K = 10, body on the substrate} 140 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 90 0 1 {name=l37 lab=d2}
 C {lab_pin.sym} -20 120 0 0 {name=l38 lab=vng}
 C {lab_pin.sym} 20 150 0 1 {name=l39 lab=sr}
 C {lab_pin.sym} 20 120 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M2C l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M2C l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 3 of K = 10, body on the substrate} 140 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 210 0 1 {name=l41 lab=d2}
 C {lab_pin.sym} -20 240 0 0 {name=l42 lab=vng}
 C {lab_pin.sym} 20 270 0 1 {name=l43 lab=sr}
 C {lab_pin.sym} 20 240 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M2D l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M2D l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 4 of K = 10, body on the substrate} 140 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 330 0 1 {name=l45 lab=d2}
 C {lab_pin.sym} -20 360 0 0 {name=l46 lab=vng}
 C {lab_pin.sym} 20 390 0 1 {name=l47 lab=sr}
 C {lab_pin.sym} 20 360 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M2E l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M2E l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 5 of K = 10, body on the substrate} 140 470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 450 0 1 {name=l49 lab=d2}
 C {lab_pin.sym} -20 480 0 0 {name=l50 lab=vng}
 C {lab_pin.sym} 20 510 0 1 {name=l51 lab=sr}
 C {lab_pin.sym} 20 480 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2F l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2F l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 6 of K = 10, body on the substrate} 140 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l53 lab=d2}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=vng}
 C {lab_pin.sym} 20 630 0 1 {name=l55 lab=sr}
 C {lab_pin.sym} 20 600 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M2G l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M2G l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 7 of K = 10, body on the substrate} 140 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 690 0 1 {name=l57 lab=d2}
 C {lab_pin.sym} -20 720 0 0 {name=l58 lab=vng}
 C {lab_pin.sym} 20 750 0 1 {name=l59 lab=sr}
 C {lab_pin.sym} 20 720 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M2H l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M2H l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 8 of K = 10, body on the substrate} 140 830 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 810 0 1 {name=l61 lab=d2}
 C {lab_pin.sym} -20 840 0 0 {name=l62 lab=vng}
 C {lab_pin.sym} 20 870 0 1 {name=l63 lab=sr}
 C {lab_pin.sym} 20 840 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M2I l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M2I l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 9 of K = 10, body on the substrate} 140 950 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 930 0 1 {name=l65 lab=d2}
 C {lab_pin.sym} -20 960 0 0 {name=l66 lab=vng}
 C {lab_pin.sym} 20 990 0 1 {name=l67 lab=sr}
 C {lab_pin.sym} 20 960 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=M2J l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=M2J l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS unit 10 of K = 10, body on the substrate} 140 1070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1050 0 1 {name=l69 lab=d2}
 C {lab_pin.sym} -20 1080 0 0 {name=l70 lab=vng}

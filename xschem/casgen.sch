@@ -59,13 +59,13 @@ C {lab_pin.sym} 820 -310 0 1 {name=l17 lab=nsource2}
 C {lab_pin.sym} 780 -280 0 0 {name=l18 lab=vpg}
 C {lab_pin.sym} 820 -250 0 1 {name=l19 lab=ntop}
 C {lab_pin.sym} 820 -280 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=M6 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=M6 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {unit cascode, as in the user's sink} 940 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -190 0 1 {name=l21 lab=ntop}
 C {lab_pin.sym} 780 -160 0 0 {name=l22 lab=vcn}
 C {lab_pin.sym} 820 -130 0 1 {name=l23 lab=nmid}
 C {lab_pin.sym} 820 -160 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -40 0 0 {name=M7 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -40 0 0 {name=M7 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {unit bottom, as in the user's sink} 940 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -70 0 1 {name=l25 lab=nmid}
 C {lab_pin.sym} 780 -40 0 0 {name=l26 lab=vbn}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1220 -310 0 1 {name=l33 lab=fdrain}
 C {lab_pin.sym} 1180 -280 0 0 {name=l34 lab=nshift}
 C {lab_pin.sym} 1220 -250 0 1 {name=l35 lab=vbn}
 C {lab_pin.sym} 1220 -280 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M10 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M10 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower load, one unit. Its current sets the
 second pole of the vbn loop.} 1340 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -190 0 1 {name=l37 lab=vbn}
@@ -110,13 +110,13 @@ C {lab_pin.sym} 1620 -310 0 1 {name=l49 lab=vcp}
 C {lab_pin.sym} 1580 -280 0 0 {name=l50 lab=on}
 C {lab_pin.sym} 1620 -250 0 1 {name=l51 lab=pfeed1}
 C {lab_pin.sym} 1620 -280 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=M13 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=M13 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed cascode, the user's unit sink} 1740 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -190 0 1 {name=l53 lab=pfeed1}
 C {lab_pin.sym} 1580 -160 0 0 {name=l54 lab=vcn}
 C {lab_pin.sym} 1620 -130 0 1 {name=l55 lab=pfeedmid1}
 C {lab_pin.sym} 1620 -160 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=M14 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=M14 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed bottom, the user's unit sink} 1740 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -70 0 1 {name=l57 lab=pfeedmid1}
 C {lab_pin.sym} 1580 -40 0 0 {name=l58 lab=vbn}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 2420 -190 0 1 {name=l69 lab=vbp}
 C {lab_pin.sym} 2380 -160 0 0 {name=l70 lab=on}
 C {lab_pin.sym} 2420 -130 0 1 {name=l71 lab=pfeed2}
 C {lab_pin.sym} 2420 -160 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -40 0 0 {name=M18 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -40 0 0 {name=M18 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed cascode, the user's unit sink} 2540 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -70 0 1 {name=l73 lab=pfeed2}
 C {lab_pin.sym} 2380 -40 0 0 {name=l74 lab=vcn}
 C {lab_pin.sym} 2420 -10 0 1 {name=l75 lab=pfeedmid2}
 C {lab_pin.sym} 2420 -40 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 80 0 0 {name=M19 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 80 0 0 {name=M19 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed bottom, the user's unit sink} 2540 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 50 0 1 {name=l77 lab=pfeedmid2}
 C {lab_pin.sym} 2380 80 0 0 {name=l78 lab=vbn}

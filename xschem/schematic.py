@@ -6,7 +6,8 @@ PINS = {
 
 
 # mirror units shared by every cell and by the users' devices
-NMOS_UNIT = {"w": "40u", "l": "4u", "ng": 1}
+# The NMOS unit is four 10 um fingers, because the kit's model covers at most 10 um per finger.
+NMOS_UNIT = {"w": "40u", "l": "4u", "ng": 4}
 PMOS_UNIT = {"w": "20u", "l": "1u", "ng": 2}
 
 

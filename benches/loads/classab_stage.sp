@@ -41,7 +41,7 @@ xfeed_p feed_p_mid vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1
 xfeed_pc gp vcp feed_p_mid vdd sg13_lv_pmos w=20u l=1u ng=2 m=1
 
 * unit cascode sink out of gn
-xfeed_nc gn vcn feed_n_mid vss sg13_lv_nmos w=40u l=4u ng=1 m=1
-xfeed_n feed_n_mid vbn vss vss sg13_lv_nmos w=40u l=4u ng=1 m=1
+xfeed_nc gn vcn feed_n_mid vss sg13_lv_nmos w=40u l=4u ng=4 m=1
+xfeed_n feed_n_mid vbn vss vss sg13_lv_nmos w=40u l=4u ng=4 m=1
 
 .ends classab_stage

@@ -2,8 +2,8 @@
 
 * unit cascode sink, as a user mirrors vbn and vcn
 .subckt unit_sink out vbn vcn vss
-xcascode out vcn mid vss sg13_lv_nmos w=40u l=4u ng=1 m=1
-xbottom mid vbn vss vss sg13_lv_nmos w=40u l=4u ng=1 m=1
+xcascode out vcn mid vss sg13_lv_nmos w=40u l=4u ng=4 m=1
+xbottom mid vbn vss vss sg13_lv_nmos w=40u l=4u ng=4 m=1
 .ends unit_sink
 
 * unit cascode source, as a user mirrors vbp and vcp

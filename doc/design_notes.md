@@ -252,9 +252,9 @@ and exits with an error only when it cannot read its waveforms.
 ## Junction areas
 
 The kit's `sg13_lv_nmos` and `sg13_lv_pmos` wrappers compute source and drain areas and perimeters
-when none are given, and the cells give none. For a 40u/4u NMOS unit ngspice reports as = ad =
-13.6 pm2 and ps = pd = 80.7 um, and for a 20u/1u ng=2 PMOS unit as = 6.8 pm2, ad = 3.8 pm2 (an
-operating point with `show`, outside signoff).
+when none are given, and the cells give none. For a 40u/4u ng=4 NMOS unit ngspice reports as =
+10.6 pm2, ad = 7.6 pm2, ps = 62.1 um and pd = 41.5 um, and for a 20u/1u ng=2 PMOS unit as = 6.8 pm2,
+ad = 3.8 pm2 (an operating point with `show`, outside signoff).
 
 ## Compliance deck lost its sweep limit
 
@@ -292,7 +292,8 @@ wake --corner fast_hot`). That version was dropped.
 
 The loop now stays on with its transconductance lowered from 1 mS to 50 uS, so that its linear range
 is 40 mV either side. The ringing is gone, the power-down current is 29.7 nA flat both before enable
-and at the end of the window, wake is 298, 360 and 176 ns at tt, slow_cold and fast_hot, and the
+and at the end of the window, wake is 298, 360 and 176 ns at tt, slow_cold and fast_hot (with the
+single-finger NMOS unit of that time), and the
 class-AB ratios did not move (`signoff sim` of the powerdown, wake and classab benches, core
 extracted). The power-down figures in the table of crossings above were taken with the ringing loop,
 which is why some of them are negative.
@@ -306,11 +307,28 @@ The drawn cells met these failures on the way to a clean DRC, LVS and extraction
 | bmr | LVS found open gates on the long units | the generator's `botc 0` moved the gate contacts off the lower pad | both gate contacts kept, lower pads extended on Metal2 |
 | bmr | Metal2 minimum area on the resistor ends | rsil with `vias 1` draws 0.104 um2 Metal2 pads | `vias 0`, with Via1 and Metal2 drawn in the script |
 | bmr | EXTB.c, 0.23 um against 0.31 um | the rsil block layer sat too close to the neighbouring active | `res_diff_spacing 0.6` and `end_spacing 0.6` on the resistor |
-| casgen | sink output resistance 6.0 to 7.1 MOhm extracted against 9.3 MOhm on the schematic, and the unit sink at 13.6 uA against 10.0 uA at tt | each 40u/4u unit was first drawn as two 20 um fingers, which LVS merges but the extracted netlist simulates as two 20u/4u devices, and the model does not scale those like one 40u/4u (a small deck gave 10.0 against 13.6 uA at the same bias) | every unit is one 40 um finger, as on the schematic, with its own guard ring along both sides for LU.b |
+| casgen | sink output resistance 6.0 to 7.1 MOhm extracted against 9.3 MOhm on the schematic, and the unit sink at 13.6 uA against 10.0 uA at tt | each 40u/4u unit was first drawn as two 20 um fingers, which LVS merges but the extracted netlist simulates as two 20u/4u devices, and the model does not scale those like one 40u/4u (a small deck gave 10.0 against 13.6 uA at the same bias) | every unit was then drawn as one 40 um finger, as on the schematic, with its own guard ring along both sides for LU.b, and is now four 10 um fingers on both (see the next entry) |
 | casgen | port labels moved from Metal3 to Via2 | the labels sat on a via | each port is labelled on a bare stretch of Metal3 |
 | all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
 
 A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
-20 um of LU.b. Every long unit therefore has its own guard ring, whose sides run along the finger, and
-the largest distance to a tie is 2.56 um in every cell (`scripts/layout_rules.py`, each cell's
-`signoff run`).
+20 um of LU.b, so every long unit has its own guard ring. With the units now four 10 um fingers the
+largest distance to a tie is 5.45 um in bmr and casgen and 2.56 um in startup
+(`scripts/layout_rules.py`, each cell's `signoff run`).
+
+## NMOS unit outside the model's width range
+
+The review of the changes after the first cut found that the 40u/4u NMOS unit was simulated as one
+40 um finger, while the kit's LV MOS model covers 0.15 to 10 um per finger. At L = 4 um and VGS =
+0.25 V the model gives 0.355 uA per um of width at 10 um but 0.61 uA per um at 40 um, and the two
+20 um fingers of the first casgen drawing had met the same effect (see the table above). Every NMOS
+unit is now W=40u L=4u ng=4 on the schematics and the bench loads, and is drawn as four 10 um fingers
+with sources on the outer and middle stripes. bmr is a 3 by 5 common-centroid array with M1 at the
+centre, the ten M2 units around it and a dummy at each corner. casgen keeps its row of units and has
+the MIM pair above it. The currents moved by 1 % or less, the sink output resistance fell to 6.95,
+8.36 and 6.18 MOhm at tt, slow_cold and fast_hot (casgen extracted, `signoff run
+signoff/casgen.toml`), and the cells grew to 7302 um2 (bmr) and 6995 um2 (casgen). The wake at
+fast_hot grew from 176 to 302 ns (`signoff sim signoff/biasgen.toml wake`), with the delivered
+source current now last there. The same run on the schematics alone gives 177 against 304 ns, so the
+change comes from the model of the unit and not from the layout.
+
