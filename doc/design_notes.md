@@ -150,6 +150,14 @@ charge shared onto vpg when the cut switches close. Only at slow_cold does it st
 block runs, 20 us released from the dead state). A planted fault that disconnects the injector must
 therefore be judged at slow_cold.
 
+The startup bench cannot judge it, though. A power-on starts every node at 0 V, so vpg starts low,
+the mirror is fully on, and the reference comes up from above without any kick. With the injector's
+drain left open in the layout the startup figure moved only from 470 to 627 ns at slow_cold and not
+at all at tt and fast_hot. After power-down the clamps hold vpg at vdd and vng at vss, which is the
+reference's zero-current state, and there the missing kick shows: wake at slow_cold took 1301 ns
+against 372 ns (a copy with the fault planted, `signoff sim` of the startup and wake benches, core
+extracted). The planted fault startup_injector_open is therefore judged by the wake row.
+
 ## Class-AB leg ratio and inversion level
 
 In weak inversion both feeds of the class-AB test stage left saturation at fast_hot (gn at 0.21 V
