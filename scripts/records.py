@@ -139,7 +139,7 @@ def deck(title, card, vdd, enable, analysis):
 
 def simulate(folder, name, text):
     """Run one deck and return its waveforms, named as measure.read_bench names them."""
-    deck_path = os.path.join(folder, f"{name}.sp")
+    deck_path = os.path.abspath(os.path.join(folder, f"{name}.sp"))
     waves = os.path.join(folder, f"{name}.txt")
     if os.path.exists(waves):
         os.remove(waves)

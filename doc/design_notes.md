@@ -154,9 +154,12 @@ The startup bench cannot judge it, though. A power-on starts every node at 0 V, 
 the mirror is fully on, and the reference comes up from above without any kick. With the injector's
 drain left open in the layout the startup figure moved only from 470 to 627 ns at slow_cold and not
 at all at tt and fast_hot. After power-down the clamps hold vpg at vdd and vng at vss, which is the
-reference's zero-current state, and there the missing kick shows: wake at slow_cold took 1301 ns
-against 372 ns (a copy with the fault planted, `signoff sim` of the startup and wake benches, core
-extracted). The planted fault startup_injector_open is therefore judged by the wake row.
+reference's zero-current state, and there the missing kick shows. Wake at slow_cold took 1301 ns
+against 372 ns (a copy with the fault planted and the single-finger NMOS unit of that time, `signoff
+sim` of the startup and wake benches, core extracted), and with the four-finger unit the sink current
+has not settled by the end of the bench's 4 us window, so the bench prints no figure (the fault run
+of `signoff run signoff/biasgen.toml`). The planted fault startup_injector_open is therefore judged by
+the wake row.
 
 ## Class-AB leg ratio and inversion level
 

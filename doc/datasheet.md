@@ -1,0 +1,270 @@
+# biasgen datasheet
+
+biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 1.2 V. A
+beta-multiplier reference (bmr) sets a current of about 10 uA from an rsil resistor, whose positive
+temperature coefficient offsets the fall of mobility, and its own start-up circuit (startup) gets it
+going at power-on and at every enable. PMOS copies of the reference feed a wide-swing cascode
+generator (casgen) and a class-AB generator (abgen), which regenerate six gate-voltage lines. An
+amplifier mirrors those lines with its own unit devices, so each unit it places carries one
+reference current. A static enable (pdctl) clamps every line to its off rail and cuts every branch
+of the macro, and wakes it again in well under 1 us.
+
+```
+            en ──► pdctl ──► clamps on every line, cuts in every branch
+                                        │
+  ┌──────────┐ vpg ┌─────────── PMOS copies of vpg ────────────┐
+  │ bmr      ├────►│ casgen: N leg ──► vcn, vbn                │
+  │ +startup │ vng │         P leg ◄── sinks on vbn, vcn ──► vcp, vbp
+  └──────────┘     │ abgen:  N leg ──► vabn                    │──► outputs
+                   │         P leg ◄── sink on vbn, vcn ──► vabp
+                   └── monitor copy ──► iref ──────────────────┘
+```
+
+The reference pair runs with K = 10 and R = 680 um of rsil (ten 68 um segments). The wide-swing
+generator sets vcn and vcp with one undersized diode each, which sets the drain-source margin of
+the bottom device of a unit sink or source. A level-shift follower keeps the cascode
+of the regenerating stack saturated at the fast corner, where vbn is only about 0.14 V. The class-AB
+leg is a translinear loop of two stacked weak-inversion gate-source voltages on each side.
+
+## Pins
+
+The subcircuit `biasgen` (`spice/biasgen.sp`) has its pins in this order:
+`vdd vss en vbn vcn vbp vcp vabn vabp iref`.
+
+| Pin | Direction | Function | Powered down |
+|---|---|---|---|
+| vdd | supply | 1.14 to 1.32 V | |
+| vss | ground | substrate and ground | |
+| en | input | high runs the macro, low powers it down (static CMOS input, driven rail to rail) | |
+| vbn | output | gate of the bottom device of a unit sink | vss |
+| vcn | output | gate of the cascode of a unit sink | vss |
+| vbp | output | gate of the top device of a unit source | vdd |
+| vcp | output | gate of the cascode of a unit source | vdd |
+| vabn | output | gate of the floating NMOS of a class-AB output stage | vss |
+| vabp | output | gate of the floating PMOS of a class-AB output stage | vdd |
+| iref | output | one unit PMOS copy of the reference, a monitor | no current |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.14 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Output voltage of a unit sink or source | 0.25 | | vdd - 0.25 | V |
+| Load on each line | | | 1 pF and one unit device | |
+
+All figures are untrimmed.
+
+## Using the lines
+
+Each line pair is mirrored by the macro's own unit devices, and each unit carries one reference
+current.
+
+| Line pair | User device | Unit |
+|---|---|---|
+| vbn, vcn | NMOS cascode sink, bottom on vbn, cascode on vcn | sg13_lv_nmos W=40u L=4u ng=4 |
+| vbp, vcp | PMOS cascode source, top on vbp, cascode on vcp | sg13_lv_pmos W=20u L=1u ng=2 |
+| vabn, vabp | floating pair of a class-AB output stage | NMOS W=4u L=1u, PMOS W=80u L=1u ng=8 |
+
+These rules go with them:
+
+- Place whole units. A current other than 10 uA takes several units in parallel, each drawn as its
+  own instance, never as one wider device, so that it matches the macro's own.
+- Every PMOS of a class-AB output stage, the floating pair and the output device alike, sits in its
+  own N-well tied to its own source, as in the bench load `benches/loads/classab_stage.sp`. The
+  quiescent current follows the device ratio only when both sides of the translinear loop see the
+  same body effect. With wells at vdd the stage runs out of headroom at 1.14 V.
+- The figures hold with each line loaded by 1 pF of wiring and one unit device, as the benches load
+  them. More gate area on a line slows its wake, because each line is charged by a current of the
+  order of the reference.
+- The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
+  V. During a wake it overshoots to about 3.8 times its final value some 90 ns after enable at
+  slow_cold (twice its final value at tt), because it copies vpg directly while the start-up circuit
+  pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
+  carries nothing.
+- The macro holds no state, and every enable starts it from its clamped state. With en low every
+  line sits at its off rail and the supply current is only leakage.
+
+## Results
+
+Every figure below comes from one `signoff run signoff/biasgen.toml` of this revision, at the three
+corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors
+and capacitors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors and capacitors). The drawn cells
+(bmr, startup, casgen) are simulated from their extracted layout with wiring capacitance, and abgen
+and pdctl from their schematics with estimated wire loads, so the source column reads "extracted
+core". Mismatch rows use 20 fixed-seed samples and give the mean minus and plus three sigma. The
+margin is the distance from the worst figure to its limit.
+
+| Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.73 | 1.27 uA | extracted core |
+| reference_mismatch (uA) | 7 to 14 | 9.68 to 10.39 | | | 2.68 uA | extracted core |
+| reference_mismatch_extremes (uA) | 7 to 14 | | 7.85 to 8.58 | 12.30 to 13.06 | 0.85 uA | extracted core |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | 0.42 | extracted core |
+| startup (ns) | at most 1000 | 485 | 468 | 453 | 515 ns | extracted core |
+| function_typical, function (uA, sink and source) | 7 to 14 | 10.11 | 8.13 | 12.91 | 1.09 uA | extracted core |
+| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.70 to 8.57 | 12.41 to 13.36 | 0.64 uA | extracted core |
+| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.65 to 8.57 | 12.38 to 13.42 | 0.58 uA | extracted core |
+| wake_time (ns) | at most 1000 | 302 | 373 | 302 | 627 ns | extracted core |
+| wake_time_target (ns, stretch) | at most 300 | 302 | 373 | 302 | missed by 73 ns | extracted core |
+| powerdown_current (nA) | at most 100 | | | 29.5 | 70.5 nA | extracted core |
+| supply_current (uA) | at most 200 | 91.9 | | | 108 uA | extracted core |
+| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | 0.80 % | extracted core |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | 0.60 % | extracted core |
+| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.75, 0.61 | | | 1.25 % | extracted core |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | 1.18 MOhm | extracted core |
+| shift_loop_phase_margin (degrees) | at least 45 | 58.1 | 60.0 | 55.5 | 10.5 degrees | extracted core |
+| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | 0.161 | extracted core |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.076 | | | 0.226 | extracted core |
+| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.792 to 0.955 | 1.033 to 1.169 | 0.092 | extracted core |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.007 | 0.125 | extracted core |
+| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against extracted core |
+| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.74 | 1.26 uA | model fitted to extracted core |
+
+The run ends `SIGNOFF PASS`, with the stretch row wake_time_target printed as missed. In the same run
+the delivered sink and source currents stay within 1.8 % of the monitor at every corner, and their
+peak after enable is at most 13.3 % over the final value (the function and wake benches print both).
+The drawn cells have their own configurations, each of which passes DRC, LVS, extraction, its own row
+and the project's measurement of the latch-up tie distance (LU.b) and of the spacing beside wide
+metal:
+
+| Cell | Area (um2) | Own row | tt | slow_cold | fast_hot | Largest distance to a tie (um) | Run |
+|---|---|---|---|---|---|---|---|
+| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.73 | 5.45 | `signoff run signoff/bmr.toml` |
+| startup | 278 | startup (ns) | 483 | 470 | 456 | 2.56 | `signoff run signoff/startup.toml` |
+| casgen | 6995 | sink_output_resistance (MOhm) | 6.95 | 8.36 | 6.18 | 5.45 | `signoff run signoff/casgen.toml` |
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off run applies to a copy of the project, and
+each must turn a passing row into a failing one. All six are caught in the runs above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| clamp_gates_at_vdd | the vbp and vcp clamps' gates on vdd instead of on | powerdown_current, which prints nothing with the lines off their rails |
+| bmr_resistor | R1 entered and drawn with eight segments instead of ten (16.7 uA at fast_hot) | reference_current |
+| bmr_resistor_model | the same slip, seen by the model | model_i0 (16.7 uA at fast_hot) |
+| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (382 nA at fast_hot) |
+| startup_injector_open | the injector's drain left off vpg in the layout | wake_time (at slow_cold the sink current has not settled by the end of the 4 us window, so no figure) |
+| bmr_drain_open | one M2 unit's drain left off the d2 line in the layout | LVS of bmr |
+
+The injector fault is judged by the wake row, not the startup row. A power-on starts every node at
+0 V, so vpg starts low and the reference comes up without a kick, while after power-down the clamps
+hold it in its zero-current state and only the injector gets it out in time.
+
+## Verilog-A model
+
+`model/biasgen.va` models the delivered currents for system simulation and for records too long
+for the transistors. `make model` compiles it with OpenVAF into `build/model/biasgen.osdi`, which
+ngspice loads with `pre_osdi` (or, in a sign-off run, through `[spice] osdi`). Each output current is
+
+    I = i0 (1 + a dT + b dT^2) (1 + c dV) on,    dT = T - tnom,  dV = V(vdd, vss) - vnom
+    tau d(on)/dt + on = 1 when V(en) > V(vdd)/2, else 0
+
+with the sink and source scaled by sink_ratio and source_ratio, and `on` a first-order continuous lag
+on en, written with `ddt` only. Each output loses its current smoothly within a few vsat of its
+rail, so that an open pin settles at the rail.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | supply; it also carries supply_ratio I on + ioff |
+| en | input | enable, threshold at half the supply |
+| iref | output | monitor current, flowing out of the pin from vdd |
+| sink | output | one unit sink's current, flowing into the pin to vss |
+| source | output | one unit source's current, flowing out of the pin from vdd |
+
+| Parameter | Meaning | Unit |
+|---|---|---|
+| i0 | monitor current at tnom and vnom | A |
+| tnom, vnom | temperature and supply of the fit, the corner's own | C, V |
+| a, b | first and second temperature coefficients | 1/K, 1/K^2 |
+| c | supply coefficient | 1/V |
+| sink_ratio, source_ratio | delivered sink and source current over the monitor | |
+| tau | time constant of the lag, the wake time over ln 50 | s |
+| supply_ratio | supply current over the monitor, outputs and monitor excluded | |
+| ioff | supply current with en low (0 unless set) | A |
+| vsat, ven | knee of the outputs at their rail, width of the enable threshold | V |
+
+The model bench (`scripts/model_bench.py`, bench model of `signoff/biasgen.toml`) fits a card at each
+corner from the transistors of the same run: the reference at -25, 5, 35 and 65 C at the corner's
+supply gives i0, a and b, two runs at 1.14 and 1.32 V at the corner's temperature give c, and one
+wake transient gives tau. It then runs the compiled model against the transistors at -40, -10, 20,
+50, 70 and 85 C, none of which the fit used, and prints the largest error of the monitor current as
+iref_error_pct. The card is left in the run folder as `spec/model/CORNER/model.spice`.
+
+The cards fitted in the run above, and the model's agreement with the transistors at the six
+comparison temperatures:
+
+| Corner | i0 (uA) | a (ppm/K) | b (ppm/K^2) | c (%/V) | sink_ratio | source_ratio | supply_ratio | tau (ns) | iref error (%) | sink, source error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.088 | 160 | 1.87 | 25.5 | 1.0013 | 1.0014 | 9.11 | 75.0 | 0.12 | 0.44, 0.48 |
+| slow_cold | 8.262 | 23 | 1.62 | 31.7 | 0.9928 | 0.9913 | 9.08 | 68.3 | 0.11 | 0.76, 0.80 |
+| fast_hot | 12.743 | 325 | 2.22 | 21.1 | 1.0092 | 1.0109 | 9.14 | 77.2 | 0.14 | 0.19, 0.22 |
+
+The lag reproduces the wake of the three modelled outputs (294, 267 and 302 ns on the transistors,
+the same to 0.1 ns on the model). It does not model the class-AB stage, whose current settles last
+at tt and slow_cold. The reference drifts by 144, 206 and 86 ppm/K over -40 to 85 C (box method, on
+the transistors at the comparison temperatures).
+
+### Records on the model
+
+`make records` drives the model with the cards of the last sign-off run (`build/signoff/biasgen`) over
+ranges that would take the transistors too long, and writes `build/records/records.md` with its
+tables. The figures below are from the run above. Every one of them is met.
+
+| Corner | iref over -40 to 85 C in 1 C steps (uA) | Box drift (ppm/K) | iref change over 1.14 to 1.32 V | iref at 1.08 V against own supply |
+|---|---|---|---|---|
+| tt | 10.05 to 10.25 | 151 | +4.6 % | -3.1 % |
+| slow_cold | 8.26 to 8.49 | 223 | +5.7 % | -1.9 % |
+| fast_hot | 12.59 to 12.74 | 96 | +3.8 % | -5.1 % |
+
+The supply sweep runs from 1.08 to 1.32 V in 10 mV steps. Below 1.14 V the model extrapolates its
+linear supply term, which was fitted at 1.14 and 1.32 V only.
+
+In the duty-cycled record en is high for 1 us every 100 us (1 % duty), 100 times, with 2 ns edges
+through 1 kOhm:
+
+| Corner | Wake of every wake (ns) | Charge delivered in the 1 us window | Mean supply current (uA) |
+|---|---|---|---|
+| tt | 293.4 | 92.5 % | 0.92 |
+| slow_cold | 267.2 | 93.2 % | 0.75 |
+| fast_hot | 301.5 | 92.3 % | 1.17 |
+
+The mean supply current leaves out the power-down leakage, because the cards leave ioff at 0. With
+the 29.5 nA of the powerdown row it would rise by about 0.03 uA at fast_hot.
+
+## Curves
+
+Each plot is made by `make plots` (`scripts/plots.py`) from the run above and from `make records`,
+and says so in its footnote.
+
+Reference current over temperature at each corner, the model in 1 C steps and the transistors at the
+model bench's comparison temperatures:
+
+![reference current over temperature](plot_reference_temperature.png)
+
+Delivered sink and source current over output voltage, with the compliance ends of 250 mV and
+vdd - 250 mV:
+
+![sink and source current over output voltage](plot_compliance.png)
+
+Delivered currents after en rises, each over its final value. The monitor's overshoot is the copy
+of vpg while the start-up circuit pulls it down:
+
+![wake transient](plot_wake.png)
+
+Supply current after en falls at fast_hot, outputs and monitor excluded:
+
+![power-down current](plot_powerdown.png)
+
+## Layout
+
+The reference, its start-up circuit and the cascode generator are drawn in Magic (`layout/*.tcl`),
+with each NMOS unit as four 10 um fingers in its own guard ring. bmr places its eleven units and four
+dummies in a 3 by 5 common-centroid array with M1 at the centre:
+
+![bmr](layout_bmr.png)
+
+![startup](layout_startup.png)
+
+![casgen](layout_casgen.png)
