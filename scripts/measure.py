@@ -30,12 +30,12 @@ class CircuitFailure(MeasureError):
 
 # Waveform files
 
-def read_columns(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, separator=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, or a CSV file with its header."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such waveform file")
     with open(path) as stream:
-        lines = [line.split() for line in stream if line.strip()]
+        lines = [[field.strip() for field in line.split(separator)] for line in stream if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     names = lines[0]
@@ -370,14 +370,19 @@ def main(arguments):
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    return print_figures(f"measure.py {arguments[0]}", lambda: BENCHES[arguments[0]](folder))
+
+
+def print_figures(tool, measure):
+    """Print the figures as name = value, and return the exit status of a post or command bench."""
     try:
-        figures = BENCHES[arguments[0]](folder)
+        figures = measure()
     except CircuitFailure as error:
         # No figure is printed, which fails the row as a circuit that did not work.
-        print(f"measure.py {arguments[0]}: no figure: {error}", file=sys.stderr)
+        print(f"{tool}: no figure: {error}", file=sys.stderr)
         return 0
     except MeasureError as error:
-        print(f"measure.py {arguments[0]}: cannot measure: {error}", file=sys.stderr)
+        print(f"{tool}: cannot measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -19,6 +19,7 @@ CHECK_TEMPS_C = (-40.0, -10.0, 20.0, 50.0, 70.0, 85.0)
 FIT_SUPPLIES_V = (1.14, 1.32)
 OUTPUTS = ("iref", "sink", "source")
 WAVES = "v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)"
+MODEL_WAVES = "v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vdd)"
 SETTLED_FRACTION = measure.SETTLE_TOLERANCE
 STEADY_STOP_S = 2.5e-6
 WAKE_STOP_S = 3e-6
@@ -74,6 +75,16 @@ def drift_ppm_per_k(temps_c, currents):
 
 # Decks
 
+def control(points, vectors, alter_supply):
+    """One transient for each point, each written to its own file."""
+    lines = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for name, temp_c, supply, step, stop in points:
+        if alter_supply:
+            lines += [f"alterparam vdd={supply:g}", "reset"]
+        lines += [f"option temp={temp_c:g}", f"tran {step} {stop:g}", f"wrdata {name}.txt {vectors}", "destroy all"]
+    return lines + [".endc", ".end", ""]
+
+
 def transistor_deck(root, header, netlist, vdd, points, wake_point):
     """One deck for every transistor point: steady runs, then one wake transient."""
     lines = [
@@ -87,23 +98,8 @@ def transistor_deck(root, header, netlist, vdd, points, wake_point):
         "",
         "vdd vdd 0 {vdd}",
         "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
     ]
-    for name, temp_c, supply, step, stop in points + [wake_point]:
-        lines += [
-            f"alterparam vdd={supply:g}",
-            "reset",
-            f"option temp={temp_c:g}",
-            f"tran {step} {stop:g}",
-            f"wrdata {name}.txt {WAVES}",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + control(points + [wake_point], WAVES, alter_supply=True))
 
 
 def model_card(parameters, name="biasgen_fit"):
@@ -128,21 +124,8 @@ def model_deck(card, vdd, points, wake_point):
         "vsinkhold sink_hold 0 {vdd/2}",
         "vsrc source src_hold 0",
         "vsrchold src_hold 0 {vdd/2}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
     ]
-    for name, temp_c, _, step, stop in points + [wake_point]:
-        lines += [
-            f"option temp={temp_c:g}",
-            f"tran {step} {stop:g}",
-            f"wrdata {name}.txt v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vdd)",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + control(points + [wake_point], MODEL_WAVES, alter_supply=False))
 
 
 def run_ngspice(deck_path, folder):
@@ -163,16 +146,22 @@ def delivered(columns):
     return {name: measure.column(columns, f"i_{name}") * 1e6 for name in OUTPUTS}
 
 
-def steady_currents(path):
-    """Final delivered currents (uA) and supply current (uA) of a steady run."""
+def one_wake(path):
+    """A run's waveforms, with the time of its one enable rise."""
     columns = measure.read_bench(path)
     time = measure.column(columns, "time")
     vdd = float(np.median(measure.column(columns, "vdd")))
     rises, _ = measure.enable_edges(time, measure.column(columns, "en"), vdd)
     if len(rises) != 1:
         raise MeasureError(f"{path}: {len(rises)} enable rises, expected one")
-    finals = measure.live_finals(time, delivered(columns), rises[0], time[-1])
-    supply = measure.flat_final(time, measure.column(columns, "i_vdd") * 1e6, rises[0], time[-1])
+    return columns, time, rises[0]
+
+
+def steady_currents(path):
+    """Final delivered currents (uA) and supply current (uA) of a steady run."""
+    columns, time, rise = one_wake(path)
+    finals = measure.live_finals(time, delivered(columns), rise, time[-1])
+    supply = measure.flat_final(time, measure.column(columns, "i_vdd") * 1e6, rise, time[-1])
     if supply is None:
         raise CircuitFailure(f"{path}: supply current is not settled")
     finals["supply"] = supply
@@ -181,13 +170,8 @@ def steady_currents(path):
 
 def wake_seconds(path):
     """Time from en's rise until every modelled output is within the band of its final value."""
-    columns = measure.read_bench(path)
-    time = measure.column(columns, "time")
-    vdd = float(np.median(measure.column(columns, "vdd")))
-    rises, _ = measure.enable_edges(time, measure.column(columns, "en"), vdd)
-    if len(rises) != 1:
-        raise MeasureError(f"{path}: {len(rises)} enable rises, expected one")
-    times, _ = measure.wake_times(time, delivered(columns), rises[0], time[-1])
+    columns, time, rise = one_wake(path)
+    times, _ = measure.wake_times(time, delivered(columns), rise, time[-1])
     return max(times.values())
 
 
@@ -287,18 +271,7 @@ def main(arguments):
     if arguments:
         print("usage: model_bench.py, from the project's root in a sign-off run", file=sys.stderr)
         return 2
-    try:
-        figures = bench(os.getcwd())
-    except CircuitFailure as error:
-        # No figure is printed, which fails the rows as a circuit that did not work.
-        print(f"model_bench.py: no figure: {error}", file=sys.stderr)
-        return 0
-    except MeasureError as error:
-        print(f"model_bench.py: cannot measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("model_bench.py", lambda: bench(os.getcwd()))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Datasheet plots of biasgen, made from the folders of a sign-off run."""
 
 import argparse
-import csv
 import io
 import os
 import sys
@@ -44,32 +43,14 @@ class PlotError(Exception):
 
 def read_temperature(path):
     """Read a temperature CSV (temp_c, vdd, iref_ua, sink_ua, source_ua) into arrays sorted by temperature."""
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        rows = [row for row in csv.reader(stream) if any(field.strip() for field in row)]
-    if not rows:
-        raise PlotError(f"{path}: empty file")
-    names = [name.strip() for name in rows[0]]
-    if sorted(names) != sorted(TEMPERATURE_COLUMNS):
-        raise PlotError(f"{path}: header {','.join(names)}, expected {','.join(TEMPERATURE_COLUMNS)}")
-    if len(rows) < 2:
-        raise PlotError(f"{path}: no data rows")
-
-    values = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values.append([float(field) for field in fields])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number in {','.join(fields)}") from None
-    data = np.array(values)
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: a value is not finite")
-
-    order = np.argsort(data[:, names.index("temp_c")], kind="stable")
-    return {name: data[order, index] for index, name in enumerate(names)}
+    try:
+        columns = measure.read_columns(path, separator=",")
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    if sorted(columns) != sorted(TEMPERATURE_COLUMNS):
+        raise PlotError(f"{path}: header {','.join(columns)}, expected {','.join(TEMPERATURE_COLUMNS)}")
+    order = np.argsort(columns["temp_c"], kind="stable")
+    return {name: values[order] for name, values in columns.items()}
 
 
 def read_waves(path, names):
