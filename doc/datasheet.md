@@ -23,8 +23,9 @@ of the macro, and wakes it again in well under 1 us.
 The reference pair runs with K = 10 and R = 680 um of rsil (ten 68 um segments). The wide-swing
 generator sets vcn and vcp with one undersized diode each, which sets the drain-source margin of
 the bottom device of a unit sink or source. A level-shift follower keeps the cascode
-of the regenerating stack saturated at the fast corner, where vbn is only about 0.14 V. The class-AB
-leg is a translinear loop of two stacked weak-inversion gate-source voltages on each side.
+of the regenerating stack saturated at the fast corner, where vbn sits below 0.2 V. The class-AB leg
+is a translinear loop of two stacked gate-source voltages on each side, with its devices in moderate
+inversion so that the stage's feeds stay saturated at the fast corner.
 
 ## Pins
 
@@ -73,7 +74,7 @@ These rules go with them:
 - Every PMOS of a class-AB output stage, the floating pair and the output device alike, sits in its
   own N-well tied to its own source, as in the bench load `benches/loads/classab_stage.sp`. The
   quiescent current follows the device ratio only when both sides of the translinear loop see the
-  same body effect. With wells at vdd the stage runs out of headroom at 1.14 V.
+  same body effect, and the abgen leg that sets vabp has its PMOS in wells tied the same way.
 - The figures hold with each line loaded by 1 pF of wiring and one unit device, as the benches load
   them. More gate area on a line slows its wake, because each line is charged by a current of the
   order of the reference.
