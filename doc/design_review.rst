@@ -39,7 +39,9 @@ reading of the plan and were worked through with the first transistor cut.
      - A time, supply current or error is printed only when every delivered current is at least
        half nominal and flat within 0.5 % over the last fifth of the window.
      - tests of scripts/measure.py with an all-zero and a never-settling waveform; the planted
-       fault with the vbp and vcp clamp gates at vdd fails the power-down row
+       fault with the vbp and vcp clamp gates at vdd fails the power-down row; the planted open
+       start-up injector fails the wake row, not the startup row, because a power-on from 0 V needs
+       no kick (design notes)
    * - R4
      - The wake budget left out the gate capacitance of the leg and mirror devices on each line.
      - serious
