@@ -3,7 +3,7 @@
 CELLS := bmr startup casgen abgen pdctl
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 BENCHES := reference loop startup function wake powerdown supply compliance classab model
-CROSSING_BENCHES := reference loop startup function powerdown compliance classab
+CROSSING_BENCHES := reference loop startup function wake powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)

@@ -25,6 +25,7 @@ The P leg is pulled by a copy of the user's unit sink, because a plain NMOS copy
 delivers far too much current at the drain voltage of this leg.} -500 -960 0 0 0.25 0.25 {}
 T {vabn leg} 0 -480 0 0 0.3 0.3 {}
 T {vabp leg} 1600 -480 0 0 0.3 0.3 {}
+T {vabp slew assist} 2400 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cut, same size as the cut of the vpg diode so the drops match} 140 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -131,3 +132,70 @@ C {lab_pin.sym} 1620 530 0 1 {name=l65 lab=pfeedmid}
 C {lab_pin.sym} 1580 560 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 1620 590 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1620 560 0 1 {name=l68 lab=vss}
+T {vabp swings about 0.8 V down from vdd, and its feed waits for vbn and vcn, so a pull-down takes it
+most of the way. The leg's own current turns it off. A quarter-size copy of the output-side diode pulls
+sense up once the leg carries about 0.6 of its final current, and sense then pulls assist low.
+Until vbn is up the reference sink is off, so the assist stops at the first leg current and resumes
+as vbn rises. It follows the feed rather than running ahead of it.} 2400 -960 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cut, carries a quarter of the leg current} 2540 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -430 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 2380 -400 0 0 {name=l70 lab=off}
+C {lab_pin.sym} 2420 -370 0 1 {name=l71 lab=sense_source}
+C {lab_pin.sym} 2420 -400 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -280 0 0 {name=M19 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense, a quarter of the output-side diode} 2540 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -310 0 1 {name=l73 lab=sense_source}
+C {lab_pin.sym} 2380 -280 0 0 {name=l74 lab=pmid}
+C {lab_pin.sym} 2420 -250 0 1 {name=l75 lab=sense}
+C {lab_pin.sym} 2420 -280 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -160 0 0 {name=M20 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference sink, an eighth of the unit, so the
+assist stops near 0.6 of the leg current} 2540 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -190 0 1 {name=l77 lab=sense}
+C {lab_pin.sym} 2380 -160 0 0 {name=l78 lab=vbn}
+C {lab_pin.sym} 2420 -130 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 2420 -160 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -40 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds sense low in power-down, so the assist starts on} 2540 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -70 0 1 {name=l81 lab=sense}
+C {lab_pin.sym} 2380 -40 0 0 {name=l82 lab=off}
+C {lab_pin.sym} 2420 -10 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 2420 -40 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cut} 3340 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -430 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 3180 -400 0 0 {name=l86 lab=off}
+C {lab_pin.sym} 3220 -370 0 1 {name=l87 lab=assist_source}
+C {lab_pin.sym} 3220 -400 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -280 0 0 {name=M23 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up of assist, a tenth of the unit} 3340 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -310 0 1 {name=l89 lab=assist_source}
+C {lab_pin.sym} 3180 -280 0 0 {name=l90 lab=vpg}
+C {lab_pin.sym} 3220 -250 0 1 {name=l91 lab=assist}
+C {lab_pin.sym} 3220 -280 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -160 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds assist high in power-down, so the pull-down starts at once} 3340 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -190 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 3180 -160 0 0 {name=l94 lab=on}
+C {lab_pin.sym} 3220 -130 0 1 {name=l95 lab=assist}
+C {lab_pin.sym} 3220 -160 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -40 0 0 {name=M25 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns the assist off once sense rises} 3340 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -70 0 1 {name=l97 lab=assist}
+C {lab_pin.sym} 3180 -40 0 0 {name=l98 lab=sense}
+C {lab_pin.sym} 3220 -10 0 1 {name=l99 lab=assist_drain}
+C {lab_pin.sym} 3220 -40 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 80 0 0 {name=M26 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down, 1 um long to limit its current,
+so sense stops it within 10 mV of the final vabp} 3340 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 50 0 1 {name=l101 lab=vabp}
+C {lab_pin.sym} 3180 80 0 0 {name=l102 lab=assist}
+C {lab_pin.sym} 3220 110 0 1 {name=l103 lab=assist_drain}
+C {lab_pin.sym} 3220 80 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut of the pull-down, minimum width for low leakage} 3340 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 170 0 1 {name=l105 lab=assist_drain}
+C {lab_pin.sym} 3180 200 0 0 {name=l106 lab=on}
+C {lab_pin.sym} 3220 230 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 3220 200 0 1 {name=l108 lab=vss}

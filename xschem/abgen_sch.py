@@ -39,6 +39,7 @@ sheet.text("vabn sits two NMOS VGS above vss and vabp two PMOS VSG below vdd, so
            "delivers far too much current at the drain voltage of this leg.", -500, -960, 0.25)
 sheet.text("vabn leg", 0, -480, 0.3)
 sheet.text("vabp leg", 1600, -480, 0.3)
+sheet.text("vabp slew assist", 2400, -480, 0.3)
 
 # vabn leg
 mos("pmos", "M1", 0, -400, switch(PSWITCH_W), dict(s="vdd", g="off", d="nsource", b="vdd"),
@@ -73,5 +74,33 @@ mos("nmos", f"M{index + 1}", 1600, feed_y + 120, NMOS_UNIT, dict(d="pfeed", g="v
     "feed cascode, the user's unit sink")
 mos("nmos", f"M{index + 2}", 1600, feed_y + 240, NMOS_UNIT, dict(d="pfeedmid", g="vbn", s="vss", b="vss"),
     "feed bottom, the user's unit sink")
+index += 3
+
+# vabp slew assist
+sheet.text("vabp swings about 0.8 V down from vdd, and its feed waits for vbn and vcn, so a pull-down takes it\n"
+           "most of the way. The leg's own current turns it off. A quarter-size copy of the output-side diode pulls\n"
+           "sense up once the leg carries about 0.6 of its final current, and sense then pulls assist low.\n"
+           "Until vbn is up the reference sink is off, so the assist stops at the first leg current and resumes\n"
+           "as vbn rises. It follows the feed rather than running ahead of it.", 2400, -960, 0.25)
+mos("pmos", f"M{index}", 2400, -400, switch("1u"), dict(s="vdd", g="off", d="sense_source", b="vdd"),
+    "cut, carries a quarter of the leg current")
+mos("pmos", f"M{index + 1}", 2400, -280, PMOS_UNIT, dict(s="sense_source", g="pmid", d="sense", b="vdd"),
+    "sense, a quarter of the output-side diode")
+mos("nmos", f"M{index + 2}", 2400, -160, dict(w="5u", l="4u", ng=1), dict(d="sense", g="vbn", s="vss", b="vss"),
+    "reference sink, an eighth of the unit, so the\nassist stops near 0.6 of the leg current")
+mos("nmos", f"M{index + 3}", 2400, -40, switch("1u"), dict(d="sense", g="off", s="vss", b="vss"),
+    "holds sense low in power-down, so the assist starts on")
+mos("pmos", f"M{index + 4}", 3200, -400, switch("1u"), dict(s="vdd", g="off", d="assist_source", b="vdd"),
+    "cut")
+mos("pmos", f"M{index + 5}", 3200, -280, dict(w="2u", l="1u", ng=1), dict(s="assist_source", g="vpg", d="assist", b="vdd"),
+    "weak pull-up of assist, a tenth of the unit")
+mos("pmos", f"M{index + 6}", 3200, -160, switch("1u"), dict(s="vdd", g="on", d="assist", b="vdd"),
+    "holds assist high in power-down, so the pull-down starts at once")
+mos("nmos", f"M{index + 7}", 3200, -40, dict(w="1u", l="0.5u", ng=1), dict(d="assist", g="sense", s="assist_drain", b="vss"),
+    "turns the assist off once sense rises")
+mos("nmos", f"M{index + 8}", 3200, 80, dict(w="1u", l="1u", ng=1), dict(d="vabp", g="assist", s="assist_drain", b="vss"),
+    "pull-down, 1 um long to limit its current,\nso sense stops it within 10 mV of the final vabp")
+mos("nmos", f"M{index + 9}", 3200, 200, switch("1u"), dict(d="assist_drain", g="on", s="vss", b="vss"),
+    "cut of the pull-down, minimum width for low leakage")
 
 sheet.write(out)

@@ -19,10 +19,11 @@ sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("iopin", "on")
              ("iopin", "vpg"), ("iopin", "vng"), ("iopin", "vbn"), ("iopin", "vcn"),
              ("iopin", "vbp"), ("iopin", "vcp"), ("iopin", "vabn"), ("iopin", "vabp")])
 
-sheet.text("Every device is of minimum length. The clamps and the inverters carry no current once\n"
+sheet.text("Every device of the buffer and the clamps is of minimum length. They carry no current once\n"
            "settled, so only their leakage with en low counts against the power-down budget.", -500, -960, 0.25)
 sheet.text("enable buffer", 0, -480, 0.3)
 sheet.text("clamps", 1200, -480, 0.3)
+sheet.text("vcn slew assist", 2000, -480, 0.3)
 
 # enable buffer
 mos("pmos", "M1", 0, -400, "2u", dict(s="vdd", g="en", d="off", b="vdd"), "first inverter, about 1 ns into 0.2 pF")
@@ -42,5 +43,22 @@ for index, net in enumerate(["vng", "vbn", "vcn", "vabn"]):
 for index, net in enumerate(["vpg", "vbp", "vcp", "vabp"]):
     mos("pmos", f"M{9 + index}", 1200, 80 + 120 * index, "1u", dict(s="vdd", g="on", d=net, b="vdd"),
         "clamp to vdd, fills 1 pF in about 10 ns")
+
+# vcn slew assist
+sheet.text("vcn carries about 10 pF of cascode gates and its undersized diode gets one unit current, so\n"
+           "it slews for over 100 ns and holds vbn and the delivered currents back. The assist pulls vcn up\n"
+           "until a copy of that diode carries 0.7 of a vpg copy, and the line's own current then holds it\n"
+           "off. It follows the reference as that comes up, and sits off with boost near vss once settled.", 2000, -960, 0.25)
+sheet.mos("pmos", "M14", 2000, -400, "1u", "0.13u", dict(s="vdd", g="off", d="boost_source", b="vdd"), "cut")
+sheet.mos("pmos", "M15", 2000, -280, "14u", "1u", dict(s="boost_source", g="vpg", d="boost", b="vdd"),
+          "threshold, 0.7 of the PMOS unit", 2)
+sheet.mos("nmos", "M16", 2000, -160, "1u", "0.13u", dict(d="boost", g="off", s="vss", b="vss"),
+          "holds boost low in power-down, so the pull-up and\nits cut are off in series")
+sheet.mos("nmos", "M17", 2000, -40, "6u", "4u", dict(d="boost", g="vcn", s="vss", b="vss"),
+          "sense, a copy of the vcn diode in casgen")
+sheet.mos("pmos", "M18", 2800, -400, "2u", "0.13u", dict(s="vdd", g="off", d="boost_drain", b="vdd"),
+          "cut of the pull-up")
+sheet.mos("nmos", "M19", 2800, -280, "1u", "0.13u", dict(d="boost_drain", g="boost", s="vcn", b="vss"),
+          "pull-up, an NMOS follower from boost onto vcn")
 
 sheet.write(out)

@@ -78,7 +78,61 @@ and their ratio was set from one compliance sweep over the three corners. They t
 vcn, and vcn now settles in 170 to 234 ns. The last current is now the class-AB test stage, whose
 vabp line settles in 345 ns at slow_cold, so wake is 301 ns at tt, 372 ns at slow_cold and 175 ns at
 fast_hot, and the peak delivered current is at most 11 % over its final value (`signoff run
-signoff/biasgen.toml`, core extracted). The stretch row stays listed as missed.
+signoff/biasgen.toml`, core extracted). The stretch row was still missed (see the next entry).
+
+## Slew assists on vcn and vabp
+
+With the single-device diodes two lines still held the wake back. At tt vcn rose at about 1 mV/ns
+from 100 to 225 ns after enable, one unit current into about 10 pF of cascode gates, and through the
+regenerating stack it kept vbn and the delivered currents 2 to 4 % low until about 300 ns at tt and
+fast_hot. A copy of the wake deck with vcn held at its final value from the enable edge, kept out of
+the project, gave sink and source times of 189 and 233 ns at tt and 170 and 167 ns at fast_hot. At
+slow_cold vabp starts to fall only when vbn is up, about 100 ns after enable, and then falls 0.82 V
+on the 8.1 uA of its feed into about 2 pF, which takes another 230 ns.
+
+Each of the two lines now has a slew assist that the line's own current turns off. Both are
+schematic-only, so the drawn cells are unchanged.
+
+| Line | Cell | Assist | Turned off when |
+|---|---|---|---|
+| vcn | pdctl | NMOS follower (1u/0.13u) from boost onto vcn | the vcn diode carries 0.7 of its final current, where a copy of it (6u/4u) outruns a 0.7-unit PMOS copy on vpg and pulls boost low |
+| vabp | abgen | NMOS pull-down (1u/1u) on vabp, gate assist | the leg carries about 0.6 of its final current, where a quarter-size copy of its output-side diode outruns an eighth-unit sink on vbn, so sense rises and pulls assist low |
+
+Because each threshold is a copy of the line's own driver, the assist follows the reference while
+that comes up and does not push a line far past the point where its current is set. vabp passes its
+final value by at most 10 mV (fast_hot). vcn reaches 0.53 V against 0.42 V at slow_cold about 90 ns
+after enable, because the threshold follows the reference's own start-up overshoot, and is back
+within 2 % by 141 ns. Once settled, boost sits at 0.07 to 0.11 V with vcn at 0.38 to 0.42 V, and
+assist at 2 to 4 mV, so both pull devices are off at every corner and at the operating point of
+every other bench. With en low every new branch
+passes an en-gated cut. boost is held low, so the vcn pull-up is off in series with its cut. assist
+is held high so that the pull-down starts at once, and the pull-down then waits behind its own cut.
+
+The attempts were wake runs at the three corners (`signoff sim signoff/biasgen.toml wake`, core
+extracted). The third was a copy of the wake deck with the pdctl netlist edited by hand, with the
+same models and extraction.
+
+| Attempt | Wake at tt, slow_cold, fast_hot (ns) | Result |
+|---|---|---|
+| both assists, boost held high in power-down | 240.5, 293.3, 241.5 | met, but the power-down current rose from 29.5 to 41.4 nA at fast_hot, because the cut of the vcn pull-up leaked 7.5 nA into the vcn clamp |
+| boost held low in power-down, the sense device's cut dropped | 240.6, 295.7, 243.0 | met, 36.1 nA, kept |
+| a third assist of the same kind on vcp, and a fourth on vbp | 240.5, 295.0, 249.4 with vcp, 339.5, 366.1, 263.0 with both | no gain with vcp alone. With vbp as well the P-side feed of the class-AB stage arrived before the N-side feed, gn rose to 0.80 V, and the bench's 2 uA loop took 200 ns to pull it back |
+
+The last current is now the class-AB stage at every corner (240.6, 295.7 and 243.0 ns). At
+slow_cold it follows the unit source, which settles at 269 ns because vcp settles at 255 ns, and the
+bench's loop then needs about 25 ns to rebalance the stage's gates. At tt and fast_hot the monitor
+itself settles only at 217 and 229 ns, so the reference's own tail is the floor there, and at
+fast_hot the sink and source dip back to -1.9 % at 275 ns as that tail and vbn settle. The cost is
+9.0 uA of supply current at tt (91.9 to 100.9 uA), 6.6 nA of power-down current at fast_hot, and
+0.1 degree of phase margin in the shift loop (57.9, 59.9 and 55.3 degrees). The other rows moved by
+little (`signoff sim` of every bench at the three corners, and 20 samples of the function and
+class-AB benches).
+
+The margin at slow_cold is thin. Over 20 mismatch samples there the wake is 288 to 309 ns (mean
+297 ns, sigma 5.4 ns), and 6 samples are over 300 ns (`signoff sim signoff/biasgen.toml wake
+--corner slow_cold --samples 20`). The row is judged at the corner only, so it is met, but the next
+gain has to come from the P legs of casgen, whose vcp and vbp now set the source current and the
+class-AB stage at slow_cold.
 
 ## Reference pair in moderate inversion
 
@@ -184,33 +238,37 @@ it.
 ```
 power-down current at fast_hot (ff, 85 C, 1.32 V, bcs), en low, after 20 us
 cell        device      current (nA)
-pdctl       xm12                5.23
-pdctl       xm9                 5.06
-bmr         xms2                4.30
-abgen       xm15                4.24
-abgen       xm16                4.24
-abgen       xm17                4.24
-pdctl       xm1                 3.50
-pdctl       xm4                 2.66
-pdctl       xm6                 2.60
+pdctl       xm12                7.01
+pdctl       xm9                 5.14
+bmr         xms2                4.29
+abgen       xm15                4.16
+abgen       xm16                4.16
+abgen       xm17                4.16
+pdctl       xm1                 4.10
+pdctl       xm7                 3.99
+pdctl       xm4                 2.76
+pdctl       xm6                 2.61
 casgen      xm9                 2.48
 casgen      xm8                 2.47
 pdctl       xm8                 2.19
-pdctl       xm7                 2.17
-pdctl       xm5                 2.11
+pdctl       xm5                 2.12
 pdctl       xm13                2.04
 pdctl       xm3                 2.04
 casgen      xm6                 1.98
 casgen      xm7                 1.98
-pdctl       xm11                1.95
-pdctl       xm10                1.92
+pdctl       xm11                1.94
+pdctl       xm10                1.90
 pdctl       xm2                 1.87
-casgen      xm17                1.86
-casgen      xm12                1.86
-casgen      xm18                1.86
-casgen      xm13                1.86
-casgen      xm19                1.86
-casgen      xm14                1.86
+casgen      xm17                1.84
+casgen      xm12                1.84
+casgen      xm18                1.84
+casgen      xm13                1.84
+casgen      xm19                1.84
+casgen      xm14                1.84
+pdctl       xm18                1.84
+pdctl       xm19                1.83
+abgen       xm26                1.78
+abgen       xm27                1.76
 bmr         xm4                 1.64
 abgen       xm2                 1.64
 casgen      xm2                 1.64
@@ -221,6 +279,12 @@ casgen      xm1                 1.64
 casgen      xm4                 1.64
 bmr         xm5                 1.64
 bmr         xms5                1.63
+abgen       xm21                1.44
+pdctl       xm16                1.20
+abgen       xm19                0.94
+abgen       xm18                0.93
+pdctl       xm15                0.81
+pdctl       xm14                0.81
 bmr         xm2j                0.43
 bmr         xm2i                0.43
 bmr         xm2h                0.43
@@ -233,7 +297,7 @@ bmr         xm2b                0.43
 bmr         xm2a                0.43
 startup     xm5                 0.19
 startup     xm6                 0.19
-supply                         31.66
+supply                         38.16
 ```
 
 ## Operating point with the macro off at -40 C
