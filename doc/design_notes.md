@@ -168,20 +168,24 @@ The source current is the tighter line, with 0.43 uA left at slow_cold and 0.37 
 
 The corners of the specification pair the slow process with the cold end and the low supply, and the
 fast process with the hot end and the high supply. `make crossings` runs each block's shortest bench
-once at the crossings of those ranges, on the schematic netlists of every cell, with the limits of the
-matching rows. Every bench worked at every crossing and every figure is within its row's limit:
+once at the crossings of those ranges, on the schematic netlists of every cell. The table is from its
+last run, with the four-finger NMOS unit and the slew assists. Every bench worked at every crossing
+and every figure is within the limit of its matching row:
 
-| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 10.12 | 60.6, 3.27 | 485 | 10.18, 10.18 | +0.5, +0.6 | -0.7 | 0.65, 0.59 | 9.18 | 0.988 |
-| ss, -40 C, 1.14 V, best-case rsil | 11.59 | 60.8, 4.36 | 459 | 11.43, 11.41 | -1.4, -1.6 | -0.4 | 0.46, 0.42 | 7.95 | 0.840 |
-| ff, 85 C, 1.14 V, worst-case rsil | 8.94 | 61.1, 2.49 | 423 | 9.06, 9.07 | +1.4, +1.5 | 24.5 | 0.92, 0.78 | 10.44 | 1.074 |
-| ss, -40 C, 1.32 V | 10.21 | 60.5, 4.09 | 523 | 10.19, 10.19 | -0.2, -0.2 | 0.6 | 0.56, 0.42 | 8.82 | 0.945 |
-| sf, 27 C, 1.2 V | 10.11 | 60.8, 3.24 | 473 | 10.14, 10.14 | +0.2, +0.2 | -0.1 | 0.67, 0.57 | 9.06 | 0.973 |
-| fs, 27 C, 1.2 V | 10.12 | 60.4, 3.29 | 491 | 10.20, 10.20 | +0.8, +0.8 | -3.4 | 0.63, 0.60 | 9.32 | 1.003 |
+| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns), sink peak over final | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 10.09 | 58.1, 3.22 | 481 | 10.11, 10.11 | +0.2, +0.2 | 219, 1.06 | 0.4 | 0.70, 0.58 | 6.95 | 0.989 |
+| ss, -40 C, 1.14 V, best-case rsil | 11.53 | 58.3, 4.30 | 460 | 11.30, 11.28 | -2.0, -2.2 | 235, 1.09 | 0.2 | 0.55, 0.42 | 6.72 | 0.840 |
+| ff, 85 C, 1.14 V, worst-case rsil | 8.85 | 58.1, 2.47 | 431 | 8.95, 8.96 | +1.2, +1.3 | 312, 1.02 | 31.8 | 0.91, 0.76 | 7.36 | 1.076 |
+| ss, -40 C, 1.32 V | 10.20 | 58.0, 4.05 | 521 | 10.14, 10.13 | -0.6, -0.6 | 193, 1.43 | 0.3 | 0.70, 0.42 | 7.20 | 0.944 |
+| sf, 27 C, 1.2 V | 10.07 | 58.3, 3.20 | 470 | 10.06, 10.06 | -0.1, -0.1 | 220, 1.06 | 0.9 | 0.70, 0.56 | 6.92 | 0.974 |
+| fs, 27 C, 1.2 V | 10.09 | 57.8, 3.24 | 491 | 10.14, 10.15 | +0.5, +0.5 | 224, 1.06 | 0.4 | 0.69, 0.60 | 7.00 | 1.004 |
 
-The power-down figures near zero are the mean supply current over the last fifth of the power-down
-window, where the leakage is below the bench's numerical noise, so small negative values appear. The
+Two figures stand out, and neither is a row. At ff, 85 C and 1.14 V the wake is 312 ns, over the
+300 ns of the stretch row, which the locked corners do not judge there. At ss, -40 C and 1.32 V the
+sink current overshoots its final value by 43 % after enable, and it did so by 41 % before the slew
+assists (the same bench on the commit before them). The power-down figures of the earlier runs of
+this table were taken with the ringing bench loop and came out negative at some crossings. The
 mismatch at the extreme corners is kept as rows of the project's own configuration (see the entry on
 centring R above).
 
