@@ -374,8 +374,7 @@ is 40 mV either side. The ringing is gone, the power-down current is 29.7 nA fla
 and at the end of the window, wake is 298, 360 and 176 ns at tt, slow_cold and fast_hot (with the
 single-finger NMOS unit of that time), and the
 class-AB ratios did not move (`signoff sim` of the powerdown, wake and classab benches, core
-extracted). The power-down figures in the table of crossings above were taken with the ringing loop,
-which is why some of them are negative.
+extracted).
 
 ## Layout
 
