@@ -6,7 +6,7 @@
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xpower vdd 0 en on off vpg vng vbn vcn vbp vcp vabn vabp pdctl
+xpower vdd 0 en on off vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
 xreference vdd 0 on off vpg vpm vng iref bmr
 xstart vdd 0 on off vpg vng startup
 xcascode vdd 0 on off vpg vbn vcn vbp vcp ntop nshift casgen

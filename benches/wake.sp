@@ -1,17 +1,17 @@
-* biasgen wake-up from enable
+* biasgen wake-up from enable, from its operating point and again after 2.5 us of power-down
 .include $ROOT/spice/biasgen.sp
 .include $ROOT/benches/loads/loads.sp
 .include $ROOT/benches/loads/classab_stage.sp
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd} 3u {vdd} 3.002u 0 5.5u 0 5.502u {vdd})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 4.5u
+tran 0.5n 8.5u
 wrdata waves.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
 .endc
 .end

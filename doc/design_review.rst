@@ -235,3 +235,36 @@ operating point at fast_hot), the compliance rows, the class-AB ratio at the hea
 the single-device vcn diode (about 0.8 mV sigma, which sets only the margin), and the wake order at
 the cold crossings.
 
+Review of the slew assists
+--------------------------
+
+The slew assists on vcn and vabp, which the plan allows where a line's own current turns them off,
+had a review of their own by a reviewer who had no part in them, with hand calculation and runs in a
+copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At the second enable of the function bench at slow_cold, ntop still held 0.40 V from before
+       power-down and vbn overshot. The sink peaked at 3.9 times its final value (2.5 times without
+       the assists), the class-AB stage at 2.5 times, and the vabp assist turned on again and pulled
+       vabp 0.12 V past its final value. The wake bench woke the macro only once, from its operating
+       point.
+     - minor (no row failed)
+     - pdctl clamps ntop to vss with en low. The wake bench wakes the macro a second time after
+       2.5 us of power-down, prints each wake's peaks, and reports the slower wake.
+     - wake bench at the three corners; ``make crossings``
+
+Checked with no failing case: the assists are off once settled at the three corners and the cold and
+hot crossings (boost at 0.06 to 0.10 V, assist at 2 to 4 mV, at most 10.5 nA in the vabp pull-down at
+fast_hot), the mismatch needed to leave an assist on (at least 15 and 18 mV against a three-sigma
+offset of about 4 mV), power-down (1.0 to 1.8 nA a new branch), the supply current at tt (100.9 uA),
+and start-up at the crossings.
+

@@ -105,14 +105,15 @@ def crossing(time, values, level, rising=True, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
-def settle_time(time, values, start, final, tolerance=SETTLE_TOLERANCE):
-    """Time from start until values stay within tolerance of final, or 0 if never outside."""
+def settle_time(time, values, start, final, tolerance=SETTLE_TOLERANCE, stop=None):
+    """Time from start until values stay within tolerance of final up to stop, or 0 if never outside."""
+    stop = time[-1] if stop is None else stop
     band = tolerance * abs(final)
-    outside = np.nonzero((time >= start) & (np.abs(values - final) > band))[0]
+    outside = np.nonzero((time >= start) & (time <= stop) & (np.abs(values - final) > band))[0]
     if len(outside) == 0:
         return 0.0
     index = outside[-1]
-    if index + 1 >= len(time):
+    if index + 1 >= len(time) or time[index + 1] > stop:
         raise CircuitFailure("never settles within the window")
     # interpolate the exit from the band
     edge = final + band if values[index] > final else final - band
@@ -270,29 +271,38 @@ def bench_powerdown(folder):
 def wake_times(time, currents, start, stop):
     """Settling time of each delivered current from start, and its final value."""
     finals = live_finals(time, currents, start, stop)
-    return {name: settle_time(time, currents[name], start, finals[name]) for name in finals}, finals
+    return {name: settle_time(time, currents[name], start, finals[name], stop=stop) for name in finals}, finals
 
 
 def bench_wake(folder):
     columns = read_bench(os.path.join(folder, "waves.txt"))
     time = column(columns, "time")
     vdd = float(np.median(column(columns, "vdd")))
-    rises, _ = enable_edges(time, column(columns, "en"), vdd)
-    if len(rises) != 1:
-        raise MeasureError(f"{len(rises)} enable rises, expected one")
+    en = column(columns, "en")
+    rises, falls = enable_edges(time, en, vdd)
+    if not rises:
+        raise MeasureError("no enable rise")
     currents = delivered(columns)
-    times, finals = wake_times(time, currents, rises[0], time[-1])
-    figures = [(f"t_{name}_ns", value * 1e9) for name, value in times.items()]
-    after = time >= rises[0]
-    for name in ("sink", "source"):
-        figures.append((f"{name}_peak_over_final", float(np.max(currents[name][after])) / finals[name]))
-    for line in ("vbn", "vcn", "vbp", "vcp", "vabn", "vabp"):
-        values = column(columns, line)
-        final = flat_final(time, values, rises[0], time[-1])
-        if final is None:
-            raise CircuitFailure(f"{line} is not settled")
-        figures.append((f"t_{line}_ns", settle_time(time, values, rises[0], final) * 1e9))
-    figures.append(("t_wake_ns", max(times.values()) * 1e9))
+    figures = []
+    worst = 0.0
+    # Each wake ends where en starts to fall again, or at the end of the run.
+    for number, rise in enumerate(rises, start=1):
+        suffix = "" if number == 1 else f"_{number}"
+        stop = min([edge_start(time, en, fall, vdd) for fall in falls if fall > rise] + [time[-1]])
+        times, finals = wake_times(time, currents, rise, stop)
+        figures += [(f"t_{name}_ns{suffix}", value * 1e9) for name, value in times.items()]
+        inside = (time >= rise) & (time <= stop)
+        for name in ("sink", "source", "stage"):
+            figures.append((f"{name}_peak_over_final{suffix}", float(np.max(currents[name][inside])) / finals[name]))
+        for line in ("vbn", "vcn", "vbp", "vcp", "vabn", "vabp"):
+            values = column(columns, line)
+            final = flat_final(time, values, rise, stop)
+            if final is None:
+                raise CircuitFailure(f"{line} is not settled after wake {number}")
+            figures.append((f"t_{line}_ns{suffix}", settle_time(time, values, rise, final, stop=stop) * 1e9))
+        figures.append((f"t_wake_ns_{number}", max(times.values()) * 1e9))
+        worst = max(worst, max(times.values()) * 1e9)
+    figures.append(("t_wake_ns", worst))
     return figures
 
 

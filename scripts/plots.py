@@ -246,40 +246,47 @@ def plot_compliance(runs, path):
 
 
 def plot_wake(runs, path):
-    figure, (axis,) = new_figure()
+    figure, axes = new_figure(panels=2)
     folders = []
     for corner in CORNERS:
         folder = bench_folder(runs, "wake", corner)
         file = os.path.join(folder, "waves.txt")
         columns = read_waves(file, ["time", "en"] + [f"i_{key}" for _, key, _ in WAKE_CURRENTS])
         time = columns["time"]
+        vdd = supply_of(columns, file)
         try:
-            rise = measure.crossing(time, columns["en"], supply_of(columns, file) / 2, rising=True)
+            rises, falls = measure.enable_edges(time, columns["en"], vdd)
         except measure.MeasureError as error:
             raise PlotError(f"{file}: en: {error}") from None
-        shown = (time - rise) * 1e9
-        window = (shown >= WAKE_WINDOW_NS[0]) & (shown <= WAKE_WINDOW_NS[1])
-        tail = time >= time[-1] - (time[-1] - rise) / 5
+        if len(rises) != 2:
+            raise PlotError(f"{file}: {len(rises)} enable rises, expected a wake and a wake after power-down")
 
-        for name, key, style in WAKE_CURRENTS:
-            current = columns[f"i_{key}"] * 1e6
-            final = float(np.mean(current[tail]))
-            if final < measure.LIVE_FRACTION * measure.NOMINAL_UA[key]:
-                raise PlotError(f"{file}: final {name} current is {final:.3g} uA")
-            axis.plot(shown[window], current[window] / final, color=COLOURS[corner], linestyle=style,
-                      linewidth=1.0)
+        for axis, rise in zip(axes, rises):
+            stop = min([fall for fall in falls if fall > rise] + [time[-1]])
+            shown = (time - rise) * 1e9
+            window = (shown >= WAKE_WINDOW_NS[0]) & (shown <= WAKE_WINDOW_NS[1])
+            tail = (time >= stop - (stop - rise) / 5) & (time <= stop)
+            for name, key, style in WAKE_CURRENTS:
+                current = columns[f"i_{key}"] * 1e6
+                final = float(np.mean(current[tail]))
+                if final < measure.LIVE_FRACTION * measure.NOMINAL_UA[key]:
+                    raise PlotError(f"{file}: final {name} current is {final:.3g} uA")
+                axis.plot(shown[window], current[window] / final, color=COLOURS[corner], linestyle=style,
+                          linewidth=1.0)
         folders.append(folder)
 
     tolerance = measure.SETTLE_TOLERANCE
-    axis.axhspan(1 - tolerance, 1 + tolerance, color="0.85", linewidth=0)
-    axis.axvline(0, color="0.5", linewidth=0.8)
-    axis.set_xlim(*WAKE_WINDOW_NS)
-    axis.set_xlabel("time from en rising through vdd/2 (ns)")
-    axis.set_ylabel("delivered current / final value")
-    axis.grid(True, color="0.9")
+    for axis, title in zip(axes, ("from the operating point", "after 2.5 us of power-down")):
+        axis.axhspan(1 - tolerance, 1 + tolerance, color="0.85", linewidth=0)
+        axis.axvline(0, color="0.5", linewidth=0.8)
+        axis.set_xlim(*WAKE_WINDOW_NS)
+        axis.set_xlabel("time from en rising (ns)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, color="0.9")
+    axes[0].set_ylabel("delivered current / final value")
     styles = [Line2D([], [], color="0.4", linestyle=style, label=name) for name, _, style in WAKE_CURRENTS]
     styles.append(Patch(color="0.85", label=f"within {tolerance:.0%} of final"))
-    corner_legend(axis, styles, loc="lower right", ncol=2)
+    corner_legend(axes[1], styles, loc="upper right", ncol=1)
     finish(figure, describe_run(runs, folders), path)
 
 

@@ -1,7 +1,7 @@
 * biasgen top level
 
 .subckt biasgen vdd vss en vbn vcn vbp vcp vabn vabp iref
-xpower vdd vss en on off vpg vng vbn vcn vbp vcp vabn vabp pdctl
+xpower vdd vss en on off vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
 xreference vdd vss on off vpg vpg vng iref bmr
 xstart vdd vss on off vpg vng startup
 xcascode vdd vss on off vpg vbn vcn vbp vcp ntop ntop casgen

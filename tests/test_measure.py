@@ -151,6 +151,39 @@ def test_wake_reports_slowest_current(tmp_path, order, monkeypatch, capsys):
     assert float(printed[f"t_{order[0]}_ns"]) == pytest.approx(60 * math.log(50), rel=0.01)
 
 
+def two_wakes(time, first_tau, second_tau, vdd=1.2):
+    """A macro woken at 1 us, powered down at 4 us and woken again at 6 us, each wake a lag."""
+    edges = ((1e-6, 4e-6, first_tau), (6e-6, time[-1] + 1e-6, second_tau))
+    en = np.zeros_like(time)
+    columns = {"time": time, "vdd": np.full_like(time, vdd)}
+    for name in list(measure.NOMINAL_UA) + ["vbn", "vcn", "vabn", "vbp", "vcp", "vabp", "i_vdd"]:
+        columns[name] = np.zeros_like(time)
+    for rise, fall, tau in edges:
+        on = (time >= rise) & (time < fall)
+        en = np.where(on, vdd, en)
+        for name, nominal in measure.NOMINAL_UA.items():
+            columns[name] += np.where(on, lag(time, rise, nominal * 1e-6, tau), 0.0)
+        for line in ("vbn", "vcn", "vabn"):
+            columns[line] += np.where(on, lag(time, rise, 0.3, 20e-9), 0.0)
+        columns["i_vdd"] += np.where(on, 60e-6, 0.0)
+    for line in ("vbp", "vcp", "vabp"):
+        columns[line] = vdd - columns[line]
+    columns["en"] = en
+    return {("i_" + name if name in measure.NOMINAL_UA else name): values for name, values in columns.items()}
+
+
+@pytest.mark.parametrize("taus", [(50e-9, 100e-9), (100e-9, 50e-9)])
+def test_wake_takes_the_slower_of_two_wakes(tmp_path, taus, monkeypatch, capsys):
+    time = np.linspace(0, 9e-6, 90001)
+    write_waves(os.path.join(tmp_path, "waves.txt"), two_wakes(time, *taus))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t_wake_ns_1"]) == pytest.approx(taus[0] * 1e9 * math.log(50), rel=0.01)
+    assert float(printed["t_wake_ns_2"]) == pytest.approx(taus[1] * 1e9 * math.log(50), rel=0.01)
+    assert float(printed["t_wake_ns"]) == pytest.approx(100 * math.log(50), rel=0.01)
+
+
 def test_dead_macro_prints_nothing(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 4e-6, 4001)
     tau = {name: 20e-9 for name in measure.NOMINAL_UA}

@@ -18,6 +18,7 @@ C {iopin.sym} -500 -420 0 0 {name=p10 lab=vbp}
 C {iopin.sym} -500 -400 0 0 {name=p11 lab=vcp}
 C {iopin.sym} -500 -380 0 0 {name=p12 lab=vabn}
 C {iopin.sym} -500 -360 0 0 {name=p13 lab=vabp}
+C {iopin.sym} -500 -340 0 0 {name=p14 lab=ntop}
 T {Every device of the buffer and the clamps is of minimum length. They carry no current once
 settled, so only their leakage with en low counts against the power-down budget.} -500 -960 0 0 0.25 0.25 {}
 T {enable buffer} 0 -480 0 0 0.3 0.3 {}
@@ -102,44 +103,50 @@ C {lab_pin.sym} 1220 410 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1180 440 0 0 {name=l50 lab=on}
 C {lab_pin.sym} 1220 470 0 1 {name=l51 lab=vabp}
 C {lab_pin.sym} 1220 440 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp of the follower's gate to vss, empties the loop capacitors} 1340 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 530 0 1 {name=l53 lab=ntop}
+C {lab_pin.sym} 1180 560 0 0 {name=l54 lab=off}
+C {lab_pin.sym} 1220 590 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 560 0 1 {name=l56 lab=vss}
 T {vcn carries about 10 pF of cascode gates and its undersized diode gets one unit current, so
 it slews for over 100 ns and holds vbn and the delivered currents back. The assist pulls vcn up
 until a copy of that diode carries 0.7 of a vpg copy, and the line's own current then holds it
 off. It follows the reference as that comes up, and sits off with boost near vss once settled.} 2000 -960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cut} 2140 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -430 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1980 -400 0 0 {name=l54 lab=off}
-C {lab_pin.sym} 2020 -370 0 1 {name=l55 lab=boost_source}
-C {lab_pin.sym} 2020 -400 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 2020 -430 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1980 -400 0 0 {name=l58 lab=off}
+C {lab_pin.sym} 2020 -370 0 1 {name=l59 lab=boost_source}
+C {lab_pin.sym} 2020 -400 0 1 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M15 l=1u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {threshold, 0.7 of the PMOS unit} 2140 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -310 0 1 {name=l57 lab=boost_source}
-C {lab_pin.sym} 1980 -280 0 0 {name=l58 lab=vpg}
-C {lab_pin.sym} 2020 -250 0 1 {name=l59 lab=boost}
-C {lab_pin.sym} 2020 -280 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 2020 -310 0 1 {name=l61 lab=boost_source}
+C {lab_pin.sym} 1980 -280 0 0 {name=l62 lab=vpg}
+C {lab_pin.sym} 2020 -250 0 1 {name=l63 lab=boost}
+C {lab_pin.sym} 2020 -280 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds boost low in power-down, so the pull-up and
 its cut are off in series} 2140 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -190 0 1 {name=l61 lab=boost}
-C {lab_pin.sym} 1980 -160 0 0 {name=l62 lab=off}
-C {lab_pin.sym} 2020 -130 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 2020 -160 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 2020 -190 0 1 {name=l65 lab=boost}
+C {lab_pin.sym} 1980 -160 0 0 {name=l66 lab=off}
+C {lab_pin.sym} 2020 -130 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 2020 -160 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -40 0 0 {name=M17 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sense, a copy of the vcn diode in casgen} 2140 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -70 0 1 {name=l65 lab=boost}
-C {lab_pin.sym} 1980 -40 0 0 {name=l66 lab=vcn}
-C {lab_pin.sym} 2020 -10 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 2020 -40 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2020 -70 0 1 {name=l69 lab=boost}
+C {lab_pin.sym} 1980 -40 0 0 {name=l70 lab=vcn}
+C {lab_pin.sym} 2020 -10 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2020 -40 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cut of the pull-up} 2940 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -430 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 2780 -400 0 0 {name=l70 lab=off}
-C {lab_pin.sym} 2820 -370 0 1 {name=l71 lab=boost_drain}
-C {lab_pin.sym} 2820 -400 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 2820 -430 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2780 -400 0 0 {name=l74 lab=off}
+C {lab_pin.sym} 2820 -370 0 1 {name=l75 lab=boost_drain}
+C {lab_pin.sym} 2820 -400 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -280 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pull-up, an NMOS follower from boost onto vcn} 2940 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -310 0 1 {name=l73 lab=boost_drain}
-C {lab_pin.sym} 2780 -280 0 0 {name=l74 lab=boost}
-C {lab_pin.sym} 2820 -250 0 1 {name=l75 lab=vcn}
-C {lab_pin.sym} 2820 -280 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2820 -310 0 1 {name=l77 lab=boost_drain}
+C {lab_pin.sym} 2780 -280 0 0 {name=l78 lab=boost}
+C {lab_pin.sym} 2820 -250 0 1 {name=l79 lab=vcn}
+C {lab_pin.sym} 2820 -280 0 1 {name=l80 lab=vss}

@@ -17,7 +17,7 @@ def mos(kind, name, x, y, w, nets, note):
 # ports
 sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("iopin", "on"), ("iopin", "off"),
              ("iopin", "vpg"), ("iopin", "vng"), ("iopin", "vbn"), ("iopin", "vcn"),
-             ("iopin", "vbp"), ("iopin", "vcp"), ("iopin", "vabn"), ("iopin", "vabp")])
+             ("iopin", "vbp"), ("iopin", "vcp"), ("iopin", "vabn"), ("iopin", "vabp"), ("iopin", "ntop")])
 
 sheet.text("Every device of the buffer and the clamps is of minimum length. They carry no current once\n"
            "settled, so only their leakage with en low counts against the power-down budget.", -500, -960, 0.25)
@@ -43,6 +43,11 @@ for index, net in enumerate(["vng", "vbn", "vcn", "vabn"]):
 for index, net in enumerate(["vpg", "vbp", "vcp", "vabp"]):
     mos("pmos", f"M{9 + index}", 1200, 80 + 120 * index, "1u", dict(s="vdd", g="on", d=net, b="vdd"),
         "clamp to vdd, fills 1 pF in about 10 ns")
+
+# ntop sits on the follower's MIM capacitors to vbn. Left floating in power-down it kept about
+# 0.4 V, and the next enable drove vbn far past its final value.
+mos("nmos", "M20", 1200, 560, "1u", dict(d="ntop", g="off", s="vss", b="vss"),
+    "clamp of the follower's gate to vss, empties the loop capacitors")
 
 # vcn slew assist
 sheet.text("vcn carries about 10 pF of cascode gates and its undersized diode gets one unit current, so\n"

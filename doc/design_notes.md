@@ -134,6 +134,26 @@ The margin at slow_cold is thin. Over 20 mismatch samples there the wake is 288 
 gain has to come from the P legs of casgen, whose vcp and vbp now set the source current and the
 class-AB stage at slow_cold.
 
+## Re-enable with ntop left floating
+
+The wake bench woke the macro once, from its operating point, where ntop sits at vss. A review of the
+slew assists ran the function bench, which enables the macro again 2.5 us after power-down, and
+read its second wake at slow_cold. In power-down ntop floated at 0.40 V, held by the follower's MIM
+capacitors to the clamped vbn, so at the next enable the follower drove vbn to 0.38 to 0.42 V
+against 0.31 V final. The sink current peaked at 2.5 times its final value without the assists and
+3.9 times with them, and the vabp assist turned on a second time and pulled vabp 0.12 V past its
+final value (the reviewer's runs of the function bench, core extracted). No row failed, because the
+function row reads settled values and the wake bench never woke the macro a second time.
+
+pdctl now clamps ntop to vss with en low, like the other lines, and the wake bench wakes the macro
+a second time after 2.5 us of power-down and reports the slower of the two wakes. After the second
+enable the sink peaks at 1.02, 1.09 and 1.02 times its final value at tt, slow_cold and fast_hot, and
+the vabp assist no longer turns on again. The second wake is slower at tt and slow_cold, 260 and
+314 ns against 241 and 296 ns for the first, because the loop capacitors no longer start charged
+(`signoff sim signoff/biasgen.toml wake`, core extracted). The class-AB test stage still peaks at 1.9
+and 1.7 times its quiescent current after the second enable at tt and slow_cold, from where the
+bench's holding loop left the stage's gates during power-down.
+
 ## Reference pair in moderate inversion
 
 With I = UT ln(K) / R the first resistor (250 um of rsil with K = 4) gave about 24 uA. The pair runs
