@@ -99,8 +99,8 @@ schematic-only, so the drawn cells are unchanged.
 | vabp | abgen | NMOS pull-down (1u/1u) on vabp, gate assist | the leg carries about 0.6 of its final current, where a quarter-size copy of its output-side diode outruns an eighth-unit sink on vbn, so sense rises and pulls assist low |
 
 Because each threshold is a copy of the line's own driver, the assist follows the reference while
-that comes up and does not push a line far past the point where its current is set. vabp passes its
-final value by at most 10 mV (fast_hot). vcn reaches 0.53 V against 0.42 V at slow_cold about 90 ns
+that comes up and does not push a line far past the point where its current is set. On a wake from
+the operating point vabp passes its final value by at most 10 mV (fast_hot). vcn reaches 0.53 V against 0.42 V at slow_cold about 90 ns
 after enable, because the threshold follows the reference's own start-up overshoot, and is back
 within 2 % by 141 ns. Once settled, boost sits at 0.07 to 0.11 V with vcn at 0.38 to 0.42 V, and
 assist at 2 to 4 mV, so both pull devices are off at every corner and at the operating point of
