@@ -192,19 +192,21 @@ once at the crossings of those ranges, on the schematic netlists of every cell. 
 last run, with the four-finger NMOS unit and the slew assists. Every bench worked at every crossing
 and every figure is within the limit of its matching row:
 
-| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns), sink peak over final | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
+| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns), sink peak over final, slower of two wakes | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 10.09 | 58.1, 3.22 | 481 | 10.11, 10.11 | +0.2, +0.2 | 219, 1.06 | 0.4 | 0.70, 0.58 | 6.95 | 0.989 |
-| ss, -40 C, 1.14 V, best-case rsil | 11.53 | 58.3, 4.30 | 460 | 11.30, 11.28 | -2.0, -2.2 | 235, 1.09 | 0.2 | 0.55, 0.42 | 6.72 | 0.840 |
+| tt, 27 C, 1.2 V | 10.09 | 58.1, 3.22 | 481 | 10.11, 10.11 | +0.2, +0.2 | 238, 1.06 | 0.4 | 0.70, 0.58 | 6.95 | 0.989 |
+| ss, -40 C, 1.14 V, best-case rsil | 11.53 | 58.3, 4.30 | 460 | 11.30, 11.28 | -2.0, -2.2 | 284, 1.10 | 0.2 | 0.55, 0.42 | 6.72 | 0.840 |
 | ff, 85 C, 1.14 V, worst-case rsil | 8.85 | 58.1, 2.47 | 431 | 8.95, 8.96 | +1.2, +1.3 | 312, 1.02 | 31.8 | 0.91, 0.76 | 7.36 | 1.076 |
-| ss, -40 C, 1.32 V | 10.20 | 58.0, 4.05 | 521 | 10.14, 10.13 | -0.6, -0.6 | 193, 1.43 | 0.3 | 0.70, 0.42 | 7.20 | 0.944 |
-| sf, 27 C, 1.2 V | 10.07 | 58.3, 3.20 | 470 | 10.06, 10.06 | -0.1, -0.1 | 220, 1.06 | 0.9 | 0.70, 0.56 | 6.92 | 0.974 |
-| fs, 27 C, 1.2 V | 10.09 | 57.8, 3.24 | 491 | 10.14, 10.15 | +0.5, +0.5 | 224, 1.06 | 0.4 | 0.69, 0.60 | 7.00 | 1.004 |
+| ss, -40 C, 1.32 V | 10.20 | 58.0, 4.05 | 521 | 10.14, 10.13 | -0.6, -0.6 | 257, 1.61 | 0.3 | 0.70, 0.42 | 7.20 | 0.944 |
+| sf, 27 C, 1.2 V | 10.07 | 58.3, 3.20 | 470 | 10.06, 10.06 | -0.1, -0.1 | 232, 1.06 | 0.9 | 0.70, 0.56 | 6.92 | 0.974 |
+| fs, 27 C, 1.2 V | 10.09 | 57.8, 3.24 | 491 | 10.14, 10.15 | +0.5, +0.5 | 242, 1.06 | 0.4 | 0.69, 0.60 | 7.00 | 1.004 |
 
 Two figures stand out, and neither is a row. At ff, 85 C and 1.14 V the wake is 312 ns, over the
 300 ns of the stretch row, which the locked corners do not judge there. At ss, -40 C and 1.32 V the
-sink current overshoots its final value by 43 % after enable, and it did so by 41 % before the slew
-assists (the same bench on the commit before them). The power-down figures of the earlier runs of
+sink current overshoots its final value by 40 % on the first wake and 61 % on the second, and the
+class-AB test stage reaches 3.9 times its quiescent current on the second. The first-wake overshoot
+was 41 % before the slew assists (the same bench on the commit before them), so the assists did not
+cause it. The power-down figures of the earlier runs of
 this table were taken with the ringing bench loop and came out negative at some crossings. The
 mismatch at the extreme corners is kept as rows of the project's own configuration (see the entry on
 centring R above).
