@@ -25,7 +25,9 @@ generator sets vcn and vcp with one undersized diode each, which sets the drain-
 the bottom device of a unit sink or source. A level-shift follower keeps the cascode
 of the regenerating stack saturated at the fast corner, where vbn sits below 0.2 V. The class-AB leg
 is a translinear loop of two stacked gate-source voltages on each side, with its devices in moderate
-inversion so that the stage's feeds stay saturated at the fast corner.
+inversion so that the stage's feeds stay saturated at the fast corner. Two slew assists speed up the wake. One
+in pdctl pulls vcn up and one in abgen pulls vabp down, and each is turned off by its own line's
+current once that reaches a set share of its final value.
 
 ## Pins
 
@@ -79,7 +81,7 @@ These rules go with them:
   them. More gate area on a line slows its wake, because each line is charged by a current of the
   order of the reference.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to about 3.8 times its final value some 90 ns after enable at
+  V. During a wake it overshoots to about 4 times its final value some 90 ns after enable at
   slow_cold (twice its final value at tt), because it copies vpg directly while the start-up circuit
   pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
@@ -99,32 +101,38 @@ margin is the distance from the worst figure to its limit.
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
 | reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.73 | 1.27 uA | extracted core |
-| reference_mismatch (uA) | 7 to 14 | 9.68 to 10.39 | | | 2.68 uA | extracted core |
-| reference_mismatch_extremes (uA) | 7 to 14 | | 7.85 to 8.58 | 12.30 to 13.06 | 0.85 uA | extracted core |
+| reference_mismatch (uA) | 7 to 14 | 9.61 to 10.61 | | | 2.61 uA | extracted core |
+| reference_mismatch_extremes (uA) | 7 to 14 | | 7.78 to 8.79 | 12.21 to 13.29 | 0.71 uA | extracted core |
 | reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | 0.42 | extracted core |
-| startup (ns) | at most 1000 | 485 | 468 | 453 | 515 ns | extracted core |
+| startup (ns) | at most 1000 | 485 | 470 | 456 | 515 ns | extracted core |
 | function_typical, function (uA, sink and source) | 7 to 14 | 10.11 | 8.13 | 12.91 | 1.09 uA | extracted core |
-| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.70 to 8.57 | 12.41 to 13.36 | 0.64 uA | extracted core |
-| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.65 to 8.57 | 12.38 to 13.42 | 0.58 uA | extracted core |
-| wake_time (ns) | at most 1000 | 302 | 373 | 302 | 627 ns | extracted core |
-| wake_time_target (ns, stretch) | at most 300 | 302 | 373 | 302 | missed by 73 ns | extracted core |
-| powerdown_current (nA) | at most 100 | | | 29.5 | 70.5 nA | extracted core |
-| supply_current (uA) | at most 200 | 91.9 | | | 108 uA | extracted core |
+| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.61 to 8.66 | 12.32 to 13.44 | 0.56 uA | extracted core |
+| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.63 to 8.60 | 12.39 to 13.42 | 0.58 uA | extracted core |
+| wake_time (ns, slower of two wakes) | at most 1000 | 260 | 314 | 243 | 686 ns | extracted core |
+| wake_time_target (ns, stretch) | at most 300 | 260 | 314 | 243 | missed by 14 ns | extracted core |
+| powerdown_current (nA) | at most 100 | | | 36.4 | 63.6 nA | extracted core |
+| supply_current (uA) | at most 200 | 100.9 | | | 99.1 uA | extracted core |
 | sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | 0.80 % | extracted core |
 | source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | 0.60 % | extracted core |
-| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.75, 0.61 | | | 1.25 % | extracted core |
+| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.72, 0.60 | | | 1.28 % | extracted core |
 | sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | 1.18 MOhm | extracted core |
-| shift_loop_phase_margin (degrees) | at least 45 | 58.1 | 60.0 | 55.5 | 10.5 degrees | extracted core |
+| shift_loop_phase_margin (degrees) | at least 45 | 57.9 | 59.9 | 55.3 | 10.3 degrees | extracted core |
 | classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | 0.161 | extracted core |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.076 | | | 0.226 | extracted core |
-| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.792 to 0.955 | 1.033 to 1.169 | 0.092 | extracted core |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.007 | 0.125 | extracted core |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.916 to 1.057 | | | 0.216 | extracted core |
+| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.781 to 0.935 | 1.026 to 1.152 | 0.081 | extracted core |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | 0.125 | extracted core |
 | model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against extracted core |
 | model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.74 | 1.26 uA | model fitted to extracted core |
 
-The run ends `SIGNOFF PASS`, with the stretch row wake_time_target printed as missed. In the same run
-the delivered sink and source currents stay within 1.8 % of the monitor at every corner, and their
-peak after enable is at most 13.3 % over the final value (the function and wake benches print both).
+The run ends `SIGNOFF PASS`, with the stretch row wake_time_target printed as missed at slow_cold,
+where the class-AB test stage settles last after the second enable. The wake bench wakes the macro
+from its operating point and again after 2.5 us of power-down, and the rows take the slower wake. In
+the same run the delivered sink and source currents stay within 1.8 % of the monitor at every
+corner, and their peak after enable is at most 12.3 % over the final value (the function and wake
+benches print both). At the crossing ss, -40 C, 1.32 V the sink overshoots by up to 61 % after
+enable, and at ff, 85 C, 1.14 V the wake is 312 ns (`make crossings`, schematic, in the design
+notes). The test stage's own peak after the second enable, up to 1.9 times its quiescent current at
+tt, depends on where the bench's holding loop left the stage's gates in power-down.
 The drawn cells have their own configurations, each of which passes DRC, LVS, extraction, its own row
 and the project's measurement of the latch-up tie distance (LU.b) and of the spacing beside wide
 metal:
@@ -145,8 +153,8 @@ each must turn a passing row into a failing one. All six are caught in the runs 
 | clamp_gates_at_vdd | the vbp and vcp clamps' gates on vdd instead of on | powerdown_current, which prints nothing with the lines off their rails |
 | bmr_resistor | R1 entered and drawn with eight segments instead of ten (16.7 uA at fast_hot) | reference_current |
 | bmr_resistor_model | the same slip, seen by the model | model_i0 (16.7 uA at fast_hot) |
-| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (382 nA at fast_hot) |
-| startup_injector_open | the injector's drain left off vpg in the layout | wake_time (at slow_cold the sink current has not settled by the end of the 4 us window, so no figure) |
+| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (389 nA at fast_hot) |
+| startup_injector_open | the injector's drain left off vpg in the layout | wake_time (at slow_cold the sink current has not settled 2.5 us after enable, so no figure) |
 | bmr_drain_open | one M2 unit's drain left off the d2 line in the layout | LVS of bmr |
 
 The injector fault is judged by the wake row, not the startup row. A power-on starts every node at
@@ -198,13 +206,13 @@ comparison temperatures:
 
 | Corner | i0 (uA) | a (ppm/K) | b (ppm/K^2) | c (%/V) | sink_ratio | source_ratio | supply_ratio | tau (ns) | iref error (%) | sink, source error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.088 | 160 | 1.87 | 25.5 | 1.0013 | 1.0014 | 9.11 | 75.0 | 0.12 | 0.44, 0.48 |
-| slow_cold | 8.262 | 23 | 1.62 | 31.7 | 0.9928 | 0.9913 | 9.08 | 68.3 | 0.11 | 0.76, 0.80 |
-| fast_hot | 12.743 | 325 | 2.22 | 21.1 | 1.0092 | 1.0109 | 9.14 | 77.2 | 0.14 | 0.19, 0.22 |
+| tt | 10.088 | 160 | 1.87 | 25.5 | 1.0013 | 1.0014 | 10.01 | 61.4 | 0.12 | 0.44, 0.48 |
+| slow_cold | 8.262 | 23 | 1.62 | 31.7 | 0.9928 | 0.9913 | 9.96 | 68.9 | 0.11 | 0.76, 0.80 |
+| fast_hot | 12.743 | 325 | 2.22 | 21.1 | 1.0092 | 1.0108 | 10.06 | 58.7 | 0.14 | 0.19, 0.22 |
 
-The lag reproduces the wake of the three modelled outputs (294, 267 and 302 ns on the transistors,
-the same to 0.1 ns on the model). It does not model the class-AB stage, whose current settles last
-at tt and slow_cold. The reference drifts by 144, 206 and 86 ppm/K over -40 to 85 C (box method, on
+The lag reproduces the wake of the three modelled outputs from the operating point (240, 270 and
+229 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage,
+whose current settles last, nor the slower wake after a short power-down. The reference drifts by 144, 206 and 86 ppm/K over -40 to 85 C (box method, on
 the transistors at the comparison temperatures).
 
 ### Records on the model
@@ -227,12 +235,12 @@ through 1 kOhm:
 
 | Corner | Wake of every wake (ns) | Charge delivered in the 1 us window | Mean supply current (uA) |
 |---|---|---|---|
-| tt | 293.4 | 92.5 % | 0.92 |
-| slow_cold | 267.2 | 93.2 % | 0.75 |
-| fast_hot | 301.5 | 92.3 % | 1.17 |
+| tt | 239.8 to 240.1 | 93.9 % | 1.01 |
+| slow_cold | 269.2 to 269.3 | 93.1 % | 0.82 |
+| fast_hot | 229.4 | 94.1 % | 1.28 |
 
 The mean supply current leaves out the power-down leakage, because the cards leave ioff at 0. With
-the 29.5 nA of the powerdown row it would rise by about 0.03 uA at fast_hot.
+the 36.4 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
 
 ## Curves
 
@@ -249,8 +257,9 @@ vdd - 250 mV:
 
 ![sink and source current over output voltage](plot_compliance.png)
 
-Delivered currents after en rises, each over its final value. The monitor's overshoot is the copy
-of vpg while the start-up circuit pulls it down:
+Delivered currents after en rises, each over its final value, from the operating point and again
+after 2.5 us of power-down. The monitor's overshoot is the copy of vpg while the start-up circuit
+pulls it down:
 
 ![wake transient](plot_wake.png)
 

@@ -237,8 +237,8 @@ at all at tt and fast_hot. After power-down the clamps hold vpg at vdd and vng a
 reference's zero-current state, and there the missing kick shows. Wake at slow_cold took 1301 ns
 against 372 ns (a copy with the fault planted and the single-finger NMOS unit of that time, `signoff
 sim` of the startup and wake benches, core extracted), and with the four-finger unit the sink current
-has not settled by the end of the bench's 4 us window, so the bench prints no figure (the fault run
-of `signoff run signoff/biasgen.toml`). The planted fault startup_injector_open is therefore judged by
+has not settled 2.5 us after enable, so the bench prints no figure (the fault run of `signoff run
+signoff/biasgen.toml`). The planted fault startup_injector_open is therefore judged by
 the wake row.
 
 ## Class-AB leg ratio and inversion level
