@@ -128,11 +128,23 @@ fast_hot the sink and source dip back to -1.9 % at 275 ns as that tail and vbn s
 little (`signoff sim` of every bench at the three corners, and 20 samples of the function and
 class-AB benches).
 
-The margin at slow_cold is thin. Over 20 mismatch samples there the wake is 288 to 309 ns (mean
-297 ns, sigma 5.4 ns), and 6 samples are over 300 ns (`signoff sim signoff/biasgen.toml wake
---corner slow_cold --samples 20`). The row is judged at the corner only, so it is met, but the next
-gain has to come from the P legs of casgen, whose vcp and vbp now set the source current and the
-class-AB stage at slow_cold.
+The margin at slow_cold was thin even for a wake from the operating point. Over 20 mismatch samples
+there that wake was 288 to 309 ns (mean 297 ns, sigma 5.4 ns), with 6 samples over 300 ns (`signoff
+sim signoff/biasgen.toml wake --corner slow_cold --samples 20`, before the bench's second wake was
+added). Since the bench also wakes the macro after 2.5 us of power-down, the stretch row is missed
+at slow_cold by 14 ns (see the next entry).
+
+What bounds the wake, from the runs above:
+
+- At tt and fast_hot the monitor, a plain copy of vpg, settles only at 217 to 229 ns, so nothing
+  outside bmr and startup can bring the wake much below about 230 ns.
+- At slow_cold the reference starts about 75 to 100 ns after enable and vbn is up some 40 ns later.
+  Without an assist vabp then slews 0.82 V on its 8.1 uA feed into about 2.1 pF, about 210 ns, and
+  the stage follows some 30 ns later, about 340 to 370 ns in all. The feed and the load are set by
+  the class-AB ratio and the bench load, so abgen alone cannot do better without an assist.
+- With the assists the stage follows the unit source at slow_cold, whose vcp settles at 255 ns, and
+  the bench's loop then needs about 25 ns to rebalance the stage's gates. The next gain has to come
+  from the P legs of casgen, a drawn cell, which set vcp and vbp.
 
 ## Re-enable with ntop left floating
 
