@@ -4,7 +4,7 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 302 to 373 ns over the corners (core
+clamping every line to its off rail, and wakes it again in 243 to 314 ns over the corners (core
 extracted, see the results below).
 
 ```
@@ -60,31 +60,33 @@ samples and give the mean minus and plus three sigma.
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.73 | core extracted | met |
-| reference_mismatch (uA) | 7 to 14 | 9.68 to 10.39 | 7.85 to 8.58 | 12.30 to 13.06 | core extracted | met |
+| reference_mismatch (uA) | 7 to 14 | 9.61 to 10.61 | 7.78 to 8.79 | 12.21 to 13.29 | core extracted | met |
 | reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | core extracted | met |
-| shift_loop_phase_margin (degrees) | at least 45 | 58.1 | 60.0 | 55.5 | core extracted | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 485 | 468 | 453 | core extracted | met |
+| shift_loop_phase_margin (degrees) | at least 45 | 57.9 | 59.9 | 55.3 | core extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 485 | 470 | 456 | core extracted | met |
 | function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.11 | 8.13 | 12.91 | core extracted | met |
-| function sink over mismatch (uA) | 7 to 14 | | 7.70 to 8.57 | 12.41 to 13.36 | core extracted | met |
-| function source over mismatch (uA) | 7 to 14 | | 7.65 to 8.57 | 12.38 to 13.42 | core extracted | met |
-| wake_time (ns) | at most 1000 | 302 | 373 | 302 | core extracted | met |
-| wake_time_target (ns, stretch) | at most 300 | 302 | 373 | 302 | core extracted | missed |
-| powerdown_current (nA) | at most 100 | | | 29.5 | core extracted | met |
-| supply_current (uA) | at most 200 | 91.9 | | | core extracted | met |
+| function sink over mismatch (uA) | 7 to 14 | | 7.61 to 8.66 | 12.32 to 13.44 | core extracted | met |
+| function source over mismatch (uA) | 7 to 14 | | 7.63 to 8.60 | 12.39 to 13.42 | core extracted | met |
+| wake_time (ns, slower of two wakes) | at most 1000 | 260 | 314 | 243 | core extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 260 | 314 | 243 | core extracted | missed at slow_cold |
+| powerdown_current (nA) | at most 100 | | | 36.4 | core extracted | met |
+| supply_current (uA) | at most 200 | 100.9 | | | core extracted | met |
 | sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | core extracted | met |
 | source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | core extracted | met |
-| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.75, 0.61 | | | core extracted | met |
+| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.72, 0.60 | | | core extracted | met |
 | sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | core extracted | met |
 | classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | core extracted | met |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.076 | 0.792 to 0.955 | 1.033 to 1.169 | core extracted | met |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.007 | core extracted | met |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.916 to 1.057 | 0.781 to 0.935 | 1.026 to 1.152 | core extracted | met |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | core extracted | met |
 | model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against core extracted | met |
 | model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.74 | model fitted to core extracted | met |
 
-The run ends with `SIGNOFF PASS`. Its fault check plants six slips in copies of the project, and each
-is caught (see the datasheet). The wake-up stretch goal of 300 ns is missed at every corner and stays
-listed in `signoff/pending`: the class-AB test stage's current settles last at tt and slow_cold,
-behind its line vabp, and the delivered source current at fast_hot.
+The run ends with `SIGNOFF PASS`. Its fault check plants five slips in copies of the project, and
+each is caught, as is the layout slip of bmr's own configuration (see the datasheet). The wake bench
+wakes the macro from its operating point and again after 2.5 us of power-down, and the rows take the
+slower wake. The wake-up stretch goal of 300 ns is missed at slow_cold, where the class-AB test
+stage settles last after the second enable, and stays listed in `signoff/pending` with its attempts
+and bound in the design notes.
 
 Each drawn cell has its own configuration, whose run passes DRC, LVS and extraction, its own row on
 the extracted cell at the three corners, and the project's measurement of LU.b and of the spacing
