@@ -140,7 +140,7 @@ metal:
 | Cell | Area (um2) | Own row | tt | slow_cold | fast_hot | Largest distance to a tie (um) | Run |
 |---|---|---|---|---|---|---|---|
 | bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.73 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 278 | startup (ns) | 483 | 470 | 456 | 2.56 | `signoff run signoff/startup.toml` |
+| startup | 278 | startup (ns) | 484 | 472 | 459 | 2.56 | `signoff run signoff/startup.toml` |
 | casgen | 6995 | sink_output_resistance (MOhm) | 6.95 | 8.36 | 6.18 | 5.45 | `signoff run signoff/casgen.toml` |
 
 ### Planted faults
