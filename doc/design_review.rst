@@ -149,7 +149,8 @@ Changes since the review
 ------------------------
 
 Two changes to the plan came out of the first transistor cut, and a third out of finding F1. They
-had their own independent review, whose findings follow this table.
+had their own independent review, whose findings follow this table. A fourth, the slew assists, came
+later and had a review of its own.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +177,12 @@ had their own independent review, whose findings follow this table.
      - An NMOS follower between the stack's top and vbn, with two MIM capacitors compensating the
        loop that it closes.
      - loop bench and its phase-margin row, function bench
+   * - C4
+     - The wake stretch row was missed at every corner, with vcn slewing on one unit current and
+       vabp waiting for vbn and vcn before its feed could pull it down.
+     - Slew assists on vcn (in pdctl) and on vabp (in abgen), each turned off by its own line's
+       current, as the plan allows. Reviewed below (A1).
+     - wake bench at the three corners and the crossings
 
 Review of the changes
 ---------------------
