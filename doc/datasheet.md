@@ -133,6 +133,7 @@ benches print both). At the crossing ss, -40 C, 1.32 V the sink overshoots by up
 enable, and at ff, 85 C, 1.14 V the wake is 312 ns (`make crossings`, schematic, in the design
 notes). The test stage's own peak after the second enable, up to 1.9 times its quiescent current at
 tt, depends on where the bench's holding loop left the stage's gates in power-down.
+
 The drawn cells have their own configurations, each of which passes DRC, LVS, extraction, its own row
 and the project's measurement of the latch-up tie distance (LU.b) and of the spacing beside wide
 metal:
