@@ -245,19 +245,24 @@ def plot_compliance(runs, path):
     finish(figure, describe_run(runs, folders), path)
 
 
+def enable_run(folder, names):
+    """A bench's waveforms with the times at which en rises and falls through half the supply."""
+    file = os.path.join(folder, "waves.txt")
+    columns = read_waves(file, names)
+    try:
+        rises, falls = measure.enable_edges(columns["time"], columns["en"], supply_of(columns, file))
+    except measure.MeasureError as error:
+        raise PlotError(f"{file}: en: {error}") from None
+    return file, columns, rises, falls
+
+
 def plot_wake(runs, path):
     figure, axes = new_figure(panels=2)
     folders = []
     for corner in CORNERS:
         folder = bench_folder(runs, "wake", corner)
-        file = os.path.join(folder, "waves.txt")
-        columns = read_waves(file, ["time", "en"] + [f"i_{key}" for _, key, _ in WAKE_CURRENTS])
+        file, columns, rises, falls = enable_run(folder, ["time", "en"] + [f"i_{key}" for _, key, _ in WAKE_CURRENTS])
         time = columns["time"]
-        vdd = supply_of(columns, file)
-        try:
-            rises, falls = measure.enable_edges(time, columns["en"], vdd)
-        except measure.MeasureError as error:
-            raise PlotError(f"{file}: en: {error}") from None
         if len(rises) != 2:
             raise PlotError(f"{file}: {len(rises)} enable rises, expected a wake and a wake after power-down")
 
@@ -294,14 +299,8 @@ def plot_powerdown(runs, path):
     limit = powerdown_limit_na()
     figure, (axis,) = new_figure()
     folder = bench_folder(runs, "powerdown", "fast_hot")
-    file = os.path.join(folder, "waves.txt")
-    columns = read_waves(file, ("time", "en", "i(vdd)", "i(vmon)"))
+    file, columns, rises, falls = enable_run(folder, ("time", "en", "i(vdd)", "i(vmon)"))
     time = columns["time"]
-    vdd = supply_of(columns, file)
-    try:
-        rises, falls = measure.enable_edges(time, columns["en"], vdd)
-    except measure.MeasureError as error:
-        raise PlotError(f"{file}: en: {error}") from None
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
         raise PlotError(f"{file}: expected one enable rise followed by one fall")
 
