@@ -185,6 +185,11 @@ def edge_start(time, en, fall, vdd):
     return float(time[high[-1]])
 
 
+def window_end(time, en, rise, falls, vdd):
+    """End of the enabled window that starts at rise: where en starts to fall, or the end of the run."""
+    return min([edge_start(time, en, fall, vdd) for fall in falls if fall > rise] + [time[-1]])
+
+
 def bench_reference(folder):
     columns = read_bench(os.path.join(folder, "waves.txt"))
     time = column(columns, "time")
@@ -216,7 +221,7 @@ def bench_function(folder):
     cycles = {"sink": [], "source": []}
     # The enabled window ends where en starts to fall, since the edge couples into the currents.
     for rise in rises[:2]:
-        stop = min([edge_start(time, en, fall, vdd) for fall in falls if fall > rise] + [time[-1]])
+        stop = window_end(time, en, rise, falls, vdd)
         finals = live_finals(time, currents, rise, stop)
         figures += [("iout_ua", finals["sink"]), ("iout_ua", finals["source"])]
         for name in deviation:
@@ -288,8 +293,9 @@ def bench_wake(folder):
     # Each wake ends where en starts to fall again, or at the end of the run.
     for number, rise in enumerate(rises, start=1):
         suffix = "" if number == 1 else f"_{number}"
-        stop = min([edge_start(time, en, fall, vdd) for fall in falls if fall > rise] + [time[-1]])
+        stop = window_end(time, en, rise, falls, vdd)
         times, finals = wake_times(time, currents, rise, stop)
+        slowest = max(times.values()) * 1e9
         figures += [(f"t_{name}_ns{suffix}", value * 1e9) for name, value in times.items()]
         inside = (time >= rise) & (time <= stop)
         for name in ("sink", "source", "stage"):
@@ -300,8 +306,8 @@ def bench_wake(folder):
             if final is None:
                 raise CircuitFailure(f"{line} is not settled after wake {number}")
             figures.append((f"t_{line}_ns{suffix}", settle_time(time, values, rise, final, stop=stop) * 1e9))
-        figures.append((f"t_wake_ns_{number}", max(times.values()) * 1e9))
-        worst = max(worst, max(times.values()) * 1e9)
+        figures.append((f"t_wake_ns_{number}", slowest))
+        worst = max(worst, slowest)
     figures.append(("t_wake_ns", worst))
     return figures
 

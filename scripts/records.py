@@ -273,13 +273,8 @@ def measure_wakes(time, en, currents, vdd):
         if fall is None:
             raise MeasureError(f"wake {number}: en never falls")
         stop = measure.edge_start(time, en, fall, vdd)
-
-        # each window on its own, or the next power-down would count as unsettled
-        inside = (time >= rise) & (time <= stop)
-        window = {name: values[inside] for name, values in currents.items()}
         try:
-            finals = measure.live_finals(time[inside], window, rise, stop)
-            settle = {name: measure.settle_time(time[inside], window[name], rise, finals[name]) for name in finals}
+            settle, finals = measure.wake_times(time, currents, rise, stop)
         except CircuitFailure as error:
             raise CircuitFailure(f"wake {number} at {rise * 1e6:g} us: {error}") from None
 
