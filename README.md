@@ -4,7 +4,7 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 243 to 314 ns over the corners (core
+clamping every line to its off rail, and wakes it again in 243 to 314 ns over the corners (`signoff run signoff/biasgen.toml`, core
 extracted, see the results below).
 
 ```

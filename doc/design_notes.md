@@ -410,6 +410,15 @@ single-finger NMOS unit of that time), and the
 class-AB ratios did not move (`signoff sim` of the powerdown, wake and classab benches, core
 extracted).
 
+## Model bench and records
+
+The first model deck compared the model at an operating point, with en low as the pwl source starts,
+so every model current was zero and the agreement came out at 100 % (`signoff sim
+signoff/biasgen.toml model --corner tt`). The model now runs through the same enable transient as
+the transistors, and its currents are read by the same measurement. The first `make records` failed
+on every deck, because the script named each deck by a path relative to the project while ngspice
+ran in the deck's own folder. The decks are now named by their absolute path.
+
 ## Layout
 
 The drawn cells met these failures on the way to a clean DRC, LVS and extraction:
