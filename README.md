@@ -118,7 +118,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
-empty HOME it took 699 s on an 8-core design machine, of which the whole macro's `signoff run`, with
+empty HOME it took 897 s on an 8-core design machine, of which the whole macro's `signoff run`, with
 its five planted faults, took about 10 minutes.
 
 ## Layout of the repository
