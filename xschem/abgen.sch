@@ -199,3 +199,15 @@ C {lab_pin.sym} 3220 170 0 1 {name=l105 lab=assist_drain}
 C {lab_pin.sym} 3180 200 0 0 {name=l106 lab=on}
 C {lab_pin.sym} 3220 230 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 3220 200 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds pmid at vdd in power-down} 2140 -770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -790 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1980 -760 0 0 {name=l110 lab=on}
+C {lab_pin.sym} 2020 -730 0 1 {name=l111 lab=pmid}
+C {lab_pin.sym} 2020 -760 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -760 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds pfeedmid at vss in power-down} 2540 -770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -790 0 1 {name=l113 lab=pfeedmid}
+C {lab_pin.sym} 2380 -760 0 0 {name=l114 lab=off}
+C {lab_pin.sym} 2420 -730 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2420 -760 0 1 {name=l116 lab=vss}

@@ -103,4 +103,13 @@ mos("nmos", f"M{index + 8}", 3200, 80, dict(w="1u", l="1u", ng=1), dict(d="vabp"
 mos("nmos", f"M{index + 9}", 3200, 200, switch("1u"), dict(d="assist_drain", g="on", s="vss", b="vss"),
     "cut of the pull-down, minimum width for low leakage")
 
+# clamps of the inner nodes
+# With en low nothing drives pmid or pfeedmid, and the clamps on the lines couple them beyond the
+# rails, where they stay. pmid sat up to 0.2 V above vdd and held the vabp sense off at the next enable.
+index += 10
+mos("pmos", f"M{index}", 2000, -760, switch("1u"), dict(s="vdd", g="on", d="pmid", b="vdd"),
+    "holds pmid at vdd in power-down")
+mos("nmos", f"M{index + 1}", 2400, -760, switch("1u"), dict(d="pfeedmid", g="off", s="vss", b="vss"),
+    "holds pfeedmid at vss in power-down")
+
 sheet.write(out)

@@ -152,3 +152,28 @@ C {lab_pin.sym} 2420 50 0 1 {name=l77 lab=pfeedmid2}
 C {lab_pin.sym} 2380 80 0 0 {name=l78 lab=vbn}
 C {lab_pin.sym} 2420 110 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2420 80 0 1 {name=l80 lab=vss}
+T {inner clamps} 3200 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds pmid at vdd in power-down} 3340 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -430 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 3180 -400 0 0 {name=l82 lab=on}
+C {lab_pin.sym} 3220 -370 0 1 {name=l83 lab=pmid}
+C {lab_pin.sym} 3220 -400 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -280 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds nmid at vss in power-down} 3340 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -310 0 1 {name=l85 lab=nmid}
+C {lab_pin.sym} 3180 -280 0 0 {name=l86 lab=off}
+C {lab_pin.sym} 3220 -250 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 3220 -280 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -160 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds pfeedmid1 at vss in power-down} 3340 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -190 0 1 {name=l89 lab=pfeedmid1}
+C {lab_pin.sym} 3180 -160 0 0 {name=l90 lab=off}
+C {lab_pin.sym} 3220 -130 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 3220 -160 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -40 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds pfeedmid2 at vss in power-down} 3340 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -70 0 1 {name=l93 lab=pfeedmid2}
+C {lab_pin.sym} 3180 -40 0 0 {name=l94 lab=off}
+C {lab_pin.sym} 3220 -10 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 3220 -40 0 1 {name=l96 lab=vss}

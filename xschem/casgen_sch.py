@@ -81,5 +81,15 @@ index += 3
 sheet.unit_p(f"M{index}", 2400, -400, "vdd", "vbp", "pmid", "unit top, as in the user's source")
 sheet.unit_p(f"M{index + 1}", 2400, -280, "pmid", "vcp", "vbp", "unit cascode, as in the user's source")
 feed(index + 2, 2400, -160, "vbp", 2)
+index += 5
+
+# clamps of the inner nodes
+# With en low nothing drives these nodes, and the clamps on the lines couple them beyond the rails,
+# where they stay. pmid sat up to 0.2 V above vdd through power-down.
+sheet.text("inner clamps", 3200, -480, 0.3)
+sheet.pmos(f"M{index}", 3200, -400, "vdd", "on", "pmid", "1u", "0.13u", "holds pmid at vdd in power-down")
+for number, node in enumerate(["nmid", "pfeedmid1", "pfeedmid2"], start=1):
+    sheet.nmos(f"M{index + number}", 3200, -400 + 120 * number, node, "off", "vss", "1u", "0.13u",
+               f"holds {node} at vss in power-down")
 
 sheet.write(out)
