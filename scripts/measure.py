@@ -290,6 +290,7 @@ def bench_wake(folder):
     currents = delivered(columns)
     figures = []
     worst = 0.0
+    peaks = {name: 0.0 for name in currents}
     # Each wake ends where en starts to fall again, or at the end of the run.
     for number, rise in enumerate(rises, start=1):
         suffix = "" if number == 1 else f"_{number}"
@@ -298,8 +299,10 @@ def bench_wake(folder):
         slowest = max(times.values()) * 1e9
         figures += [(f"t_{name}_ns{suffix}", value * 1e9) for name, value in times.items()]
         inside = (time >= rise) & (time <= stop)
-        for name in ("sink", "source", "stage"):
-            figures.append((f"{name}_peak_over_final{suffix}", float(np.max(currents[name][inside])) / finals[name]))
+        for name in currents:
+            peak = float(np.max(currents[name][inside])) / finals[name]
+            figures.append((f"{name}_peak_over_final{suffix}", peak))
+            peaks[name] = max(peaks[name], peak)
         for line in ("vbn", "vcn", "vbp", "vcp", "vabn", "vabp"):
             values = column(columns, line)
             final = flat_final(time, values, rise, stop)
@@ -309,6 +312,7 @@ def bench_wake(folder):
         figures.append((f"t_wake_ns_{number}", slowest))
         worst = max(worst, slowest)
     figures.append(("t_wake_ns", worst))
+    figures += [(f"{name}_peak", value) for name, value in peaks.items()]
     return figures
 
 

@@ -184,6 +184,24 @@ def test_wake_takes_the_slower_of_two_wakes(tmp_path, taus, monkeypatch, capsys)
     assert float(printed["t_wake_ns"]) == pytest.approx(100 * math.log(50), rel=0.01)
 
 
+@pytest.mark.parametrize("overshoots", [(0.2, 0.05), (0.05, 0.2)])
+def test_wake_peak_is_the_larger_of_two_wakes(tmp_path, overshoots, monkeypatch, capsys):
+    time = np.linspace(0, 9e-6, 90001)
+    columns = two_wakes(time, 50e-9, 50e-9)
+    # a bump of the given height on the sink current, 500 ns after each enable
+    for rise, height in zip((1e-6, 6e-6), overshoots):
+        bump = height * 10e-6 * np.exp(-(((time - rise - 500e-9) / 20e-9) ** 2))
+        columns["i_sink"] = columns["i_sink"] + bump
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sink_peak_over_final"]) == pytest.approx(1 + overshoots[0], abs=0.01)
+    assert float(printed["sink_peak_over_final_2"]) == pytest.approx(1 + overshoots[1], abs=0.01)
+    assert float(printed["sink_peak"]) == pytest.approx(1.2, abs=0.01)
+    assert float(printed["iref_peak"]) == pytest.approx(1.0, abs=0.01)
+
+
 def test_dead_macro_prints_nothing(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 4e-6, 4001)
     tau = {name: 20e-9 for name in measure.NOMINAL_UA}
