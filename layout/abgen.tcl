@@ -317,6 +317,8 @@ lift [sd M25 0] 6.35 $yassist
 hop [gate M26 0] [top M26] -0.42 $yassist
 
 # assist_drain
+# The stripe of the short M27 starts higher than those of M25 and M26, so the track
+# steps up to it
 set y 6.0
 track $y [sd M25 1] [sd M27 0] [sd M25 1] [sd M26 0]
 rect metal3 [expr {[sd M27 0] - 0.48}] [expr {$y - 0.1}] [expr {[sd M27 0] + 0.15}] 6.5
