@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layouts model pictures sim test pytest signoff pending branches crossings clean
+.PHONY: all netlists layouts model pictures sim test pytest signoff pending branches crossings loads clean
 
 all: netlists layouts model
 
@@ -81,6 +81,15 @@ crossings: netlists
 	@for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench --samples 0 | tee build/crossings/$$bench.txt; \
 	done
+
+# wake into 1 to 8 receivers and 1 to 8 pF on every line at each corner, a record outside CI that
+# keeps failed points. LOAD_FLAGS=--schematic takes every cell from its schematic.
+LOAD_WORKERS ?= 4
+LOAD_FLAGS ?=
+
+loads: netlists layouts model
+	$(PYTHON) scripts/loads.py run --workers $(LOAD_WORKERS) $(LOAD_FLAGS)
+	$(PYTHON) scripts/loads.py record
 
 # records of the Verilog-A model from the cards of a sign-off run, once, outside CI
 RUN ?= build/signoff/biasgen
