@@ -2,6 +2,7 @@
 """Datasheet plots of biasgen, made from the folders of a sign-off run."""
 
 import argparse
+import csv
 import io
 import os
 import sys
@@ -29,6 +30,11 @@ WAKE_CURRENTS = (("sink", "sink", "-"), ("source", "source", "--"), ("monitor", 
 WAKE_WINDOW_NS = (-50.0, 600.0)
 
 POWERDOWN_SKIP_S = 100e-9
+
+LOAD_COLUMNS = ("corner", "receivers", "cline_pf", "result", "t_wake_ns", "sink_peak", "source_peak", "stage_peak")
+LOAD_PANELS = (("t_wake_ns", "wake (ns)", 1000.0), ("sink_peak", "sink peak / final", 1.10),
+               ("source_peak", "source peak / final", 1.10))
+LOAD_STYLES = {1: ":", 2: "-.", 4: "--", 8: "-"}
 
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
@@ -124,6 +130,36 @@ def powerdown_limit_na():
         if row.get("name") == "powerdown_current":
             return float(row["max"])
     raise PlotError(f"{LIMITS}: no powerdown_current row")
+
+
+def read_load(path):
+    """Read the load record's CSV into its run line and its points, with no figures where a point failed."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        first = stream.readline()
+        if not first.startswith("# run: "):
+            raise PlotError(f"{path}: no run line")
+        reader = csv.DictReader(stream)
+        if tuple(reader.fieldnames or ()) != LOAD_COLUMNS:
+            raise PlotError(f"{path}: header {','.join(reader.fieldnames or ())}, expected {','.join(LOAD_COLUMNS)}")
+        points = []
+        for number, row in enumerate(reader, start=3):
+            try:
+                point = {"corner": row["corner"], "receivers": int(row["receivers"]),
+                         "cline_pf": float(row["cline_pf"]), "result": row["result"]}
+                failed = row["result"].startswith("failed")
+                for name in LOAD_COLUMNS[4:]:
+                    point[name] = None if failed else float(row[name])
+            except (TypeError, ValueError):
+                raise PlotError(f"{path}:{number}: garbled row") from None
+            if point["corner"] not in CORNERS or any(value is not None and not np.isfinite(value)
+                                                     for value in point.values() if isinstance(value, float)):
+                raise PlotError(f"{path}:{number}: garbled row")
+            points.append(point)
+    if not points:
+        raise PlotError(f"{path}: no points")
+    return first[len("# run: "):].strip(), points
 
 
 # Footnotes
@@ -320,7 +356,39 @@ def plot_powerdown(runs, path):
     finish(figure, describe_run(runs, [folder]), path)
 
 
-PLOTS = ("reference_temperature", "compliance", "wake", "powerdown")
+def plot_load(records, path):
+    run, points = read_load(os.path.join(records, "load.csv"))
+    figure, axes = new_figure(panels=len(LOAD_PANELS))
+    for axis, (name, label, limit) in zip(axes, LOAD_PANELS):
+        for corner in CORNERS:
+            for receivers, style in LOAD_STYLES.items():
+                shown = sorted((point["cline_pf"], point[name]) for point in points
+                               if point["corner"] == corner and point["receivers"] == receivers
+                               and point[name] is not None)
+                if shown:
+                    axis.plot(*zip(*shown), color=COLOURS[corner], linestyle=style, marker="o", markersize=2.5,
+                              linewidth=1.0)
+        axis.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)
+        axis.set_xscale("log", base=2)
+        axis.set_xticks([1, 2, 4, 8], ["1", "2", "4", "8"])
+        axis.set_xlabel("wiring on every line (pF)", fontsize=8)
+        axis.set_title(label, fontsize=9)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, color="0.9")
+
+    corner_legend(axes[0], loc="upper left")
+    styles = [Line2D([], [], color="0.4", linestyle=style, label=f"{receivers} receiver{'s' if receivers > 1 else ''}")
+              for receivers, style in LOAD_STYLES.items()]
+    axes[-1].legend(handles=styles, fontsize=7, loc="upper left")
+    failed = sum(point["result"].startswith("failed") for point in points)
+    figure.suptitle(f"Wake against load, run {run.split(' ')[0]}", fontsize=10)
+    note = f"{run}. Dashed lines: 1 us and 10 % overshoot."
+    if failed:
+        note += f" {failed} of {len(points)} points failed and are not drawn."
+    finish(figure, note, path)
+
+
+PLOTS = ("reference_temperature", "compliance", "wake", "powerdown", "load")
 
 
 def make(which, runs, records, out):
@@ -331,6 +399,8 @@ def make(which, runs, records, out):
         plot_compliance(runs, path)
     elif which == "wake":
         plot_wake(runs, path)
+    elif which == "load":
+        plot_load(records, path)
     else:
         plot_powerdown(runs, path)
     return path
@@ -340,7 +410,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run.")
     parser.add_argument("--runs", default="build/signoff/biasgen",
                         help="run folder that holds spec/BENCH/CORNER")
-    parser.add_argument("--records", default="build/records", help="folder of temperature_CORNER.csv")
+    parser.add_argument("--records", default="build/records", help="folder of temperature_CORNER.csv and load.csv")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("which", nargs="*", metavar="PLOT", help=f"any of {', '.join(PLOTS)} (all if none)")
     options = parser.parse_args(arguments)

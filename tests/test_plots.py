@@ -105,3 +105,54 @@ def test_missing_input_fails_with_its_name(tmp_path, capsys):
     assert len(message.splitlines()) == 1
     assert os.path.join("fast_hot", "source.txt") in message
     assert not (tmp_path / "out" / "plot_compliance.png").exists()
+
+
+# Load sweep
+
+LOAD_RUN = ("# run: build/loads (`signoff sim signoff/biasgen.toml load --samples 0 -j 1 --schematic` at each point, "
+            "commit 5177715), bmr and casgen from schematic\n")
+LOAD_HEADER = "corner,receivers,cline_pf,result,t_wake_ns,sink_peak,source_peak,stage_peak\n"
+
+
+def load_record(records):
+    records.mkdir(parents=True)
+    lines = [LOAD_RUN, LOAD_HEADER]
+    for corner in plots.CORNERS:
+        for receivers in (1, 2, 4, 8):
+            for cline in (1, 2, 4, 8):
+                if (corner, receivers, cline) == ("tt", 8, 8):
+                    lines.append(f"{corner},{receivers},{cline},failed: no run,,,,\n")
+                    continue
+                wake = 250 + 40 * receivers + 50 * cline
+                lines.append(f"{corner},{receivers},{cline},met,{wake},{1 + 0.01 * cline},1.04,1.3\n")
+    (records / "load.csv").write_text("".join(lines))
+    return records
+
+
+def test_load_plot_from_a_small_record(tmp_path):
+    records = load_record(tmp_path / "records")
+    out = tmp_path / "out"
+    assert plots.main(["--runs", str(tmp_path), "--records", str(records), "--out", str(out), "load"]) == 0
+
+    with Image.open(out / "plot_load.png") as image:
+        assert image.size == (640, 420)
+        note = image.text["Comment"]
+    assert "commit 5177715" in note and "bmr and casgen from schematic" in note
+    assert "1 of 48 points failed" in note
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(LOAD_RUN, ""),
+    lambda text: text.replace("stage_peak", "stage"),
+    lambda text: text.replace("tt,1,1,met,340", "tt,1,1,met,"),
+    lambda text: text.replace("tt,1,1,met,340", "tt,1,1,met,nan"),
+    lambda text: text.replace("tt,1,1,met", "typical,1,1,met"),
+    lambda text: text.replace("tt,1,1,met", "tt,one,1,met"),
+    lambda text: LOAD_RUN + LOAD_HEADER,
+])
+def test_garbled_load_record_is_refused(tmp_path, change):
+    records = load_record(tmp_path / "records")
+    path = records / "load.csv"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(plots.PlotError, match="load.csv"):
+        plots.read_load(str(path))
