@@ -379,7 +379,7 @@ def plot_load(records, path):
     corner_legend(axes[0], loc="upper left")
     styles = [Line2D([], [], color="0.4", linestyle=style, label=f"{receivers} receiver{'s' if receivers > 1 else ''}")
               for receivers, style in LOAD_STYLES.items()]
-    axes[-1].legend(handles=styles, fontsize=7, loc="upper left")
+    axes[-1].legend(handles=styles, fontsize=7, loc="upper right")
     failed = sum(point["result"].startswith("failed") for point in points)
     figure.suptitle(f"Wake against load, run {run.split(' ')[0]}", fontsize=10)
     note = f"{run}. Dashed lines: 1 us and 10 % overshoot."
@@ -417,11 +417,13 @@ def main(arguments=None):
     unknown = [which for which in options.which if which not in PLOTS]
     if unknown:
         parser.error(f"no plot {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
-    if not os.path.isdir(options.runs):
+    chosen = options.which or PLOTS
+    # the load plot reads only its record
+    if any(which != "load" for which in chosen) and not os.path.isdir(options.runs):
         print(f"plots.py: {options.runs}: no such run folder", file=sys.stderr)
         return 1
 
-    for which in options.which or PLOTS:
+    for which in chosen:
         try:
             print(make(which, options.runs, options.records, options.out))
         except PlotError as error:

@@ -132,7 +132,8 @@ def load_record(records):
 def test_load_plot_from_a_small_record(tmp_path):
     records = load_record(tmp_path / "records")
     out = tmp_path / "out"
-    assert plots.main(["--runs", str(tmp_path), "--records", str(records), "--out", str(out), "load"]) == 0
+    runs = tmp_path / "no_run"
+    assert plots.main(["--runs", str(runs), "--records", str(records), "--out", str(out), "load"]) == 0
 
     with Image.open(out / "plot_load.png") as image:
         assert image.size == (640, 420)
