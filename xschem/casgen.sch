@@ -177,3 +177,94 @@ C {lab_pin.sym} 3220 -70 0 1 {name=l93 lab=pfeedmid2}
 C {lab_pin.sym} 3180 -40 0 0 {name=l94 lab=off}
 C {lab_pin.sym} 3220 -10 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 3220 -40 0 1 {name=l96 lab=vss}
+T {vbp and vcp start to fall only once vbn and vcn are up, and each then slews on its one feed
+current. vbp, through its cascode, ran ahead of vcp, and the unit source and the class-AB stage
+overshot. Each line gets a PMOS follower that pulls it down from the moment vbn rises until a
+scaled copy of its own diode carries 0.7 of a scaled vbn copy, so the line's own current turns it
+off. In power-down the follower's gate is held at vdd, so it is off in series with its cut.} 3200 -960 0 0 0.25 0.25 {}
+T {vcp slew assist} 4000 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cut} 4140 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -430 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 3980 -400 0 0 {name=l98 lab=off}
+C {lab_pin.sym} 4020 -370 0 1 {name=l99 lab=vcp_sense_source}
+C {lab_pin.sym} 4020 -400 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -280 0 0 {name=M25 l=1u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense, a quarter of the vcp diode} 4140 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -310 0 1 {name=l101 lab=vcp_sense_source}
+C {lab_pin.sym} 3980 -280 0 0 {name=l102 lab=vcp}
+C {lab_pin.sym} 4020 -250 0 1 {name=l103 lab=vcp_assist}
+C {lab_pin.sym} 4020 -280 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -160 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut at the drain} 4140 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -190 0 1 {name=l105 lab=vcp_assist}
+C {lab_pin.sym} 3980 -160 0 0 {name=l106 lab=on}
+C {lab_pin.sym} 4020 -130 0 1 {name=l107 lab=vcp_threshold}
+C {lab_pin.sym} 4020 -160 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -40 0 0 {name=M27 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, 0.7 of a quarter unit on vbn} 4140 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -70 0 1 {name=l109 lab=vcp_threshold}
+C {lab_pin.sym} 3980 -40 0 0 {name=l110 lab=vbn}
+C {lab_pin.sym} 4020 -10 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 4020 -40 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the follower's gate at vdd in power-down} 4540 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4420 -430 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 4380 -400 0 0 {name=l114 lab=on}
+C {lab_pin.sym} 4420 -370 0 1 {name=l115 lab=vcp_assist}
+C {lab_pin.sym} 4420 -400 0 1 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -280 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-down, a PMOS follower onto the line} 4540 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4420 -310 0 1 {name=l117 lab=vcp}
+C {lab_pin.sym} 4380 -280 0 0 {name=l118 lab=vcp_assist}
+C {lab_pin.sym} 4420 -250 0 1 {name=l119 lab=vcp_pull}
+C {lab_pin.sym} 4420 -280 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -160 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut of the pull-down} 4540 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4420 -190 0 1 {name=l121 lab=vcp_pull}
+C {lab_pin.sym} 4380 -160 0 0 {name=l122 lab=on}
+C {lab_pin.sym} 4420 -130 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 4420 -160 0 1 {name=l124 lab=vss}
+T {vbp slew assist} 4800 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -400 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cut} 4940 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -430 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 4780 -400 0 0 {name=l126 lab=off}
+C {lab_pin.sym} 4820 -370 0 1 {name=l127 lab=vbp_sense_source}
+C {lab_pin.sym} 4820 -400 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -280 0 0 {name=M32 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense, a quarter of the vbp leg top} 4940 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -310 0 1 {name=l129 lab=vbp_sense_source}
+C {lab_pin.sym} 4780 -280 0 0 {name=l130 lab=vbp}
+C {lab_pin.sym} 4820 -250 0 1 {name=l131 lab=vbp_assist}
+C {lab_pin.sym} 4820 -280 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut at the drain} 4940 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -190 0 1 {name=l133 lab=vbp_assist}
+C {lab_pin.sym} 4780 -160 0 0 {name=l134 lab=on}
+C {lab_pin.sym} 4820 -130 0 1 {name=l135 lab=vbp_threshold}
+C {lab_pin.sym} 4820 -160 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -40 0 0 {name=M34 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, 0.7 of a quarter unit on vbn} 4940 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -70 0 1 {name=l137 lab=vbp_threshold}
+C {lab_pin.sym} 4780 -40 0 0 {name=l138 lab=vbn}
+C {lab_pin.sym} 4820 -10 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 4820 -40 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -400 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the follower's gate at vdd in power-down} 5340 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5220 -430 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 5180 -400 0 0 {name=l142 lab=on}
+C {lab_pin.sym} 5220 -370 0 1 {name=l143 lab=vbp_assist}
+C {lab_pin.sym} 5220 -400 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -280 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-down, a PMOS follower onto the line} 5340 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5220 -310 0 1 {name=l145 lab=vbp}
+C {lab_pin.sym} 5180 -280 0 0 {name=l146 lab=vbp_assist}
+C {lab_pin.sym} 5220 -250 0 1 {name=l147 lab=vbp_pull}
+C {lab_pin.sym} 5220 -280 0 1 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -160 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut of the pull-down} 5340 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5220 -190 0 1 {name=l149 lab=vbp_pull}
+C {lab_pin.sym} 5180 -160 0 0 {name=l150 lab=on}
+C {lab_pin.sym} 5220 -130 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 5220 -160 0 1 {name=l152 lab=vss}

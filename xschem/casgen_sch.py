@@ -91,5 +91,30 @@ sheet.pmos(f"M{index}", 3200, -400, "vdd", "on", "pmid", "1u", "0.13u", "holds p
 for number, node in enumerate(["nmid", "pfeedmid1", "pfeedmid2"], start=1):
     sheet.nmos(f"M{index + number}", 3200, -400 + 120 * number, node, "off", "vss", "1u", "0.13u",
                f"holds {node} at vss in power-down")
+index += 4
+
+# P-side slew assists
+sheet.text("vbp and vcp start to fall only once vbn and vcn are up, and each then slews on its one feed\n"
+           "current. vbp, through its cascode, ran ahead of vcp, and the unit source and the class-AB stage\n"
+           "overshot. Each line gets a PMOS follower that pulls it down from the moment vbn rises until a\n"
+           "scaled copy of its own diode carries 0.7 of a scaled vbn copy, so the line's own current turns it\n"
+           "off. In power-down the follower's gate is held at vdd, so it is off in series with its cut.",
+           3200, -960, 0.25)
+for number, (line, sense_w) in enumerate((("vcp", "0.75u"), ("vbp", "5u"))):
+    x = 4000 + 800 * number
+    gate = f"{line}_assist"
+    sheet.text(f"{line} slew assist", x, -480, 0.3)
+    sheet.pmos(f"M{index}", x, -400, "vdd", "off", f"{line}_sense_source", "1u", "0.13u", "cut")
+    sheet.pmos(f"M{index + 1}", x, -280, f"{line}_sense_source", line, gate, sense_w, "1u",
+               f"sense, a quarter of the {line} {'diode' if line == 'vcp' else 'leg top'}")
+    sheet.nmos(f"M{index + 2}", x, -160, gate, "on", f"{line}_threshold", "1u", "0.13u", "cut at the drain")
+    sheet.nmos(f"M{index + 3}", x, -40, f"{line}_threshold", "vbn", "vss", "7u", "4u",
+               "threshold, 0.7 of a quarter unit on vbn")
+    sheet.pmos(f"M{index + 4}", x + 400, -400, "vdd", "on", gate, "1u", "0.13u",
+               "holds the follower's gate at vdd in power-down")
+    sheet.mos("pmos", f"M{index + 5}", x + 400, -280, "2u", "0.13u",
+              {"s": line, "g": gate, "d": f"{line}_pull", "b": "vdd"}, "pull-down, a PMOS follower onto the line")
+    sheet.nmos(f"M{index + 6}", x + 400, -160, f"{line}_pull", "on", "vss", "1u", "0.13u", "cut of the pull-down")
+    index += 7
 
 sheet.write(out)

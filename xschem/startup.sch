@@ -39,8 +39,9 @@ C {lab_pin.sym} 820 10 0 1 {name=l13 lab=kick}
 C {lab_pin.sym} 780 40 0 0 {name=l14 lab=off}
 C {lab_pin.sym} 820 70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 820 40 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {injector, pulls vpg down while vng is low} 1740 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {injector, pulls vpg down while vng is low.
+Its 2 um length bounds the kick, so that vpg is not pulled far past its final value.} 1740 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -110 0 1 {name=l17 lab=vpg}
 C {lab_pin.sym} 1580 -80 0 0 {name=l18 lab=kick}
 C {lab_pin.sym} 1620 -50 0 1 {name=l19 lab=inject}

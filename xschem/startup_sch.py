@@ -37,7 +37,8 @@ sheet.nmos("M3", 0, 40, "kick", "vng", "vss", args.sense_width, args.sense_lengt
 sheet.nmos("M4", 800, 40, "kick", "off", "vss", "0.15u", "0.13u", "holds kick low in power-down")
 
 # injector
-sheet.nmos("M5", 1600, -80, "vpg", "kick", "inject", "0.5u", "0.13u", "injector, pulls vpg down while vng is low")
+sheet.nmos("M5", 1600, -80, "vpg", "kick", "inject", "0.5u", "2u",
+           "injector, pulls vpg down while vng is low.\nIts 2 um length bounds the kick, so that vpg is not pulled far past its final value.")
 sheet.nmos("M6", 1600, 40, "inject", "on", "vss", "0.5u", "0.13u", "cut, minimum length")
 
 sheet.write(os.path.join(args.folder, "startup.sch"))
