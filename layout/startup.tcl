@@ -97,7 +97,7 @@ load startup_parts
 # otherwise the pads of the 0.15 um devices break Metal1 and Metal2 spacing.
 set nudge {gate_to_polycont 0.42}
 set nrow 1.0
-place M5 sg13_lv_nmos 0 $nrow 0 w 0.5 l 0.13 nf 1 guard 1 {*}$nudge
+place M5 sg13_lv_nmos 0 $nrow 0 w 0.5 l 2 nf 1 guard 1 {*}$nudge
 place M6 sg13_lv_nmos [expr {[side M5 right] + $gap}] $nrow 0 w 0.5 l 0.13 nf 1 guard 1 {*}$nudge
 place M3 sg13_lv_nmos [expr {[side M6 right] + $gap}] $nrow 270 w 10 l 4 nf 1 guard 1
 place M4 sg13_lv_nmos [expr {[side M3 right] + $gap}] $nrow 0 w 0.15 l 0.13 nf 1 guard 1 {*}$nudge
