@@ -275,3 +275,58 @@ fast_hot), the mismatch needed to leave an assist on (at least 15 and 18 mV agai
 offset of about 4 mV), power-down (1.0 to 1.8 nA a new branch), the supply current at tt (100.9 uA),
 and start-up at the crossings.
 
+
+Review of the signed macro
+--------------------------
+
+With every row of the specification met on the extracted core, a reviewer who had no part in the
+design read the netlists, benches, layout scripts and design notes, and ran the wake, reference and
+class-AB benches with probes on internal nodes, one corner at a time. ss/-40 C/1.32 V is slow_cold
+with the supply at 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At each enable the 0.5u/0.13u start-up injector pulled vpg 126 mV below its final value at
+       slow_cold before vng caught up. The monitor peaked at 4 to 4.6 times its final current at
+       slow_cold and 5.6 to 6.8 times at ss/-40 C/1.32 V, and the vcn assist, whose threshold is a
+       vpg copy, followed the dip. The delivered sink peaked at 1.61 times its final value at that
+       crossing.
+     - hurts a user
+     - The injector is 2 um long, which bounds its current. The monitor now peaks at 2.4 times its
+       final current at slow_cold and 2.7 times at the crossing, and the sink at 1.04 and 1.14.
+       The planted open injector still fails the wake row.
+     - wake bench rows wake_sink_peak, wake_source_peak and wake_stage_peak at the three corners,
+       with the monitor's peak printed beside them; the crossing in ``make crossings``; the fault
+       startup_injector_open
+   * - G2
+     - The pmid nodes of abgen and casgen floated in power-down and were coupled 0.1 to 0.2 V
+       above vdd by the clamps. At the next enable the vabp sense stayed off, the vabp assist ran
+       too long, and the class-AB test stage peaked at 1.7 to 1.9 times its quiescent current. The
+       design notes blamed the bench's holding loop.
+     - hurts a user
+     - Every inner node that no switch defines at enable is clamped with en low: pmid in abgen and
+       casgen, nmid and the feed mid-nodes. The remaining nodes beyond a rail sit behind an open
+       cut, which ties them at enable. The P-side slew assists then removed the rest of the stage's
+       peak. The design notes give the corrected cause.
+     - wake_stage_peak after the second enable at the three corners; powerdown_current at fast_hot;
+       ``make branches``
+   * - G3
+     - Each line was rated for one unit receiver and 1 pF. With four receivers and 4 pF on every
+       line the wake stayed within 1 us, but the sink overshot by 36 to 69 % and the source by 5
+       to 7 %.
+     - hurts a user
+     - Not fixed. With the G1 and G2 repairs and the P-side assists the sink still peaks at 1.33 to
+       2.00 and the source at 1.26 to 1.50 at that load. Three recorded attempts on the vbn
+       follower and the vcn assist are in the design notes, and the datasheet rates the load that
+       every corner meets.
+     - the load bench with its rows rated_load_wake_time, rated_load_sink_peak and
+       rated_load_source_peak at four receivers and 4 pF, listed in the pending list; ``make loads``
+       sweeps 1 to 8 receivers and 1 to 8 pF into the datasheet's load curve

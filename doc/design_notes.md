@@ -90,8 +90,8 @@ the project, gave sink and source times of 189 and 233 ns at tt and 170 and 167 
 slow_cold vabp starts to fall only when vbn is up, about 100 ns after enable, and then falls 0.82 V
 on the 8.1 uA of its feed into about 2 pF, which takes another 230 ns.
 
-Each of the two lines now has a slew assist that the line's own current turns off. Both are
-schematic-only, so the drawn cells are unchanged.
+Each of the two lines now has a slew assist that the line's own current turns off. The vcn assist
+sits in pdctl and the vabp assist in abgen.
 
 | Line | Cell | Assist | Turned off when |
 |---|---|---|---|
@@ -144,7 +144,8 @@ What bounds the wake, from the runs above:
   the class-AB ratio and the bench load, so abgen alone cannot do better without an assist.
 - With the assists the stage follows the unit source at slow_cold, whose vcp settles at 255 ns, and
   the bench's loop then needs about 25 ns to rebalance the stage's gates. The next gain has to come
-  from the P legs of casgen, a drawn cell, which set vcp and vbp.
+  from the P legs of casgen, a drawn cell, which set vcp and vbp. The P-side slew assists (see
+  their entry below) took that gain.
 
 ## Re-enable with ntop left floating
 
@@ -162,9 +163,115 @@ a second time after 2.5 us of power-down and reports the slower of the two wakes
 enable the sink peaks at 1.02, 1.09 and 1.02 times its final value at tt, slow_cold and fast_hot, and
 the vabp assist no longer turns on again. The second wake is slower at tt and slow_cold, 260 and
 314 ns against 241 and 296 ns for the first, because the loop capacitors no longer start charged
-(`signoff sim signoff/biasgen.toml wake`, core extracted). The class-AB test stage still peaks at 1.9
-and 1.7 times its quiescent current after the second enable at tt and slow_cold, from where the
-bench's holding loop left the stage's gates during power-down.
+(`signoff sim signoff/biasgen.toml wake`, core extracted). The class-AB test stage still peaked at
+1.9 and 1.7 times its quiescent current after the second enable at tt and slow_cold. We first put
+that down to the bench's holding loop, but the cause was abgen's pmid node left floating above vdd
+(see the entry on inner nodes in power-down).
+
+## Inner nodes beyond the rails in power-down
+
+The class-AB test stage peaked at 1.7 to 1.9 times its quiescent current after the second enable.
+The cause was abgen's pmid node, which nothing drives with en low. When the clamps pulled vabp to
+vdd they coupled pmid 0.1 to 0.2 V above the supply, where it stayed through the power-down. At the
+next enable the vabp sense PMOS, whose gate is on pmid, stayed off, the vabp assist ran too long and
+pulled vabp past its final value. casgen's pmid floated the same way.
+
+A copy of the wake deck that saves every node, kept out of the project, listed each node that sat
+beyond a rail at the end of a 2.5 us power-down (schematic, tt and slow_cold). Every node that no
+switch defines at the enable edge now has a clamp of minimum length that en holds on: pmid in abgen
+and casgen to vdd, and nmid and the feed mid-nodes (pfeedmid, pfeedmid1, pfeedmid2) to vss. After
+the change the same scan finds only nodes that sit between an open cut and its device (the sources
+of the PMOS cuts, the start-up pull-up and injector, the assist cuts and the enable buffer's
+stacked pull-up), up to 0.29 V above vdd and 0.14 V below vss at slow_cold. Each of them is tied to
+its rail by its own cut within a few ns of enable, so it holds no state across a power-down. With
+the clamps and the P-side assists below, power-down is 45.6 nA at fast_hot against 100 nA (`signoff
+sim signoff/biasgen.toml powerdown --corner fast_hot --schematic`), and `make branches` lists each
+device's share in the entry on the enable buffer.
+
+With the clamps alone the stage peaked at 1.19 at tt and 1.29 at slow_cold after the second enable
+(`signoff sim signoff/biasgen.toml wake --schematic`). The rest came from the P-side lines, see the
+entry on the P-side slew assists.
+
+## Start-up kick
+
+At each enable the start-up kick node climbs on its weak pull-up until the sense device on vng
+pulls it down, and vng rises slowly because it carries eleven unit gates. Meanwhile the injector,
+0.5u/0.13u, pulled vpg far below its final value, and the monitor peaked at 4.6 times its final
+current at slow_cold and 6.8 times at ss, -40 C, 1.32 V. The vcn assist takes its threshold from a
+vpg copy, so the dip reached the delivered currents too. We bounded the kick at its cause with a
+longer injector. The runs below are a copy of the wake deck with one enable from the clamped state,
+kept out of the project (schematic, with the inner clamps but before the P-side assists, so the
+source and stage peaks still carry the P-side problem). The wake is the last current within 2 %.
+
+| Injector L | slow_cold: monitor, sink, source peak, wake (ns) | ss, -40 C, 1.32 V: monitor, sink, source peak, wake (ns) |
+|---|---|---|
+| 0.13 um | 4.60, 1.07, 1.13, 265 | 6.79, 1.27, 1.20, 216 |
+| 1 um | 3.37, 1.05, 1.11, 283 | |
+| 2 um | 2.35, 1.03, 1.10, 319 | 3.00, 1.05, 1.12, 271 |
+| 4 um | 1.48, 1.02, 1.10, 369 | 1.87, 1.04, 1.11, 316 |
+
+At fast_hot the reference starts without the kick and nothing moved. The injector is now 2 um long,
+which takes the delivered peaks well inside the rows and costs about 50 ns at slow_cold, and the
+P-side assists below win that back. A 4 um injector would cost another 50 ns for a smaller monitor
+peak, which no delivered current needs. The monitor still peaks at 2.4 times its final current at
+slow_cold and 2.7 times at ss, -40 C, 1.32 V, and the datasheet says so.
+
+## P-side slew assists
+
+vbp and vcp start to fall only once vbn and vcn are up, and each falls on the 10 uA of its own feed.
+vbp runs ahead of vcp, so the vbp leg's top device works in triode behind a cascode that is not yet
+on, vbp falls up to 15 mV past its final value, and the unit source overshot by 10 to 15 % at tt and
+slow_cold. At slow_cold the class-AB test stage followed it, its N-side feed settled some 100 ns
+before its P-side feed, and it peaked at 1.26 to 1.29.
+
+| Attempt | Result (slow_cold) |
+|---|---|
+| PMOS follower pull-down on vcp, threshold a 28u/4u copy on vbn against a full-size copy of the vcp diode | source peak 1.03, but the sink rose to 1.13 and the stage stayed at 1.29 |
+| the same on vcp and on vbp, each threshold a 7u/4u copy on vbn against a quarter-size copy of the line's own diode | sink 1.04, source 1.04, stage 1.00, wake 274 ns, kept |
+
+Both runs are a copy of the wake deck with one enable (schematic, 2 um injector). Each assist is a
+PMOS follower (2u/0.13u) from the line to a cut to vss. Its gate is pulled down by a 7u/4u NMOS on
+vbn (0.7 of a quarter unit), and pulled up by a quarter-size copy of the line's own diode (0.75u/1u
+for vcp, 5u/1u for the vbp leg's top), so the follower lets go once the line carries 0.7 of its
+share. Since the threshold sits on vbn, the assist follows the N side as it comes up and never runs
+ahead of the feeds, which was what broke the vbp assist tried earlier. In power-down the follower's
+gate is held at vdd and its drain is cut, and the sense and threshold branches are cut too.
+
+With the assists, the wake bench gives 258, 274 and 243 ns at tt, slow_cold and fast_hot, and the
+peaks over final of the sink, source and stage are 1.035, 1.034 and 1.00 at tt, 1.036, 1.036 and
+1.001 at slow_cold, and 1.036, 1.035 and 1.00 at fast_hot, the larger of two wakes (`signoff sim
+signoff/biasgen.toml wake --schematic`). This was the recorded attempt on the P legs of casgen for
+the stretch row, and it meets 300 ns at every corner on the schematic. The figures with every cell
+extracted are in the datasheet.
+
+## Several receivers on every line
+
+The benches load each line with one unit receiver and 1 pF. The load bench puts `receivers` unit
+receivers (a unit sink, a unit source and a class-AB stage each) and `cline` pF on every line, and
+the row rated_load_* holds it to 1 us and 10 % at four receivers and 4 pF. With the repairs above it
+wakes in 554, 613 and 515 ns at tt, slow_cold and fast_hot, but the sink peaks at 1.51, 2.00 and
+1.33 times its final value and the source at 1.40, 1.50 and 1.26 (`signoff sim
+signoff/biasgen.toml load --at receivers=4 --at cline=4 --schematic`).
+
+At slow_cold the sink peaks about 240 ns after enable. The receivers' cascode gates on vcn see
+their sources fall as the sinks turn on, which drags vcn 30 to 50 mV low, the regenerating stack's
+cascode then starves, ntop rises, and the follower drives vbn 11 to 35 mV past its final value. The
+extra units on vbn hold that charge against a follower load of one unit. In weak inversion at
+slow_cold 10 % of the sink current is only n UT ln 1.1, about 2.6 mV on vbn, so vbn must approach its
+final value from below with almost no ringing. The attempts, each a wake of the load deck or of an
+equal deck with explicit copies at four receivers and 4 pF (schematic, with the repairs above):
+
+| Attempt | Result |
+|---|---|
+| vcn assist's follower and cut 4u instead of 1u and 2u, with the threshold at 0.85 instead of 0.7 of a unit | sink 2.02, no gain, because vcn's sag is not where the assist is weak |
+| follower fed through a PMOS copy of vpg of 2, 3 or 4 units, to limit how fast vbn can run ahead | 2 units: sink 1.03, source 1.04 and wake 982 ns at slow_cold, 1.00 at tt and 1.05 at fast_hot, but with the benches' own load the sink never settled at slow_cold within the window. 3 units never settled, 4 units gave 1.09 with a 1202 ns wake |
+| follower load of 2 or 4 units in place of one, or one short diode (40u/1u, 40u/0.5u) | sink 1.70 and 1.30 at slow_cold with 2 and 4 units (1.08 at tt with 4), 1.84 and 1.98 with the short diodes. With 4 units the stage peaked at 1.25 at slow_cold with the benches' own load, over its row |
+
+None of them was kept. What the attempts show is that vbn's loop must stay well damped with up to
+eight more unit gates and 4 pF on vbn, while vcn sags as the receivers turn on, and a follower whose
+load and feed are of the order of one reference current cannot do both. The rows stay in
+`signoff/pending` with their best figures, and the datasheet rates the load that the sweep in `make
+loads` meets at every corner.
 
 ## Reference pair in moderate inversion
 
@@ -201,27 +308,26 @@ The source current is the tighter line, with 0.43 uA left at slow_cold and 0.37 
 The corners of the specification pair the slow process with the cold end and the low supply, and the
 fast process with the hot end and the high supply. `make crossings` runs each block's shortest bench
 once at the crossings of those ranges, on the schematic netlists of every cell. The table is from its
-last run, with the four-finger NMOS unit and the slew assists. Every bench worked at every crossing
-and every figure is within the limit of its matching row:
+last run, with the inner clamps, the 2 um start-up injector and the P-side slew assists. Every bench
+worked at every crossing. The peaks are the larger of the two wakes, each over its final value:
 
-| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns), sink peak over final, slower of two wakes | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 10.09 | 58.1, 3.22 | 481 | 10.11, 10.11 | +0.2, +0.2 | 238, 1.06 | 0.4 | 0.70, 0.58 | 6.95 | 0.989 |
-| ss, -40 C, 1.14 V, best-case rsil | 11.53 | 58.3, 4.30 | 460 | 11.30, 11.28 | -2.0, -2.2 | 284, 1.10 | 0.2 | 0.55, 0.42 | 6.72 | 0.840 |
-| ff, 85 C, 1.14 V, worst-case rsil | 8.85 | 58.1, 2.47 | 431 | 8.95, 8.96 | +1.2, +1.3 | 312, 1.02 | 31.8 | 0.91, 0.76 | 7.36 | 1.076 |
-| ss, -40 C, 1.32 V | 10.20 | 58.0, 4.05 | 521 | 10.14, 10.13 | -0.6, -0.6 | 257, 1.61 | 0.3 | 0.70, 0.42 | 7.20 | 0.944 |
-| sf, 27 C, 1.2 V | 10.07 | 58.3, 3.20 | 470 | 10.06, 10.06 | -0.1, -0.1 | 232, 1.06 | 0.9 | 0.70, 0.56 | 6.92 | 0.974 |
-| fs, 27 C, 1.2 V | 10.09 | 57.8, 3.24 | 491 | 10.14, 10.15 | +0.5, +0.5 | 242, 1.06 | 0.4 | 0.69, 0.60 | 7.00 | 1.004 |
+| Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns) | sink, source, stage, monitor peak | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 10.09 | 57.5, 3.21 | 486 | 10.11, 10.11 | +0.2, +0.2 | 258 | 1.04, 1.03, 1.00, 1.39 | 0.8 | 0.70, 0.58 | 6.95 | 0.989 |
+| ss, -40 C, 1.14 V, best-case rsil | 11.53 | 57.8, 4.29 | 462 | 11.30, 11.28 | -2.0, -2.2 | 230 | 1.04, 1.04, 1.00, 1.71 | 0.3 | 0.55, 0.42 | 6.72 | 0.840 |
+| ff, 85 C, 1.14 V, worst-case rsil | 8.85 | 57.6, 2.47 | 430 | 8.96, 8.97 | +1.2, +1.3 | 310 | 1.03, 1.03, 1.00, 1.00 | 39.3 | 0.91, 0.76 | 7.36 | 1.076 |
+| ss, -40 C, 1.32 V | 10.20 | 57.4, 4.04 | 527 | 10.14, 10.13 | -0.6, -0.6 | 205 | 1.14, 1.14, 1.06, 2.73 | 0.4 | 0.70, 0.42 | 7.20 | 0.944 |
+| sf, 27 C, 1.2 V | 10.07 | 57.8, 3.19 | 479 | 10.06, 10.06 | -0.1, -0.1 | 257 | 1.03, 1.03, 1.00, 1.48 | 1.2 | 0.70, 0.56 | 6.92 | 0.974 |
+| fs, 27 C, 1.2 V | 10.09 | 57.2, 3.24 | 492 | 10.14, 10.15 | +0.5, +0.5 | 265 | 1.03, 1.03, 1.00, 1.22 | 0.9 | 0.69, 0.60 | 7.00 | 1.004 |
 
-Two figures stand out, and neither is a row. At ff, 85 C and 1.14 V the wake is 312 ns, over the
-300 ns of the stretch row, which the locked corners do not judge there. At ss, -40 C and 1.32 V the
-sink current overshoots its final value by 40 % on the first wake and 61 % on the second, and the
-class-AB test stage reaches 3.9 times its quiescent current on the second. The first-wake overshoot
-was 41 % before the slew assists (the same bench on the commit before them), so the assists did not
-cause it. The power-down figures of the earlier runs of
-this table were taken with the ringing bench loop and came out negative at some crossings. The
-mismatch at the extreme corners is kept as rows of the project's own configuration (see the entry on
-centring R above).
+Two figures stand out, and neither is a row, because the locked corners do not judge these
+crossings. At ff, 85 C and 1.14 V the wake is 310 ns, over the 300 ns of the stretch row. At ss,
+-40 C and 1.32 V the sink and source peak at 1.14 times their final values on the second wake, over
+the 10 % that the peak rows allow at the three corners. The start-up kick is strongest there
+(the monitor peaks at 2.7 times its final current), and before the kick was bounded the sink peaked
+at 1.61 and the class-AB stage at 3.9 (see the entry on the start-up kick). The mismatch at the
+extreme corners is kept as rows of the project's own configuration (see the entry on centring R
+above).
 
 ## Mismatched cut switches between cells
 
@@ -269,57 +375,67 @@ leaked more (19 nA at 0.3 um, 23 nA at 0.5 um), since the LV threshold falls wit
 is now two minimum-length PMOS in series.
 
 The power-down current by device at fast_hot (ff, 85 C, 1.32 V, best-case resistors) after 20 us with
-en low, from `make branches` on the schematic with the benches' own loads, is below. Devices in series in one branch show the same
+en low, from `make branches` on the schematic with the benches' own loads, is below. It includes the
+inner clamps, the 2 um start-up injector and the P-side slew assists. Devices in series in one branch show the same
 current. The largest branches are the clamps, which draw their lines' leakage, and the cuts that stop
 it.
 
 ```
 power-down current at fast_hot (ff, 85 C, 1.32 V, bcs), en low, after 20 us
 cell        device      current (nA)
-pdctl       xm12                7.01
-pdctl       xm9                 5.14
+pdctl       xm12                6.97
+pdctl       xm1                 5.60
+pdctl       xm9                 5.19
+abgen       xm29                4.36
 bmr         xms2                4.29
-abgen       xm15                4.16
-abgen       xm16                4.16
-abgen       xm17                4.16
-pdctl       xm1                 4.10
+abgen       xm15                4.23
+abgen       xm16                4.23
 pdctl       xm7                 3.99
-pdctl       xm4                 2.76
+pdctl       xm11                3.79
+pdctl       xm10                3.75
+pdctl       xm4                 3.18
 pdctl       xm6                 2.61
 casgen      xm9                 2.48
 casgen      xm8                 2.47
 pdctl       xm8                 2.19
+pdctl       xm20                2.12
 pdctl       xm5                 2.12
 pdctl       xm13                2.04
 pdctl       xm3                 2.04
-casgen      xm6                 1.98
-casgen      xm7                 1.98
-pdctl       xm11                1.94
-pdctl       xm10                1.90
+casgen      xm23                2.00
+casgen      xm22                2.00
 pdctl       xm2                 1.87
-casgen      xm17                1.84
-casgen      xm12                1.84
-casgen      xm18                1.84
-casgen      xm13                1.84
-casgen      xm19                1.84
-casgen      xm14                1.84
+casgen      xm17                1.86
+casgen      xm12                1.86
+casgen      xm18                1.86
+casgen      xm13                1.86
+casgen      xm36                1.84
+casgen      xm29                1.84
 pdctl       xm18                1.84
+casgen      xm28                1.83
+casgen      xm35                1.83
+casgen      xm37                1.83
+casgen      xm30                1.83
 pdctl       xm19                1.83
 abgen       xm26                1.78
+casgen      xm33                1.78
+casgen      xm26                1.78
+casgen      xm34                1.78
+casgen      xm27                1.78
 abgen       xm27                1.76
 bmr         xm4                 1.64
 abgen       xm2                 1.64
-casgen      xm2                 1.64
 casgen      xm5                 1.64
+casgen      xm2                 1.64
 bmr         xms4                1.64
 abgen       xm1                 1.64
-casgen      xm1                 1.64
 casgen      xm4                 1.64
+casgen      xm1                 1.64
 bmr         xm5                 1.64
 bmr         xms5                1.63
 abgen       xm21                1.44
 pdctl       xm16                1.20
-abgen       xm19                0.94
+abgen       xm19                0.93
 abgen       xm18                0.93
 pdctl       xm15                0.81
 pdctl       xm14                0.81
@@ -333,9 +449,11 @@ bmr         xm2d                0.43
 bmr         xm2c                0.43
 bmr         xm2b                0.43
 bmr         xm2a                0.43
-startup     xm5                 0.19
-startup     xm6                 0.19
-supply                         38.16
+startup     xm5                 0.24
+startup     xm6                 0.24
+abgen       xm28                0.18
+casgen      xm21                0.16
+supply                         47.44
 ```
 
 ## Operating point with the macro off at -40 C
