@@ -117,6 +117,57 @@ proc stub {name} {
     }
 }
 
+# Middle of a device and the Metal2 of its stripes, 0.925 um in from the ring on
+# the short devices and 0.62 um on the long
+proc middle {name} {
+    lassign $::device($name) x y l height
+    expr {$y + $height / 2}
+}
+
+proc stripe {name} {
+    lassign $::device($name) x y l height
+    set inset [expr {$l < 0.2 ? 0.925 : 0.62}]
+    list [expr {$y + $inset}] [expr {$y + $height - $inset}]
+}
+
+# Stripe k to the nearer ring side, in Metal1
+proc tie {name k} {
+    lassign $::device($name) x y l height width
+    set stripe [sd $name $k]
+    set edge [expr {$k == 0 ? $x : $x + $width}]
+    set y [middle $name]
+    rect metal1 [expr {$stripe - 0.1}] [expr {$y - 0.1}] $edge [expr {$y + 0.1}]
+}
+
+# Channel tracks of the slew assists. Each connection drops a via at x and widens
+# the track to reach it.
+proc tap {net via x} {
+    cut $via $x $::channel($net)
+    lappend ::reach($net) $x
+}
+
+# Gate pad to a track on Metal2, from the pad that faces the channel
+proc gateto {name net} {
+    set side [expr {[lindex $::device($name) 1] < $::channel($net) ? "top" : "bottom"}]
+    set x [gate $name 0]
+    vwire metal2 $x [$side $name] $::channel($net)
+    tap $net via2 $x
+}
+
+# Stripe k to a Metal3 track at y on Metal4, through Metal3 as long as the stripe
+proc riseto {name k y} {
+    set x [sd $name $k]
+    lassign [stripe $name] y1 y2
+    rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    cut via2 $x [middle $name]
+    riser $x [middle $name] $y
+}
+
+proc stripeto {name k net} {
+    riseto $name $k $::channel($net)
+    tap $net via3 [sd $name $k]
+}
+
 # Port label on a bare stretch of Metal3, clear of any via
 proc pin {name x y} {
     box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
@@ -172,6 +223,32 @@ box [format %.3fum $capx] [format %.3fum $capy] [format %.3fum $capx] [format %.
 magic::gencell sg13g2::cap_cmim C1 w 28 l 28
 box [format %.3fum [expr {$capx + 29.2}]] [format %.3fum $capy] [format %.3fum [expr {$capx + 29.2}]] [format %.3fum $capy]
 magic::gencell sg13g2::cap_cmim C2 w 28 l 28
+
+# Inner clamps of the sinks on top of the NMOS row, each over the stack it clamps
+place M22 sg13_lv_nmos [right M17] $rowd 0.13 1 1 {*}$nudge
+place M21 sg13_lv_nmos 62.0 $rowd 0.13 1 1 {*}$nudge
+place M23 sg13_lv_nmos 136.0 $rowd 0.13 1 1 {*}$nudge
+
+# Slew assists above the PMOS unit row, which is where vcp and vbp are made
+# The PMOS sit on the unit row and share its ring, and the pmid clamp stands among
+# them over M15. The NMOS row above is clear of the PMOS well by 0.35 um.
+set rowp [expr {$rowa + 11.18}]
+set rown [expr {$rowp + 7.14}]
+place M32 sg13_lv_pmos 0 $rowp 1 5 1
+place M36 sg13_lv_pmos [right M32] $rowp 0.13 2 1 {*}$nudge
+place M35 sg13_lv_pmos [right M36] $rowp 0.13 1 1 {*}$nudge
+place M31 sg13_lv_pmos [right M35] $rowp 0.13 1 1 {*}$nudge
+place M20 sg13_lv_pmos [right M31] $rowp 0.13 1 1 {*}$nudge
+place M24 sg13_lv_pmos [right M20] $rowp 0.13 1 1 {*}$nudge
+place M28 sg13_lv_pmos [right M24] $rowp 0.13 1 1 {*}$nudge
+place M29 sg13_lv_pmos [right M28] $rowp 0.13 2 1 {*}$nudge
+place M25 sg13_lv_pmos [right M29] $rowp 1 0.75 1
+place M37 sg13_lv_nmos [right M36] $rown 0.13 1 1 {*}$nudge
+place M33 sg13_lv_nmos [right M37] $rown 0.13 1 1 {*}$nudge
+place M34 sg13_lv_nmos [right M33] $rown 4 7 1
+place M27 sg13_lv_nmos [right M34] $rown 4 7 1
+place M26 sg13_lv_nmos [right M27] $rown 0.13 1 1 {*}$nudge
+place M30 sg13_lv_nmos [right M26] $rown 0.13 1 1 {*}$nudge
 
 select top cell
 flatten -nolabels casgen
@@ -347,6 +424,134 @@ set y [top M9]
 rect metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 1.0}] [expr {$y + 0.1}]
 cut via2 $x $y
 set nshift [list [expr {$x + 0.6}] $y]
+
+# Inner clamps, drains down to the stack midpoints and gates on an off track
+set yoff [top M22]
+foreach name {M22 M21 M23} {
+    riseto $name 0 3.2
+    tie $name 1
+    stub $name
+}
+# off comes down from the assist channel at xdrop, between M22 and the ntop riser
+set xdrop 45.3
+track $yoff [gate M22 0] [gate M23 0] [gate M22 0] [gate M21 0] [gate M23 0]
+hwire metal3 $yoff $xdrop [gate M22 0]
+
+# Slew assist channel, bottom up
+set y [expr {[top M36] + 0.53}]
+foreach net {sense_source assist line off pull on} {
+    set channel($net) $y
+    set y [expr {$y + 0.56}]
+}
+
+# Wells and substrate ties of the assists
+rect nwell -0.46 [expr {$rowp - 0.46}] [expr {[right M25] + 0.46}] [expr {[top M32] + 0.83}]
+foreach {name k} {M35 1 M31 1 M24 0 M28 0 M37 1 M34 1 M27 0 M30 1} {
+    tie $name $k
+}
+foreach name {M36 M35 M31 M24 M28 M29 M37 M33 M26 M30} {
+    stub $name
+}
+
+# vss onto the assist NMOS ring, from the vss track of the unit row
+set x [right M30]
+set y [expr {$rown + 2.0}]
+ringtie $x $y
+rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+riser $x 2.0 $y
+
+# pmid clamp, drain down to the pmid track
+set y [expr {$rowa + 8.54}]
+riseto M20 0 $y
+hwire metal3 $y [sd M20 0] [sd M15 0]
+tie M20 1
+stub M20
+
+# Threshold nodes, cut to threshold drain across the shared ring in Metal2, at the
+# middle of the short cut
+foreach {left k right j cut} {M33 1 M34 0 M33 M27 1 M26 0 M26} {
+    set y [middle $cut]
+    rect metal2 [expr {[sd $left $k] - 0.1}] [expr {$y - 0.1}] [expr {[sd $right $j] + 0.1}] [expr {$y + 0.1}]
+}
+
+# Each assist on its own stretch of the channel, so the two share the track heights
+foreach net {on off} {
+    set reach($net) {}
+}
+gateto M20 on
+foreach {line cut sense up follower ncut npull} {vbp M31 M32 M35 M36 M33 M37 vcp M24 M25 M28 M29 M26 M30} {
+    foreach net {sense_source assist line pull} {
+        set reach($net) {}
+    }
+    set k [expr {$line eq "vbp" ? 0 : 1}]
+    stripeto $cut $k sense_source
+    stripeto $up $k assist
+    stripeto $ncut $k assist
+    stripeto $npull 0 pull
+    stripeto $follower 0 line
+    stripeto $follower 1 pull
+    gateto $follower assist
+    gateto $sense line
+    gateto $cut off
+    foreach name [list $up $ncut $npull] {
+        gateto $name on
+    }
+
+    # The tall vbp sense device takes its tracks straight onto its stripes
+    if {$line eq "vbp"} {
+        tap sense_source via2 [sd $sense 0]
+        tap assist via2 [sd $sense 1]
+    } else {
+        stripeto $sense 0 sense_source
+        stripeto $sense 1 assist
+        # The 0.75 um stripes are below the Metal2 and Metal3 minimum area, so widen them outwards
+        lassign [stripe $sense] y1 y2
+        foreach layer {metal2 metal3} {
+            rect $layer [expr {[sd $sense 0] - 0.4}] $y1 [expr {[sd $sense 0] + 0.1}] $y2
+            rect $layer [expr {[sd $sense 1] - 0.1}] $y1 [expr {[sd $sense 1] + 0.4}] $y2
+        }
+    }
+
+    # Line up from its leg
+    if {$line eq "vbp"} {
+        set x 2.2
+        hwire metal3 [expr {$rowa + 3.34}] $x 14.3
+        riser $x [expr {$rowa + 3.34}] $channel(line)
+    } else {
+        set x [expr {[sd M16 1] - 0.01}]
+        riser $x [top M16] $channel(line)
+    }
+    tap line via3 $x
+
+    foreach net {sense_source assist line pull} {
+        set xs $reach($net)
+        hwire metal3 $channel($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
+# vbn onto the threshold gates
+set x 23.0
+set y [bottom M34]
+track $y [gate M34 0] $x [gate M34 0] [gate M27 0]
+riser $x [top M7] $y
+
+# off from the switch gates, and down again to the clamp track
+set x 25.6
+riser $x [bottom M1] $channel(off)
+tap off via3 $x
+riser $xdrop $yoff $channel(off)
+tap off via3 $xdrop
+
+# on from the cut gates of the P leg
+set x 38.2
+hwire metal3 [bottom M12] $x [gate M12 0]
+riser $x [bottom M12] $channel(on)
+tap on via3 $x
+
+foreach net {on off} {
+    set xs $reach($net)
+    hwire metal3 $channel($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
 
 # Ports in schematic order
 foreach name {vdd vss on off vpg vbn vcn vbp vcp ntop nshift} {
