@@ -199,7 +199,7 @@ array set parts {
     M23 {sg13_lv_pmos 2 1 1}
     M24 {sg13_lv_pmos 1 0.13 1}
     M25 {sg13_lv_nmos 1 0.5 1}
-    M26 {sg13_lv_nmos 1 1 1}
+    M26 {sg13_lv_nmos 1 2 1}
     M27 {sg13_lv_nmos 1 0.13 1}
     M28 {sg13_lv_pmos 1 0.13 1}
     M29 {sg13_lv_nmos 1 0.13 1}

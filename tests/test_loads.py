@@ -72,7 +72,9 @@ def test_a_real_point_is_read():
     (lambda text: text.replace("t_wake_ns = 593.066", "t_wake_ns = 593.0x"), "garbled line"),
     (lambda text: text.replace("t_wake_ns = 593.066", "t_wake_ns = nan"), "garbled line"),
     (lambda text: text + "measure.py wake: no figure\n", "garbled line"),
-    (lambda text: text.replace("# exit: 0", "# exit: 1"), "signoff exit 1"),
+    (lambda text: text.replace("# exit: 0", "# exit: 2"), "signoff exit 2"),
+    (lambda text: "".join(line + "\n" for line in text.replace("# exit: 0", "# exit: 1").splitlines()
+                          if line.startswith("#")), "signoff exit 1"),
     (lambda text: text.replace("# exit: 0\n", ""), "no exit status"),
     (lambda text: "".join(line + "\n" for line in text.splitlines() if line.startswith("#")), "no figure"),
     (lambda text: text.replace("sink_peak = 1.63942\n", ""), "no sink_peak"),
@@ -84,6 +86,15 @@ def test_a_broken_point_is_a_failure(tmp_path, change, reason):
     _, figures, failure = loads.read_point(str(path))
     assert failure.startswith(f"failed: {reason}")
     assert figures == {}
+
+
+def test_a_missed_row_still_gives_its_figures(tmp_path):
+    with open(os.path.join(CASES, "load_point.txt")) as stream:
+        path = tmp_path / "point.txt"
+        path.write_text(stream.read().replace("# exit: 0", "# exit: 1"))
+    _, figures, failure = loads.read_point(str(path))
+    assert failure is None
+    assert figures["sink_peak"] == 1.63942
 
 
 def test_limits_are_judged_on_both_sides():

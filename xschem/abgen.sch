@@ -186,9 +186,9 @@ C {lab_pin.sym} 3220 -70 0 1 {name=l97 lab=assist}
 C {lab_pin.sym} 3180 -40 0 0 {name=l98 lab=sense}
 C {lab_pin.sym} 3220 -10 0 1 {name=l99 lab=assist_drain}
 C {lab_pin.sym} 3220 -40 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 80 0 0 {name=M26 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down, 1 um long to limit its current,
-so sense stops it within 10 mV of the final vabp} 3340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 80 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down, 2 um long to limit its current, so that vabp
+does not run ahead of the feeds of a class-AB stage} 3340 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 50 0 1 {name=l101 lab=vabp}
 C {lab_pin.sym} 3180 80 0 0 {name=l102 lab=assist}
 C {lab_pin.sym} 3220 110 0 1 {name=l103 lab=assist_drain}

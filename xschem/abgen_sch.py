@@ -98,8 +98,8 @@ mos("pmos", f"M{index + 6}", 3200, -160, switch("1u"), dict(s="vdd", g="on", d="
     "holds assist high in power-down, so the pull-down starts at once")
 mos("nmos", f"M{index + 7}", 3200, -40, dict(w="1u", l="0.5u", ng=1), dict(d="assist", g="sense", s="assist_drain", b="vss"),
     "turns the assist off once sense rises")
-mos("nmos", f"M{index + 8}", 3200, 80, dict(w="1u", l="1u", ng=1), dict(d="vabp", g="assist", s="assist_drain", b="vss"),
-    "pull-down, 1 um long to limit its current,\nso sense stops it within 10 mV of the final vabp")
+mos("nmos", f"M{index + 8}", 3200, 80, dict(w="1u", l="2u", ng=1), dict(d="vabp", g="assist", s="assist_drain", b="vss"),
+    "pull-down, 2 um long to limit its current, so that vabp\ndoes not run ahead of the feeds of a class-AB stage")
 mos("nmos", f"M{index + 9}", 3200, 200, switch("1u"), dict(d="assist_drain", g="on", s="vss", b="vss"),
     "cut of the pull-down, minimum width for low leakage")
 

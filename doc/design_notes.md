@@ -548,12 +548,29 @@ The drawn cells met these failures on the way to a clean DRC, LVS and extraction
 | bmr | EXTB.c, 0.23 um against 0.31 um | the rsil block layer sat too close to the neighbouring active | `res_diff_spacing 0.6` and `end_spacing 0.6` on the resistor |
 | casgen | sink output resistance 6.0 to 7.1 MOhm extracted against 9.3 MOhm on the schematic, and the unit sink at 13.6 uA against 10.0 uA at tt | each 40u/4u unit was first drawn as two 20 um fingers, which LVS merges but the extracted netlist simulates as two 20u/4u devices, and the model does not scale those like one 40u/4u (a small deck gave 10.0 against 13.6 uA at the same bias) | every unit was then drawn as one 40 um finger, as on the schematic, with its own guard ring along both sides for LU.b, and is now four 10 um fingers on both (see the next entry) |
 | casgen | port labels moved from Metal3 to Via2 | the labels sat on a via | each port is labelled on a bare stretch of Metal3 |
+| abgen | LVS joined vabn and pmid | the Metal3 piece that lifts the pmid clamp's drain to its Via3 reached the vabn track | the vabn track moved 0.3 um up |
+| abgen | LVS split vabp in two | the Metal3 jog from the floating-side gate track to the drain track sat 0.5 um left of where the drain track began | the drain track starts at the first gate |
+| abgen | M2.d on the assist's 0.5 um gate pads, in a copy built without the fix | the generator draws 0.28 by 0.29 um Metal2 pads there, under the 0.144 um2 minimum | both pads grown outwards over the ring |
+| casgen | LVS split the vcp assist's threshold node, and pfeed1 and pfeed2 followed | the Metal2 bar from the cut to the threshold device was drawn at the tall device's middle, above the short cut's stripe | the bar is drawn at the middle of the short cut |
+| casgen | M2.d at the inner clamps' gate pads, and M2.d and M3.d on the 0.75 um vcp sense stripes | Via2 on a bare 0.13 um gate pad, and 0.138 um2 stripes | Metal2 stubs on both pads of every clamp, stripes widened by 0.3 um |
+| casgen | M4.b, 0.08 um | the assist NMOS row started 1.53 um left of its column, so two Metal4 risers landed side by side | the row moved to its column |
 | all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
 
 A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
 20 um of LU.b, so every long unit has its own guard ring. With the units now four 10 um fingers the
-largest distance to a tie is 5.45 um in bmr and casgen and 2.56 um in startup
-(`scripts/layout_rules.py`, each cell's `signoff run`).
+largest distance to a tie is 5.45 um in bmr, casgen and abgen and 2.56 um in startup and pdctl
+(`scripts/layout_rules.py`, each cell's `signoff run`). pdctl passed DRC, LVS and extraction at its
+first run.
+
+## Load bench
+
+The load bench folds the extra receivers into `m` on the kit's devices. With one receiver that
+would be `m = 0`, and the kit's MOS wrapper and MIM capacitor each leave an inner node floating
+there, so the matrix went singular and the operating point silently fell back to a transient one.
+The extra receivers and capacitors now sit in `.if` blocks that only more than one receiver or pF
+opens. The bank's holding loops first read `{receivers-1}*loop_limit*...` inside a B-source, which
+ngspice expands to `(receivers) - 1*loop_limit*...`, about 4 A of loop current, and the extra stages'
+gates sat at 23 V in the operating point. Those expressions now use plain parentheses.
 
 ## NMOS unit outside the model's width range
 
