@@ -53,6 +53,11 @@ vshift shift_drive 0 dc 0 ac 0
 * thermal voltage, to print the drop across the reference resistor in units of UT
 but ut 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19
 
+* With every cell extracted, ngspice's sparse solver at its default pivot threshold scattered the
+* loop gain between 0.1 and 4 from 2 to 25 kHz at fast_hot, where runs at single frequencies gave
+* a smooth 0.372. A larger relative pivot threshold keeps the sweep clean.
+.options pivrel=0.1
+
 .control
 set num_threads=1
 op

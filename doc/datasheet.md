@@ -25,9 +25,11 @@ generator sets vcn and vcp with one undersized diode each, which sets the drain-
 the bottom device of a unit sink or source. A level-shift follower keeps the cascode
 of the regenerating stack saturated at the fast corner, where vbn sits below 0.2 V. The class-AB leg
 is a translinear loop of two stacked gate-source voltages on each side, with its devices in moderate
-inversion so that the stage's feeds stay saturated at the fast corner. Two slew assists speed up the wake. One
-in pdctl pulls vcn up and one in abgen pulls vabp down, and each is turned off by its own line's
-current once that reaches a set share of its final value.
+inversion so that the stage's feeds stay saturated at the fast corner. Four slew assists speed up the wake. One
+in pdctl pulls vcn up, one in abgen pulls vabp down, and two in casgen pull vcp and vbp down, and each
+is turned off by its own line's current once that reaches a set share of its final value. With en
+low every inner node that no switch ties at enable is clamped to a rail, so every wake starts from
+the same state.
 
 ## Pins
 
@@ -77,13 +79,11 @@ These rules go with them:
   own N-well tied to its own source, as in the bench load `benches/loads/classab_stage.sp`. The
   quiescent current follows the device ratio only when both sides of the translinear loop see the
   same body effect, and the abgen leg that sets vabp has its PMOS in wells tied the same way.
-- The figures hold with each line loaded by 1 pF of wiring and one unit device, as the benches load
-  them. More gate area on a line slows its wake, because each line is charged by a current of the
-  order of the reference.
+- The figures hold with each line loaded by 1 pF of wiring and one unit receiver, as the benches
+  load them. LOAD_RULE
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to about 4 times its final value some 90 ns after enable at
-  slow_cold (twice its final value at tt), because it copies vpg directly while the start-up circuit
-  pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
+  V. During a wake it overshoots to IREF_PEAK, because it copies vpg directly while the start-up
+  circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
 - The macro holds no state, and every enable starts it from its clamped state. With en low every
   line sits at its off rail and the supply current is only leakage.
@@ -151,7 +151,7 @@ each must turn a passing row into a failing one. All six are caught in the runs 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| clamp_gates_at_vdd | the vbp and vcp clamps' gates on vdd instead of on | powerdown_current, which prints nothing with the lines off their rails |
+| clamp_gates_at_vdd | the vbp and vcp clamps' gates on vdd instead of on, in the schematic and as drawn | powerdown_current, which prints nothing with the lines off their rails |
 | bmr_resistor | R1 entered and drawn with eight segments instead of ten (16.7 uA at fast_hot) | reference_current |
 | bmr_resistor_model | the same slip, seen by the model | model_i0 (16.7 uA at fast_hot) |
 | startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (389 nA at fast_hot) |
@@ -270,8 +270,8 @@ Supply current after en falls at fast_hot, outputs and monitor excluded:
 
 ## Layout
 
-The reference, its start-up circuit and the cascode generator are drawn in Magic (`layout/*.tcl`),
-with each NMOS unit as four 10 um fingers in its own guard ring. bmr places its eleven units and four
+Every cell is drawn in Magic (`layout/*.tcl`), with each NMOS unit as four 10 um fingers in its own
+guard ring. bmr places its eleven units and four
 dummies in a 3 by 5 common-centroid array with M1 at the centre:
 
 ![bmr](layout_bmr.png)
@@ -279,3 +279,12 @@ dummies in a 3 by 5 common-centroid array with M1 at the centre:
 ![startup](layout_startup.png)
 
 ![casgen](layout_casgen.png)
+
+abgen arrays each diode stack in one orientation with a dummy at each end, and keeps the five
+floating-side PMOS in one N-well on pmid, apart from the wells at vdd:
+
+![abgen](layout_abgen.png)
+
+pdctl places each clamp at the edge beside the port of the line it clamps:
+
+![pdctl](layout_pdctl.png)

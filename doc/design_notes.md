@@ -562,6 +562,16 @@ largest distance to a tie is 5.45 um in bmr, casgen and abgen and 2.56 um in sta
 (`scripts/layout_rules.py`, each cell's `signoff run`). pdctl passed DRC, LVS and extraction at its
 first run.
 
+## Loop gain scattered by the sparse solver
+
+With every cell extracted, the loop bench printed a reference loop gain of 4.18 at fast_hot against
+0.37 at tt, and 1.8 to 3.6 after small edits that had nothing to do with the reference. The sweep
+scattered between 0.1 and 4 from 2 to 25 kHz, while a linear sweep from 7.0 to 7.2 kHz in the same
+run gave a smooth 0.3715 (a copy of the loop deck, `signoff sim` at fast_hot, every cell extracted).
+The matrix with the loop break's 1 MH and 1 F spans many decades, and ngspice's sparse solver kept a
+poor pivot between frequencies. The deck now sets `pivrel=0.1`, and the gain is 0.371, 0.378 and
+0.372 at tt, slow_cold and fast_hot, with the phase margins unchanged. KLU gave the same figures.
+
 ## Load bench
 
 The load bench folds the extra receivers into `m` on the kit's devices. With one receiver that
