@@ -4,8 +4,8 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 243 to 314 ns over the corners (`signoff run signoff/biasgen.toml`, core
-extracted, see the results below).
+clamping every line to its off rail, and wakes it again in 285 to 296 ns over the corners (`signoff run signoff/biasgen.toml`, all
+cells extracted, see the results below).
 
 ```
             en ──► pdctl ──► clamps on every line, cuts in every branch
@@ -53,40 +53,48 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), has the pins, operating con
 every row with its margin, the Verilog-A model and its records, and the main curves. The figures
 below come from `signoff run signoff/biasgen.toml` at the three corners of the specification: tt
 (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors) and fast_hot (ff, 1.32 V, 85 C,
-best-case resistors). The drawn core (bmr, startup and casgen) is simulated from its extracted layout
-with wiring capacitance, and pdctl and abgen from their schematics. Mismatch rows use 20 fixed-seed
-samples and give the mean minus and plus three sigma.
+best-case resistors). Every cell is drawn, and every row simulates all five cells from their
+extracted layout with wiring capacitance ("all cells extracted"). The nets between cells still carry
+estimated wire loads, because the top cell is not drawn yet. Mismatch rows use 20 fixed-seed samples
+and give the mean minus and plus three sigma.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.73 | core extracted | met |
-| reference_mismatch (uA) | 7 to 14 | 9.61 to 10.61 | 7.78 to 8.79 | 12.21 to 13.29 | core extracted | met |
-| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | core extracted | met |
-| shift_loop_phase_margin (degrees) | at least 45 | 57.9 | 59.9 | 55.3 | core extracted | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 485 | 470 | 456 | core extracted | met |
-| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.11 | 8.13 | 12.91 | core extracted | met |
-| function sink over mismatch (uA) | 7 to 14 | | 7.61 to 8.66 | 12.32 to 13.44 | core extracted | met |
-| function source over mismatch (uA) | 7 to 14 | | 7.63 to 8.60 | 12.39 to 13.42 | core extracted | met |
-| wake_time (ns, slower of two wakes) | at most 1000 | 260 | 314 | 243 | core extracted | met |
-| wake_time_target (ns, stretch) | at most 300 | 260 | 314 | 243 | core extracted | missed at slow_cold |
-| powerdown_current (nA) | at most 100 | | | 36.4 | core extracted | met |
-| supply_current (uA) | at most 200 | 100.9 | | | core extracted | met |
-| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | core extracted | met |
-| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | core extracted | met |
-| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.72, 0.60 | | | core extracted | met |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | core extracted | met |
-| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | core extracted | met |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.916 to 1.057 | 0.781 to 0.935 | 1.026 to 1.152 | core extracted | met |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | core extracted | met |
-| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against core extracted | met |
-| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.74 | model fitted to core extracted | met |
+| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.74 | all cells extracted | met |
+| reference_mismatch (uA) | 7 to 14 | 9.63 to 10.56 | 7.80 to 8.76 | 12.25 to 13.24 | all cells extracted | met |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | all cells extracted | met |
+| shift_loop_phase_margin (degrees) | at least 45 | 57.3 | 59.3 | 54.6 | all cells extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 483 | 469 | 454 | all cells extracted | met |
+| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.11 | 8.13 | 12.90 | all cells extracted | met |
+| function sink over mismatch (uA) | 7 to 14 | | 7.56 to 8.67 | 12.29 to 13.45 | all cells extracted | met |
+| function source over mismatch (uA) | 7 to 14 | | 7.55 to 8.66 | 12.29 to 13.50 | all cells extracted | met |
+| wake_time (ns, slower of two wakes) | at most 1000 | 296 | 290 | 285 | all cells extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 296 | 290 | 285 | all cells extracted | met |
+| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.020, 1.018 | 1.035, 1.034 | 1.027, 1.026 | all cells extracted | met |
+| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.000 | 1.000 | all cells extracted | met |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 579 | 635 | 520 | all cells extracted | met |
+| rated_load_sink_peak, rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.49, 1.36 | 1.86, 1.53 | 1.31, 1.25 | all cells extracted | missed, pending |
+| powerdown_current (nA) | at most 100 | | | 44.9 | all cells extracted | met |
+| supply_current (uA) | at most 200 | 104.8 | | | all cells extracted | met |
+| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | all cells extracted | met |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | all cells extracted | met |
+| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.71, 0.62 | | | all cells extracted | met |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | all cells extracted | met |
+| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | all cells extracted | met |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.050 | 0.792 to 0.926 | 1.035 to 1.145 | all cells extracted | met |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | all cells extracted | met |
+| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against all cells extracted | met |
+| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.75 | model fitted to all cells extracted | met |
 
-The run ends with `SIGNOFF PASS`. Its fault check plants five slips in copies of the project, and
-each is caught, as is the layout slip of bmr's own configuration (see the datasheet). The wake bench
-wakes the macro from its operating point and again after 2.5 us of power-down, and the rows take the
-slower wake. The wake-up stretch goal of 300 ns is missed at slow_cold, where the class-AB test
-stage settles last after the second enable, and stays listed in `signoff/pending` with its attempts
-and bound in the design notes.
+The rated-load rows put four unit receivers (a unit sink, a unit source and a class-AB stage each)
+and 4 pF on every line. Their wake is met, but the sink and source overshoot, so they stay in
+`signoff/pending` with four recorded attempts and the bound in the design notes. `make loads` finds
+that one receiver and 1 pF on every line is the largest load that meets 1 us and 10 % at every
+corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.3
+times its final current at slow_cold during a wake. The run's fault check plants five slips in
+copies of the project, and each is caught, as is the layout slip of bmr's own configuration (see the
+datasheet). The loop gain at fast_hot is from the loop bench as committed. The last full run
+before its pivot setting printed 4.18 there, which the design notes explain.
 
 Each drawn cell has its own configuration, whose run passes DRC, LVS and extraction, its own row on
 the extracted cell at the three corners, and the project's measurement of LU.b and of the spacing
@@ -94,9 +102,11 @@ beside wide metal (`scripts/layout_rules.py`).
 
 | Cell | Area (um2) | Row on the extracted cell | tt | slow_cold | fast_hot | Largest distance to a substrate tie (um) | Run |
 |---|---|---|---|---|---|---|---|
-| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.73 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 278 | startup (ns) | 484 | 472 | 459 | 2.56 | `signoff run signoff/startup.toml` |
+| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.74 | 5.45 | `signoff run signoff/bmr.toml` |
+| startup | 278 | startup (ns) | 490 | 471 | 457 | 2.56 | `signoff run signoff/startup.toml` |
 | casgen | 6995 | sink_output_resistance (MOhm) | 6.95 | 8.36 | 6.18 | 5.45 | `signoff run signoff/casgen.toml` |
+| abgen | 2242 | classab_quiescent | 0.989 | 0.861 | 1.091 | 5.45 | `signoff run signoff/abgen.toml` |
+| pdctl | 254 | powerdown_current (nA) | | | 45.4 | 2.56 | `signoff run signoff/pdctl.toml` |
 
 ## Building and checking
 
@@ -114,8 +124,9 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make branches` | a record of every device's power-down current at fast_hot |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, once, outside CI |
 | `make pictures` | the layout plots in `doc/` from the drawn cells |
+| `make loads` | the wake into 1, 2, 4 and 8 unit receivers with 1, 2, 4 and 8 pF on every line at the three corners, into `build/records/load.md` and `load.csv` (`LOAD_WORKERS`, at most 6; `LOAD_FLAGS=--schematic` for the schematics), once, outside CI |
 | `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V and through 100 wakes at 1 % duty, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`) |
-| `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records |
+| `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
 empty HOME it took 897 s on an 8-core design machine, of which the whole macro's `signoff run`, with
@@ -128,13 +139,14 @@ its five planted faults, took about 10 minutes.
 | `xschem/` | leaf cells (bmr, startup, casgen, abgen, pdctl), each with the script that types it out |
 | `spice/biasgen.sp` | top level, with estimated wire loads on the nets between cells |
 | `benches/` | ngspice decks, one for each figure group, and the bench loads in `benches/loads/` |
-| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen) |
+| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen, abgen, pdctl) |
 | `scripts/measure.py` | the measurements that a `.meas` cannot make, run after each deck |
 | `scripts/layout_rules.py` | LU.b and the spacing beside wide metal, measured on a drawn cell's GDS |
 | `scripts/layout_png.py` | the layout plots in `doc/` |
 | `model/biasgen.va` | the Verilog-A model of the delivered currents |
 | `scripts/model_bench.py` | the model bench: fits the model to the transistors at a corner and compares them |
 | `scripts/records.py` | records of the model over ranges too long for the transistors |
+| `scripts/loads.py` | the load sweep of `make loads` and its record |
 | `scripts/plots.py` | the datasheet's curves |
 | `tests/` | tests of the measurements, the model bench, the records, the plots and the layout rules, their cases, and the planted faults |
 | `signoff/` | the sign-off configurations (the whole macro and each drawn cell), the locked limits and the pending list |

@@ -56,7 +56,7 @@ The subcircuit `biasgen` (`spice/biasgen.sp`) has its pins in this order:
 | Supply vdd | 1.14 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Output voltage of a unit sink or source | 0.25 | | vdd - 0.25 | V |
-| Load on each line | | | 1 pF and one unit device | |
+| Load on each line, rated | | | one unit receiver and 1 pF | |
 
 All figures are untrimmed.
 
@@ -80,10 +80,14 @@ These rules go with them:
   quiescent current follows the device ratio only when both sides of the translinear loop see the
   same body effect, and the abgen leg that sets vabp has its PMOS in wells tied the same way.
 - The figures hold with each line loaded by 1 pF of wiring and one unit receiver, as the benches
-  load them. LOAD_RULE
+  load them. The macro is rated for one unit receiver and 1 pF on every line, the largest load that
+  wakes within 1 us with under 10 % overshoot at every corner (see the load curve). Heavier loads
+  still wake within 1 us up to four receivers and 4 pF, but the sink and source overshoot their
+  final values after enable, by up to 86 % and 53 % at slow_cold at that load, so a receiver that
+  cannot tolerate that must wait until the lines settle or share the lines with fewer receivers.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to IREF_PEAK, because it copies vpg directly while the start-up
-  circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
+  V. During a wake it overshoots to about 2.3 times its final value at slow_cold (1.07 times at tt),
+  because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
 - The macro holds no state, and every enable starts it from its clamped state. With en low every
   line sits at its off rail and the supply current is only leakage.
@@ -92,47 +96,51 @@ These rules go with them:
 
 Every figure below comes from one `signoff run signoff/biasgen.toml` of this revision, at the three
 corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors
-and capacitors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors and capacitors). The drawn cells
-(bmr, startup, casgen) are simulated from their extracted layout with wiring capacitance, and abgen
-and pdctl from their schematics with estimated wire loads, so the source column reads "extracted
-core". Mismatch rows use 20 fixed-seed samples and give the mean minus and plus three sigma. The
+and capacitors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors and capacitors). Every cell is
+drawn and simulated from its extracted layout with wiring capacitance, so the source column reads
+"all cells extracted". The nets between cells carry estimated wire loads until the top cell is
+drawn. Mismatch rows use 20 fixed-seed samples and give the mean minus and plus three sigma. The
 margin is the distance from the worst figure to its limit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.73 | 1.27 uA | extracted core |
-| reference_mismatch (uA) | 7 to 14 | 9.61 to 10.61 | | | 2.61 uA | extracted core |
-| reference_mismatch_extremes (uA) | 7 to 14 | | 7.78 to 8.79 | 12.21 to 13.29 | 0.71 uA | extracted core |
-| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | 0.42 | extracted core |
-| startup (ns) | at most 1000 | 485 | 470 | 456 | 515 ns | extracted core |
-| function_typical, function (uA, sink and source) | 7 to 14 | 10.11 | 8.13 | 12.91 | 1.09 uA | extracted core |
-| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.61 to 8.66 | 12.32 to 13.44 | 0.56 uA | extracted core |
-| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.63 to 8.60 | 12.39 to 13.42 | 0.58 uA | extracted core |
-| wake_time (ns, slower of two wakes) | at most 1000 | 260 | 314 | 243 | 686 ns | extracted core |
-| wake_time_target (ns, stretch) | at most 300 | 260 | 314 | 243 | missed by 14 ns | extracted core |
-| powerdown_current (nA) | at most 100 | | | 36.4 | 63.6 nA | extracted core |
-| supply_current (uA) | at most 200 | 100.9 | | | 99.1 uA | extracted core |
-| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | 0.80 % | extracted core |
-| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | 0.60 % | extracted core |
-| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.72, 0.60 | | | 1.28 % | extracted core |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | 1.18 MOhm | extracted core |
-| shift_loop_phase_margin (degrees) | at least 45 | 57.9 | 59.9 | 55.3 | 10.3 degrees | extracted core |
-| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | 0.161 | extracted core |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.916 to 1.057 | | | 0.216 | extracted core |
-| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.781 to 0.935 | 1.026 to 1.152 | 0.081 | extracted core |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | 0.125 | extracted core |
-| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against extracted core |
-| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.74 | 1.26 uA | model fitted to extracted core |
+| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.74 | 1.26 uA | all cells extracted |
+| reference_mismatch (uA) | 7 to 14 | 9.63 to 10.56 | | | 2.63 uA | all cells extracted |
+| reference_mismatch_extremes (uA) | 7 to 14 | | 7.80 to 8.76 | 12.25 to 13.24 | 0.76 uA | all cells extracted |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | 0.42 | all cells extracted |
+| startup (ns) | at most 1000 | 483 | 469 | 454 | 517 ns | all cells extracted |
+| function_typical, function (uA, sink and source) | 7 to 14 | 10.11 | 8.13 | 12.90 | 1.09 uA | all cells extracted |
+| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.56 to 8.67 | 12.29 to 13.45 | 0.55 uA | all cells extracted |
+| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.55 to 8.66 | 12.29 to 13.50 | 0.50 uA | all cells extracted |
+| wake_time (ns, slower of two wakes) | at most 1000 | 296 | 290 | 285 | 704 ns | all cells extracted |
+| wake_time_target (ns, stretch) | at most 300 | 296 | 290 | 285 | 4 ns | all cells extracted |
+| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.020 | 1.035 | 1.027 | 0.065 | all cells extracted |
+| wake_source_peak | at most 1.10 | 1.018 | 1.034 | 1.026 | 0.066 | all cells extracted |
+| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.000 | 1.000 | 0.200 | all cells extracted |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 579 | 635 | 520 | 365 ns | all cells extracted |
+| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.49 | 1.86 | 1.31 | missed by 0.76 | all cells extracted |
+| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.36 | 1.53 | 1.25 | missed by 0.43 | all cells extracted |
+| powerdown_current (nA) | at most 100 | | | 44.9 | 55.1 nA | all cells extracted |
+| supply_current (uA) | at most 200 | 104.8 | | | 95.2 uA | all cells extracted |
+| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | 0.80 % | all cells extracted |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | 0.60 % | all cells extracted |
+| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.71, 0.62 | | | 1.29 % | all cells extracted |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | 1.18 MOhm | all cells extracted |
+| shift_loop_phase_margin (degrees) | at least 45 | 57.3 | 59.3 | 54.6 | 9.6 degrees | all cells extracted |
+| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | 0.161 | all cells extracted |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.050 | | | 0.226 | all cells extracted |
+| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.792 to 0.926 | 1.035 to 1.145 | 0.092 | all cells extracted |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | 0.125 | all cells extracted |
+| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against all cells extracted |
+| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.75 | 1.25 uA | model fitted to all cells extracted |
 
-The run ends `SIGNOFF PASS`, with the stretch row wake_time_target printed as missed at slow_cold,
-where the class-AB test stage settles last after the second enable. The wake bench wakes the macro
-from its operating point and again after 2.5 us of power-down, and the rows take the slower wake. In
-the same run the delivered sink and source currents stay within 1.8 % of the monitor at every
-corner, and their peak after enable is at most 12.3 % over the final value (the function and wake
-benches print both). At the crossing ss, -40 C, 1.32 V the sink overshoots by up to 61 % after
-enable, and at ff, 85 C, 1.14 V the wake is 312 ns (`make crossings`, schematic, in the design
-notes). The test stage's own peak after the second enable, up to 1.9 times its quiescent current at
-tt, depends on where the bench's holding loop left the stage's gates in power-down.
+The run ends `SIGNOFF OPEN`, with the two rated-load overshoot rows on the pending list. Every row
+of the specification is met, the stretch rows included. The wake bench wakes the macro from its
+operating point and again after 2.5 us of power-down, and the rows take the slower wake and the
+larger peak. The loop gain at fast_hot is from the loop bench with its pivot setting (the design
+notes give why); the run before it printed a scattered 4.18 there. At the crossing ss, -40 C,
+1.32 V the sink and source peak at 1.14 times their final values, and at ff, 85 C, 1.14 V the wake
+is 310 ns (`make crossings`, schematic, in the design notes).
 
 The drawn cells have their own configurations, each of which passes DRC, LVS, extraction, its own row
 and the project's measurement of the latch-up tie distance (LU.b) and of the spacing beside wide
@@ -140,9 +148,11 @@ metal:
 
 | Cell | Area (um2) | Own row | tt | slow_cold | fast_hot | Largest distance to a tie (um) | Run |
 |---|---|---|---|---|---|---|---|
-| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.73 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 278 | startup (ns) | 484 | 472 | 459 | 2.56 | `signoff run signoff/startup.toml` |
+| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.74 | 5.45 | `signoff run signoff/bmr.toml` |
+| startup | 278 | startup (ns) | 490 | 471 | 457 | 2.56 | `signoff run signoff/startup.toml` |
 | casgen | 6995 | sink_output_resistance (MOhm) | 6.95 | 8.36 | 6.18 | 5.45 | `signoff run signoff/casgen.toml` |
+| abgen | 2242 | classab_quiescent | 0.989 | 0.861 | 1.091 | 5.45 | `signoff run signoff/abgen.toml` |
+| pdctl | 254 | powerdown_current (nA) | | | 45.4 | 2.56 | `signoff run signoff/pdctl.toml` |
 
 ### Planted faults
 
@@ -207,14 +217,14 @@ comparison temperatures:
 
 | Corner | i0 (uA) | a (ppm/K) | b (ppm/K^2) | c (%/V) | sink_ratio | source_ratio | supply_ratio | tau (ns) | iref error (%) | sink, source error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.088 | 160 | 1.87 | 25.5 | 1.0013 | 1.0014 | 10.01 | 61.4 | 0.12 | 0.44, 0.48 |
-| slow_cold | 8.262 | 23 | 1.62 | 31.7 | 0.9928 | 0.9913 | 9.96 | 68.9 | 0.11 | 0.76, 0.80 |
-| fast_hot | 12.743 | 325 | 2.22 | 21.1 | 1.0092 | 1.0108 | 10.06 | 58.7 | 0.14 | 0.19, 0.22 |
+| tt | 10.088 | 161 | 1.89 | 25.5 | 1.0013 | 1.0014 | 10.39 | 70.2 | 0.12 | 0.44, 0.48 |
+| slow_cold | 8.262 | 22 | 1.63 | 31.7 | 0.9928 | 0.9913 | 10.32 | 73.7 | 0.11 | 0.76, 0.80 |
+| fast_hot | 12.749 | 335 | 2.27 | 21.1 | 1.0092 | 1.0108 | 10.45 | 72.4 | 0.14 | 0.19, 0.22 |
 
-The lag reproduces the wake of the three modelled outputs from the operating point (240, 270 and
-229 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage,
-whose current settles last, nor the slower wake after a short power-down. The reference drifts by 144, 206 and 86 ppm/K over -40 to 85 C (box method, on
-the transistors at the comparison temperatures).
+The lag reproduces the wake of the three modelled outputs from the operating point (275, 288 and
+283 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage
+or the slower wake after a short power-down. The reference drifts by 146, 207 and 90 ppm/K over
+-40 to 85 C (box method, on the transistors at the comparison temperatures).
 
 ### Records on the model
 
@@ -224,9 +234,9 @@ tables. The figures below are from the run above. Every one of them is met.
 
 | Corner | iref over -40 to 85 C in 1 C steps (uA) | Box drift (ppm/K) | iref change over 1.14 to 1.32 V | iref at 1.08 V against own supply |
 |---|---|---|---|---|
-| tt | 10.05 to 10.25 | 151 | +4.6 % | -3.1 % |
-| slow_cold | 8.26 to 8.49 | 223 | +5.7 % | -1.9 % |
-| fast_hot | 12.59 to 12.74 | 96 | +3.8 % | -5.1 % |
+| tt | 10.05 to 10.25 | 153 | +4.6 % | -3.1 % |
+| slow_cold | 8.26 to 8.50 | 223 | +5.7 % | -1.9 % |
+| fast_hot | 12.59 to 12.75 | 100 | +3.8 % | -5.1 % |
 
 The supply sweep runs from 1.08 to 1.32 V in 10 mV steps. Below 1.14 V the model extrapolates its
 linear supply term, which was fitted at 1.14 and 1.32 V only.
@@ -236,12 +246,12 @@ through 1 kOhm:
 
 | Corner | Wake of every wake (ns) | Charge delivered in the 1 us window | Mean supply current (uA) |
 |---|---|---|---|
-| tt | 239.8 to 240.1 | 93.9 % | 1.01 |
-| slow_cold | 269.2 to 269.3 | 93.1 % | 0.82 |
-| fast_hot | 229.4 | 94.1 % | 1.28 |
+| tt | 274.6 | 93.0 % | 1.05 |
+| slow_cold | 287.7 to 288.1 | 92.6 % | 0.85 |
+| fast_hot | 282.6 | 92.8 % | 1.33 |
 
 The mean supply current leaves out the power-down leakage, because the cards leave ioff at 0. With
-the 36.4 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
+the 44.9 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
 
 ## Curves
 
@@ -263,6 +273,12 @@ after 2.5 us of power-down. The monitor's overshoot is the copy of vpg while the
 pulls it down:
 
 ![wake transient](plot_wake.png)
+
+Wake time and the sink and source peak over final against the load, 1 to 8 unit receivers and 1 to
+8 pF on every line, at the three corners (`make loads`, all cells extracted). Only one receiver and
+1 pF meets 1 us and 10 % at every corner, which sets the rated load:
+
+![wake and overshoot against load](plot_load.png)
 
 Supply current after en falls at fast_hot, outputs and monitor excluded:
 

@@ -251,7 +251,9 @@ receivers (a unit sink, a unit source and a class-AB stage each) and `cline` pF 
 the row rated_load_* holds it to 1 us and 10 % at four receivers and 4 pF. With the repairs above it
 wakes in 554, 613 and 515 ns at tt, slow_cold and fast_hot, but the sink peaks at 1.51, 2.00 and
 1.33 times its final value and the source at 1.40, 1.50 and 1.26 (`signoff sim
-signoff/biasgen.toml load --at receivers=4 --at cline=4 --schematic`).
+signoff/biasgen.toml load --at receivers=4 --at cline=4 --schematic`). With every cell extracted the
+sink peaks at 1.49, 1.86 and 1.31 and the source at 1.36, 1.53 and 1.25 (`signoff run
+signoff/biasgen.toml`).
 
 At slow_cold the sink peaks about 240 ns after enable. The receivers' cascode gates on vcn see
 their sources fall as the sinks turn on, which drags vcn 30 to 50 mV low, the regenerating stack's
@@ -265,6 +267,7 @@ equal deck with explicit copies at four receivers and 4 pF (schematic, with the 
 |---|---|
 | vcn assist's follower and cut 4u instead of 1u and 2u, with the threshold at 0.85 instead of 0.7 of a unit | sink 2.02, no gain, because vcn's sag is not where the assist is weak |
 | follower fed through a PMOS copy of vpg of 2, 3 or 4 units, to limit how fast vbn can run ahead | 2 units: sink 1.03, source 1.04 and wake 982 ns at slow_cold, 1.00 at tt and 1.05 at fast_hot, but with the benches' own load the sink never settled at slow_cold within the window. 3 units never settled, 4 units gave 1.09 with a 1202 ns wake |
+| vcn diode fed by three unit copies of vpg, with the diode three times as wide, to hold vcn harder against the receivers | sink 2.07 at slow_cold and 1.56 at tt, no gain |
 | follower load of 2 or 4 units in place of one, or one short diode (40u/1u, 40u/0.5u) | sink 1.70 and 1.30 at slow_cold with 2 and 4 units (1.08 at tt with 4), 1.84 and 1.98 with the short diodes. With 4 units the stage peaked at 1.25 at slow_cold with the benches' own load, over its row |
 
 None of them was kept. What the attempts show is that vbn's loop must stay well damped with up to
