@@ -93,8 +93,7 @@ that one receiver and 1 pF on every line is the largest load that meets 1 us and
 corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.3
 times its final current at slow_cold during a wake. The run's fault check plants five slips in
 copies of the project, and each is caught, as is the layout slip of bmr's own configuration (see the
-datasheet). The loop gain at fast_hot is from the loop bench as committed. The last full run
-before its pivot setting printed 4.18 there, which the design notes explain.
+datasheet).
 
 Each drawn cell has its own configuration, whose run passes DRC, LVS and extraction, its own row on
 the extracted cell at the three corners, and the project's measurement of LU.b and of the spacing
@@ -129,8 +128,8 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
-empty HOME it took 897 s on an 8-core design machine, of which the whole macro's `signoff run`, with
-its five planted faults, took about 10 minutes.
+empty HOME it took about 45 minutes on an 8-core design machine, of which the whole macro's `signoff
+run`, with every cell extracted and its five planted faults, took about 40 minutes.
 
 ## Layout of the repository
 

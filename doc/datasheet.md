@@ -137,8 +137,7 @@ margin is the distance from the worst figure to its limit.
 The run ends `SIGNOFF OPEN`, with the two rated-load overshoot rows on the pending list. Every row
 of the specification is met, the stretch rows included. The wake bench wakes the macro from its
 operating point and again after 2.5 us of power-down, and the rows take the slower wake and the
-larger peak. The loop gain at fast_hot is from the loop bench with its pivot setting (the design
-notes give why); the run before it printed a scattered 4.18 there. At the crossing ss, -40 C,
+larger peak. At the crossing ss, -40 C,
 1.32 V the sink and source peak at 1.14 times their final values, and at ff, 85 C, 1.14 V the wake
 is 310 ns (`make crossings`, schematic, in the design notes).
 
