@@ -26,7 +26,6 @@ MAX_WORKERS = 6
 CSV_COLUMNS = ("corner", "receivers", "cline_pf", "result") + FIGURES
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 POINT_OPTIONS = re.compile(r"--(corner|at|out) \S+")
-VIEW_NAMES = {"C": "extracted layout (C only)", "RC": "extracted layout (RC)", "schematic": "schematic"}
 
 
 class LoadError(Exception):
@@ -211,8 +210,8 @@ def describe_views(views):
         grouped.setdefault(" or ".join(sorted(seen)), []).append(cell)
     parts = []
     for view, cells in grouped.items():
-        names = cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-        parts.append(f"{names} from {' or '.join(VIEW_NAMES.get(part, part) for part in view.split(' or '))}")
+        sources = " or ".join(plots.VIEW_NAMES.get(part, part) for part in view.split(" or "))
+        parts.append(f"{plots.join_names(cells)} from {sources}")
     return ", ".join(parts)
 
 
@@ -221,9 +220,8 @@ def closing_line(rows):
     if not loads:
         return "No load of the sweep wakes within 1 us with under 10 % overshoot at every corner."
     named = [f"{receivers} receiver{'s' if receivers > 1 else ''} with {cline} pF" for receivers, cline in loads]
-    named = named[0] if len(named) == 1 else ", ".join(named[:-1]) + " and " + named[-1]
     return (f"Largest load that wakes within 1 us with under 10 % overshoot at every corner, lighter loads "
-            f"included: {named} on every line.")
+            f"included: {plots.join_names(named)} on every line.")
 
 
 def number(value, digits):

@@ -164,6 +164,9 @@ def read_load(path):
 
 # Footnotes
 
+VIEW_NAMES = {"C": "extracted layout (C only)", "RC": "extracted layout (RC)", "schematic": "schematic"}
+
+
 def describe_run(runs, folders):
     """One line naming the run folder and which cells were simulated from which view."""
     views = {}
@@ -178,8 +181,7 @@ def describe_run(runs, folders):
     for cell, view in sorted(views.items()):
         grouped.setdefault(view, []).append(cell)
     parts = []
-    for view, sources in (("C", "extracted layout (C only)"), ("RC", "extracted layout (RC)"),
-                          ("schematic", "schematic")):
+    for view, sources in VIEW_NAMES.items():
         if view in grouped:
             parts.append(f"{join_names(grouped[view])} from {sources}")
     return f"{os.path.normpath(runs)} ({kind}). " + ", ".join(parts) + "."
