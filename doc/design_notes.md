@@ -244,6 +244,33 @@ signoff/biasgen.toml wake --schematic`). This was the recorded attempt on the P 
 the stretch row, and it meets 300 ns at every corner on the schematic. The figures with every cell
 extracted are in the datasheet.
 
+## vabp assist with abgen extracted
+
+With every cell extracted, the class-AB test stage peaked at 2.17 times its quiescent current at
+slow_cold and 1.34 at tt on the first wake, against 1.00 on the schematic (`signoff run
+signoff/biasgen.toml`). The spike lasted about 2 ns, some 25 ns after enable. The vabp pull-down
+(1u/1u) took vabp from vdd to 0.38 V within 25 ns, about twice as fast as on the schematic, while
+vabn and the stage's feeds were still off, so the stage's floating PMOS dumped gp into gn and both
+output devices conducted at once. Wakes of the extracted netlists with the pull-down edited, kept
+out of the project, gave a stage peak of 1.00 with a 2 um pull-down and 1.40 with the assist node
+held low in power-down instead of high. The pull-down is now 1u/2u, and the stage peaks at 1.00 at
+every corner with the wake at 290 ns at slow_cold.
+
+## Planted clamp fault with pdctl drawn
+
+Once pdctl was simulated from its layout, the planted fault clamp_gates_at_vdd was no longer
+caught, because its patch changed only the schematic and the sign-off run simulated the unchanged
+extraction. The patch now ties the two clamp gates to their own source stripes in `layout/pdctl.tcl`
+as well, and the fault is built with the layouts. The slip matches in schematic and layout, so LVS
+still passes in the fault's copy and only the power-down row sees it.
+
+## Load record and missed rated-load rows
+
+Once the rated-load rows were in `signoff/biasgen.toml`, `signoff sim` of the load bench exited 1 at
+every point whose overshoot missed them, and the load record counted 42 of 48 points as failed runs
+with no figures. The record now takes the figures of a run that exited 1 when it printed every
+figure, and still fails a point that exited 1 with a figure missing, or exited with any other status.
+
 ## Several receivers on every line
 
 The benches load each line with one unit receiver and 1 pF. The load bench puts `receivers` unit
