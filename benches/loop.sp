@@ -9,8 +9,8 @@ ven en 0 {vdd}
 xpower vdd 0 en on off vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
 xreference vdd 0 on off vpg vpm vng iref bmr
 xstart vdd 0 on off vpg vng startup
-xcascode vdd 0 on off vpg vbn vcn vbp vcp ntop nshift casgen
-xclassab vdd 0 on off vpg vbn vcn vabn vabp abgen
+xcascode vdd 0 on off vpg vbn vcn vbp vcp ntop nshift vbnl casgen
+xclassab vdd 0 on off vpg vbnl vcn vabn vabp abgen
 xcap_vbn vbn 0 line_cap
 xcap_vcn vcn 0 line_cap
 xcap_vbp vbp 0 line_cap

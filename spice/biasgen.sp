@@ -4,8 +4,8 @@
 xpower vdd vss en on off vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
 xreference vdd vss on off vpg vpg vng iref bmr
 xstart vdd vss on off vpg vng startup
-xcascode vdd vss on off vpg vbn vcn vbp vcp ntop ntop casgen
-xclassab vdd vss on off vpg vbn vcn vabn vabp abgen
+xcascode vdd vss on off vpg vbn vcn vbp vcp ntop ntop vbnl casgen
+xclassab vdd vss on off vpg vbnl vcn vabn vabp abgen
 
 * estimated wire loads
 * Plain capacitors stand for routing between cells (Metal2, about 0.1 fF/um) until the

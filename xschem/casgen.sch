@@ -16,13 +16,14 @@ C {iopin.sym} -500 -460 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -500 -440 0 0 {name=p9 lab=vcp}
 C {iopin.sym} -500 -420 0 0 {name=p10 lab=ntop}
 C {ipin.sym} -500 -400 0 0 {name=p11 lab=nshift}
+C {iopin.sym} -500 -380 0 0 {name=p12 lab=vbnl}
 T {The undersized diodes set nmid and pmid, the drain-source voltage of the unit sink and source.
 Each is one device, because it sets only a margin and needs no matching, and its small gate keeps
 vcn and vcp quick to wake. Their sizes come from one compliance sweep over the three corners.
-The top of the regenerating N stack (ntop) sits one follower VGS above vbn, so its cascode stays
-saturated where vbn is low (ff, 85 C). The follower closes a loop through vbn, which the MIM
-capacitor from ntop to vbn compensates. ntop and nshift are apart only so that a bench can break
-the loop; the top level joins them.
+The top of the regenerating N stack (ntop) sits one follower VGS above vbnl, so its cascode stays
+saturated where vbnl is low (ff, 85 C). The follower closes a loop through vbnl, which the MIM
+capacitors from ntop to vbnl compensate. ntop and nshift are apart only so that a bench can break
+the loop; the top level joins them. Everything in the macro that reads the sink gate reads vbnl.
 The P legs are pulled by copies of the user's unit sink, because a plain NMOS copy on vng
 delivers far too much current at the drain voltage of these legs.} -500 -960 0 0 0.25 0.25 {}
 T {vcn leg} 0 -480 0 0 0.3 0.3 {}
@@ -68,7 +69,7 @@ C {lab_pin.sym} 820 -160 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -40 0 0 {name=M7 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {unit bottom, as in the user's sink} 940 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -70 0 1 {name=l25 lab=nmid}
-C {lab_pin.sym} 780 -40 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 780 -40 0 0 {name=l26 lab=vbnl}
 C {lab_pin.sym} 820 -10 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 820 -40 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -77,25 +78,25 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l30 lab=off}
 C {lab_pin.sym} 1220 -370 0 1 {name=l31 lab=fdrain}
 C {lab_pin.sym} 1220 -400 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M9 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower, shorter than the unit for a higher threshold} 1340 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -310 0 1 {name=l33 lab=fdrain}
 C {lab_pin.sym} 1180 -280 0 0 {name=l34 lab=nshift}
-C {lab_pin.sym} 1220 -250 0 1 {name=l35 lab=vbn}
+C {lab_pin.sym} 1220 -250 0 1 {name=l35 lab=vbnl}
 C {lab_pin.sym} 1220 -280 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M10 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower load, one unit. Its current sets the
 second pole of the vbn loop.} 1340 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -190 0 1 {name=l37 lab=vbn}
-C {lab_pin.sym} 1180 -160 0 0 {name=l38 lab=vbn}
+C {lab_pin.sym} 1220 -190 0 1 {name=l37 lab=vbnl}
+C {lab_pin.sym} 1180 -160 0 0 {name=l38 lab=vbnl}
 C {lab_pin.sym} 1220 -130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 -160 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l41 lab=ntop}
-C {lab_pin.sym} 1200 30 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 1200 30 0 0 {name=l42 lab=vbnl}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C2 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l43 lab=ntop}
-C {lab_pin.sym} 1400 30 0 0 {name=l44 lab=vbn}
+C {lab_pin.sym} 1400 30 0 0 {name=l44 lab=vbnl}
 T {loop compensation, two MIM of about 1.2 pF each
 (the largest that the layout generator draws)} 1240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M11 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -119,7 +120,7 @@ C {lab_pin.sym} 1620 -160 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=M14 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed bottom, the user's unit sink} 1740 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -70 0 1 {name=l57 lab=pfeedmid1}
-C {lab_pin.sym} 1580 -40 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 1580 -40 0 0 {name=l58 lab=vbnl}
 C {lab_pin.sym} 1620 -10 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 -40 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=M15 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -149,7 +150,7 @@ C {lab_pin.sym} 2420 -40 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 80 0 0 {name=M19 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {feed bottom, the user's unit sink} 2540 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 50 0 1 {name=l77 lab=pfeedmid2}
-C {lab_pin.sym} 2380 80 0 0 {name=l78 lab=vbn}
+C {lab_pin.sym} 2380 80 0 0 {name=l78 lab=vbnl}
 C {lab_pin.sym} 2420 110 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2420 80 0 1 {name=l80 lab=vss}
 T {inner clamps} 3200 -480 0 0 0.3 0.3 {}
@@ -195,18 +196,18 @@ C {lab_pin.sym} 4020 -310 0 1 {name=l101 lab=vcp_sense_source}
 C {lab_pin.sym} 3980 -280 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 4020 -250 0 1 {name=l103 lab=vcp_assist}
 C {lab_pin.sym} 4020 -280 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -160 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cut at the drain} 4140 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 -190 0 1 {name=l105 lab=vcp_assist}
-C {lab_pin.sym} 3980 -160 0 0 {name=l106 lab=on}
-C {lab_pin.sym} 4020 -130 0 1 {name=l107 lab=vcp_threshold}
-C {lab_pin.sym} 4020 -160 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -40 0 0 {name=M27 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {threshold, 0.7 of a quarter unit on vbn} 4140 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 -70 0 1 {name=l109 lab=vcp_threshold}
-C {lab_pin.sym} 3980 -40 0 0 {name=l110 lab=vbn}
-C {lab_pin.sym} 4020 -10 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 4020 -40 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -40 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut at the source, so that the gate shares no charge at enable} 4140 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -70 0 1 {name=l105 lab=vcp_threshold}
+C {lab_pin.sym} 3980 -40 0 0 {name=l106 lab=on}
+C {lab_pin.sym} 4020 -10 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 4020 -40 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -160 0 0 {name=M27 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, 0.7 of a quarter unit on vbnl} 4140 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -190 0 1 {name=l109 lab=vcp_assist}
+C {lab_pin.sym} 3980 -160 0 0 {name=l110 lab=vbnl}
+C {lab_pin.sym} 4020 -130 0 1 {name=l111 lab=vcp_threshold}
+C {lab_pin.sym} 4020 -160 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds the follower's gate at vdd in power-down} 4540 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4420 -430 0 1 {name=l113 lab=vdd}
@@ -238,18 +239,18 @@ C {lab_pin.sym} 4820 -310 0 1 {name=l129 lab=vbp_sense_source}
 C {lab_pin.sym} 4780 -280 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 4820 -250 0 1 {name=l131 lab=vbp_assist}
 C {lab_pin.sym} 4820 -280 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cut at the drain} 4940 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 -190 0 1 {name=l133 lab=vbp_assist}
-C {lab_pin.sym} 4780 -160 0 0 {name=l134 lab=on}
-C {lab_pin.sym} 4820 -130 0 1 {name=l135 lab=vbp_threshold}
-C {lab_pin.sym} 4820 -160 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -40 0 0 {name=M34 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {threshold, 0.7 of a quarter unit on vbn} 4940 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 -70 0 1 {name=l137 lab=vbp_threshold}
-C {lab_pin.sym} 4780 -40 0 0 {name=l138 lab=vbn}
-C {lab_pin.sym} 4820 -10 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 4820 -40 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -40 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cut at the source, so that the gate shares no charge at enable} 4940 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -70 0 1 {name=l133 lab=vbp_threshold}
+C {lab_pin.sym} 4780 -40 0 0 {name=l134 lab=on}
+C {lab_pin.sym} 4820 -10 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 4820 -40 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M34 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, 0.7 of a quarter unit on vbnl} 4940 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -190 0 1 {name=l137 lab=vbp_assist}
+C {lab_pin.sym} 4780 -160 0 0 {name=l138 lab=vbnl}
+C {lab_pin.sym} 4820 -130 0 1 {name=l139 lab=vbp_threshold}
+C {lab_pin.sym} 4820 -160 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -400 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds the follower's gate at vdd in power-down} 5340 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5220 -430 0 1 {name=l141 lab=vdd}
@@ -268,3 +269,30 @@ C {lab_pin.sym} 5220 -190 0 1 {name=l149 lab=vbp_pull}
 C {lab_pin.sym} 5180 -160 0 0 {name=l150 lab=on}
 C {lab_pin.sym} 5220 -130 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 5220 -160 0 1 {name=l152 lab=vss}
+T {The loop closes on vbnl, which stays inside the macro. A second follower, matched to the loop's,
+copies ntop onto the distributed vbn, so a user's load on vbn sits outside the loop.} 6000 -960 0 0 0.25 0.25 {}
+T {vbn buffer} 6000 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -400 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cut, as the loop follower's} 6140 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6020 -430 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 5980 -400 0 0 {name=l154 lab=off}
+C {lab_pin.sym} 6020 -370 0 1 {name=l155 lab=bdrain}
+C {lab_pin.sym} 6020 -400 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -280 0 0 {name=M39 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer follower, matched to the loop follower} 6140 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6020 -310 0 1 {name=l157 lab=bdrain}
+C {lab_pin.sym} 5980 -280 0 0 {name=l158 lab=ntop}
+C {lab_pin.sym} 6020 -250 0 1 {name=l159 lab=vbn}
+C {lab_pin.sym} 6020 -280 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -160 0 0 {name=M40 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer load, one unit, matched to the loop follower's} 6140 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6020 -190 0 1 {name=l161 lab=vbn}
+C {lab_pin.sym} 5980 -160 0 0 {name=l162 lab=vbn}
+C {lab_pin.sym} 6020 -130 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 6020 -160 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 80 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds vbnl at vss in power-down} 3340 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 50 0 1 {name=l165 lab=vbnl}
+C {lab_pin.sym} 3180 80 0 0 {name=l166 lab=off}
+C {lab_pin.sym} 3220 110 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 3220 80 0 1 {name=l168 lab=vss}
