@@ -181,7 +181,7 @@ C {lab_pin.sym} 3220 -40 0 1 {name=l96 lab=vss}
 T {vbp and vcp start to fall only once vbn and vcn are up, and each then slews on its one feed
 current. vbp, through its cascode, ran ahead of vcp, and the unit source and the class-AB stage
 overshot. Each line gets a PMOS follower that pulls it down from the moment vbn rises until a
-scaled copy of its own diode carries 0.7 of a scaled vbn copy, so the line's own current turns it
+scaled copy of its own diode carries a set share of a scaled vbnl copy, so the line's own current turns it
 off. In power-down the follower's gate is held at vdd, so it is off in series with its cut.} 3200 -960 0 0 0.25 0.25 {}
 T {vcp slew assist} 4000 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -245,8 +245,8 @@ C {lab_pin.sym} 4820 -70 0 1 {name=l133 lab=vbp_threshold}
 C {lab_pin.sym} 4780 -40 0 0 {name=l134 lab=on}
 C {lab_pin.sym} 4820 -10 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 4820 -40 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M34 l=4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {threshold, 0.7 of a quarter unit on vbnl} 4940 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M34 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, 0.4 of a quarter unit on vbnl} 4940 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4820 -190 0 1 {name=l137 lab=vbp_assist}
 C {lab_pin.sym} 4780 -160 0 0 {name=l138 lab=vbnl}
 C {lab_pin.sym} 4820 -130 0 1 {name=l139 lab=vbp_threshold}

@@ -97,10 +97,12 @@ index += 4
 sheet.text("vbp and vcp start to fall only once vbn and vcn are up, and each then slews on its one feed\n"
            "current. vbp, through its cascode, ran ahead of vcp, and the unit source and the class-AB stage\n"
            "overshot. Each line gets a PMOS follower that pulls it down from the moment vbn rises until a\n"
-           "scaled copy of its own diode carries 0.7 of a scaled vbn copy, so the line's own current turns it\n"
+           "scaled copy of its own diode carries a set share of a scaled vbnl copy, so the line's own current turns it\n"
            "off. In power-down the follower's gate is held at vdd, so it is off in series with its cut.",
            3200, -960, 0.25)
-for number, (line, sense_w) in enumerate((("vcp", "0.75u"), ("vbp", "5u"))):
+# The vbp threshold is 0.4 of a quarter unit. At 0.7, at ss, -40 C and 1.32 V, vbnl arrived while vcp
+# was still high, and the assist held vbp 25 mV under its final value (source peak 1.29).
+for number, (line, sense_w, threshold_w) in enumerate((("vcp", "0.75u", "7u"), ("vbp", "5u", "4u"))):
     x = 4000 + 800 * number
     gate = f"{line}_assist"
     sheet.text(f"{line} slew assist", x, -480, 0.3)
@@ -109,8 +111,8 @@ for number, (line, sense_w) in enumerate((("vcp", "0.75u"), ("vbp", "5u"))):
                f"sense, a quarter of the {line} {'diode' if line == 'vcp' else 'leg top'}")
     sheet.nmos(f"M{index + 2}", x, -40, f"{line}_threshold", "on", "vss", "1u", "0.13u",
                "cut at the source, so that the gate shares no charge at enable")
-    sheet.nmos(f"M{index + 3}", x, -160, gate, "vbnl", f"{line}_threshold", "7u", "4u",
-               "threshold, 0.7 of a quarter unit on vbnl")
+    sheet.nmos(f"M{index + 3}", x, -160, gate, "vbnl", f"{line}_threshold", threshold_w, "4u",
+               f"threshold, {float(threshold_w[:-1]) / 10:.1f} of a quarter unit on vbnl")
     sheet.pmos(f"M{index + 4}", x + 400, -400, "vdd", "on", gate, "1u", "0.13u",
                "holds the follower's gate at vdd in power-down")
     sheet.mos("pmos", f"M{index + 5}", x + 400, -280, "2u", "0.13u",
