@@ -1,4 +1,4 @@
-* biasgen reference loop gain and vbn loop phase margin, each loop broken at one gate
+* biasgen reference loop gain and vbnl loop phase margin, each loop broken at one gate
 * The top level is repeated here with the mirror gate (vpm) apart from vpg and the follower
 * gate (nshift) apart from ntop.
 
@@ -28,6 +28,24 @@ xsink sink vbn vcn 0 unit_sink
 vsinkhold sink 0 {vdd/2}
 xsource source vbp vcp vddl unit_source
 vsrchold source 0 {vdd/2}
+
+* receivers unit loads and cline pF on every line, as in the load bench, the class-AB stages left out
+.param receivers=1 cline=1
+.if (receivers > 1)
+xbank_sink bank_sink vbn vcn 0 unit_sink copies={receivers-1}
+vbank_sink bank_sink 0 {vdd/2}
+xbank_source bank_source vbp vcp vddl unit_source copies={receivers-1}
+vbank_source bank_source 0 {vdd/2}
+.endif
+.if (cline > 1)
+xbank_cap_vbn vbn 0 line_cap copies={cline-1}
+xbank_cap_vcn vcn 0 line_cap copies={cline-1}
+xbank_cap_vbp vbp 0 line_cap copies={cline-1}
+xbank_cap_vcp vcp 0 line_cap copies={cline-1}
+xbank_cap_vabn vabn 0 line_cap copies={cline-1}
+xbank_cap_vabp vabp 0 line_cap copies={cline-1}
+.endif
+
 cwire_vpg vpg 0 30f
 cwire_vng vng 0 30f
 cwire_on on 0 30f
@@ -70,7 +88,7 @@ if monitor > 5e-6
   let peak = vecmax(loopgain)
   echo "gain = $&peak"
 
-  * vbn loop, negative feedback through the follower
+  * vbnl loop, negative feedback through the follower
   alter vdrive acmag=0
   alter vshift acmag=1
   ac dec 50 1k 1g

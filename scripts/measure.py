@@ -15,6 +15,9 @@ OFF_CURRENT_FRACTION = 0.05
 COMPLIANCE_MARGIN_V = 0.25
 ROUT_POINT_V = 0.6
 LOOP_DRIVE_MAX = 0.9
+# The vcp and vbp assists' gates sit at vdd in power-down and must stay there through the enable edge.
+ASSISTS = ("vcp_assist", "vbp_assist")
+ASSIST_WINDOW = 20e-9
 # Start-up counts from the end of the ramp, because the currents follow the supply until then.
 RAMP_END_FRACTION = 0.99999
 HIGH_FRACTION = 0.99
@@ -58,7 +61,8 @@ DECK_NAMES = {
     "vdd": "v(vdd)", "en": "v(en)",
     "vbn": "v(vbn)", "vcn": "v(vcn)", "vbp": "v(vbp)", "vcp": "v(vcp)",
     "vabn": "v(vabn)", "vabp": "v(vabp)", "gn": "v(gn)", "gp": "v(gp)",
-    "drive": "v(drive)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
+    "drive": "v(drive)",
+    "vcp_assist": "v(xdut.xcascode.vcp_assist)", "vbp_assist": "v(xdut.xcascode.vbp_assist)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
 }
 
 
@@ -279,6 +283,12 @@ def wake_times(time, currents, start, stop):
     return {name: settle_time(time, currents[name], start, finals[name], stop=stop) for name in finals}, finals
 
 
+def assist_fall(time, gate, rise, vdd):
+    """How far an assist's gate falls below vdd within ASSIST_WINDOW of the enable edge."""
+    mask = window(time, rise, rise + ASSIST_WINDOW)
+    return float(vdd - np.min(gate[mask]))
+
+
 def bench_wake(folder):
     columns = read_bench(os.path.join(folder, "waves.txt"))
     time = column(columns, "time")
@@ -291,6 +301,7 @@ def bench_wake(folder):
     figures = []
     worst = 0.0
     peaks = {name: 0.0 for name in currents}
+    falls_mv = {name: 0.0 for name in ASSISTS}
     # Each wake ends where en starts to fall again, or at the end of the run.
     for number, rise in enumerate(rises, start=1):
         suffix = "" if number == 1 else f"_{number}"
@@ -309,10 +320,15 @@ def bench_wake(folder):
             if final is None:
                 raise CircuitFailure(f"{line} is not settled after wake {number}")
             figures.append((f"t_{line}_ns{suffix}", settle_time(time, values, rise, final, stop=stop) * 1e9))
+        for name in ASSISTS:
+            fall = assist_fall(time, column(columns, name), rise, vdd) * 1e3
+            figures.append((f"{name}_fall_mv{suffix}", fall))
+            falls_mv[name] = max(falls_mv[name], fall)
         figures.append((f"t_wake_ns_{number}", slowest))
         worst = max(worst, slowest)
     figures.append(("t_wake_ns", worst))
     figures += [(f"{name}_peak", value) for name, value in peaks.items()]
+    figures += [(f"{name}_fall_mv", value) for name, value in falls_mv.items()]
     return figures
 
 

@@ -34,6 +34,8 @@ def macro_waves(time, en_rise, tau, scale=1.0, vdd=1.2):
     for line, level in (("vbp", 0.3), ("vcp", 0.5), ("vabp", 0.6)):
         columns[line] = vdd - lag(time, en_rise, level, 50e-9)
     columns["i_vdd"] = lag(time, en_rise, 60e-6, 50e-9)
+    for name in measure.ASSISTS:
+        columns[name] = np.full_like(time, vdd)
     return columns
 
 
@@ -151,6 +153,32 @@ def test_wake_reports_slowest_current(tmp_path, order, monkeypatch, capsys):
     assert float(printed[f"t_{order[0]}_ns"]) == pytest.approx(60 * math.log(50), rel=0.01)
 
 
+@pytest.mark.parametrize("dips", [(0.05, 0.3), (0.3, 0.05)])
+def test_assist_fall_is_the_larger_of_two_wakes(tmp_path, dips, monkeypatch, capsys):
+    time = np.linspace(0, 9e-6, 90001)
+    columns = two_wakes(time, 50e-9, 50e-9)
+    # a 10 ns dip starting 5 ns after each rise, and a deeper one 40 ns later that the window leaves out
+    for rise, depth in zip((1e-6, 6e-6), dips):
+        columns["vcp_assist"] -= np.where((time > rise + 5e-9) & (time < rise + 15e-9), depth, 0.0)
+        columns["vbp_assist"] -= np.where((time > rise + 40e-9) & (time < rise + 50e-9), 0.5, 0.0)
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vcp_assist_fall_mv"]) == pytest.approx(300, abs=1)
+    assert float(printed["vcp_assist_fall_mv_2"]) == pytest.approx(dips[1] * 1e3, abs=1)
+    assert float(printed["vbp_assist_fall_mv"]) == pytest.approx(0, abs=1)
+
+
+def test_wake_without_assist_gates_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 9e-6, 90001)
+    columns = two_wakes(time, 50e-9, 50e-9)
+    del columns["vbp_assist"]
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 1
+
+
 def two_wakes(time, first_tau, second_tau, vdd=1.2):
     """A macro woken at 1 us, powered down at 4 us and woken again at 6 us, each wake a lag."""
     edges = ((1e-6, 4e-6, first_tau), (6e-6, time[-1] + 1e-6, second_tau))
@@ -169,6 +197,8 @@ def two_wakes(time, first_tau, second_tau, vdd=1.2):
     for line in ("vbp", "vcp", "vabp"):
         columns[line] = vdd - columns[line]
     columns["en"] = en
+    for name in measure.ASSISTS:
+        columns[name] = np.full_like(time, vdd)
     return {("i_" + name if name in measure.NOMINAL_UA else name): values for name, values in columns.items()}
 
 
