@@ -299,9 +299,85 @@ equal deck with explicit copies at four receivers and 4 pF (schematic, with the 
 
 None of them was kept. What the attempts show is that vbn's loop must stay well damped with up to
 eight more unit gates and 4 pF on vbn, while vcn sags as the receivers turn on, and a follower whose
-load and feed are of the order of one reference current cannot do both. The rows stay in
-`signoff/pending` with their best figures, and the datasheet rates the load that the sweep in `make
-loads` meets at every corner.
+load and feed are of the order of one reference current cannot do both. The cure was to take the
+user's load out of the loop (next entry).
+
+## The vbn loop kept off the line
+
+The regenerating stack's loop used to close through the distributed vbn, so every receiver on vbn
+sat inside it. At the rated load vbn rose slowly, the stack carried far less than its PMOS copy,
+ntop wound up, and the follower then drove vbn past its final value. The loop now closes on an inner
+node, vbnl, which carries only the macro's own gates: the stack's bottom, the loop follower and its
+one-unit load, the two MIM capacitors, the P-feed bottoms, the P-side assist thresholds and abgen's
+vbn input. A second follower, gated by ntop with its own cut and one-unit load, copies vbnl onto the
+distributed vbn. Nothing that reads vbn sits inside a loop any more, and the loop's phase margin no
+longer depends on the load (54.7 degrees at slow_cold with the benches' own load and with four
+receivers and 4 pF, schematic).
+
+The two followers' offset now sits between vbnl and every user's sink, and in weak inversion 1 mV
+on vbn moves the sink by about 3.5 % at slow_cold. With 8u/2u followers a trial of this split gave a
+sink sigma of 0.194 uA against 0.110 uA over ten seeds at slow_cold. The follower size trades
+matching against the level shift that keeps the stack's cascode saturated (a wider follower has a
+smaller VGS, so ntop sits lower and the delivered currents drift up against the monitor at
+fast_hot) and against the wake, because both followers' gates sit on ntop. Each row is the pair at
+that size, with every other device as kept (schematic, `signoff sim` of the wake bench at slow_cold
+and the function bench at fast_hot):
+
+| Followers | Gate area (um2) | Wake at slow_cold (ns) | Sink over monitor at fast_hot (%) |
+|---|---|---|---|
+| 8u/2u | 16 | 296 | +1.19 |
+| 16u/4u | 64 | 312 | +1.24 |
+| 12u/6u | 72 | 394 | +0.78 |
+| 8u/8u | 64 | 482 | +0.22 |
+| 16u/8u | 128 | 431 | +0.83 |
+| 32u/2u, four fingers | 64 | 267 | +1.79 |
+| 64u/2u, eight fingers | 128 | 268 | +2.03 |
+
+The followers are 32u/2u in four fingers. With 8u/2u the wake was slow because ntop crept up on the
+difference between its copy and the stack's current while vbnl, charged early by the follower, hung
+on its own capacitance. The wider pair ends that tail. Over 20 fixed-seed samples the extreme
+corners keep at least 0.45 uA inside the function rows (sink 7.81 to 13.37 uA, source 7.60 to 13.55
+uA, `signoff sim signoff/biasgen.toml function --samples 20 --schematic`). One of the two MIM
+capacitors alone gave a margin of 52 degrees but a sink peak of 1.86 at slow_cold, because vbnl
+then ran ahead of ntop on the first large step, so both stay.
+
+## Peaks at ss, -40 C, 1.32 V
+
+With the loop split, the source peaked at 1.19 times its final value on the first wake at ss,
+-40 C and 1.32 V and at 1.29 on the second (sink 1.02, stage 1.00, schematic). The start-up kick is strongest there: the kick node climbs faster on its pull-up
+at the higher supply and reaches 1.13 V, vpg is pulled 80 mV under its final value, and the monitor
+peaks at 3.2 times its final current. vbnl arrives early and high, the vbp assist's threshold (0.7
+of a quarter unit on vbnl) keeps the assist on while vcp is still 0.1 V high, and vbp is pulled 25
+mV past its final value. Each attempt is a wake at slow_cold with the supply at 1.14 and 1.32 V
+(schematic):
+
+| Attempt | Source peak at 1.32 V | Wake at 1.14 V (ns) |
+|---|---|---|
+| injector 3 um long instead of 2 um | 1.13 | 299 (tt 283) |
+| injector 4 um long | 1.01 | 326 (tt 304) |
+| start-up sense 20u/4u instead of 10u/4u, so the kick is released earlier | 1.17 | 309 |
+| the same with a 3 um injector | 1.04 | 340 |
+| vbp assist off | 1.01, stage 1.46 | 274, stage 1.36 |
+| vbp pull-down 1u instead of 2u | 1.11 | 267 |
+| vbp threshold 0.5 of a quarter unit | 1.09 | 268 |
+| vbp threshold 0.4 of a quarter unit | 1.02 | 268, kept |
+| vbp threshold 0.3 of a quarter unit | 1.02, stage 1.11 | 268 |
+
+A weaker kick costs the stretch row at slow_cold and tt, because the reference then starts later.
+The kick itself stays as it was, and the vbp assist lets go at 0.4 of the line's share instead of
+0.7, which also leaves it further from the settled point under mismatch.
+
+## P-side assists at the enable edge
+
+The vcp and vbp assists' threshold devices sat behind a cut at their drains. In power-down the
+follower's gate was held at vdd while the node between the cut and the threshold device leaked to
+vss, and at enable the two shared their charge. The gates fell 0.47 to 0.68 V within a few ns of
+enable, with vbn still at vss, so both assists pulled on their lines before the N side was up
+(slow_cold, schematic, a probe of the wake deck). The cut now sits at the threshold device's source,
+so nothing but the threshold device's own channel touches the gate. The wake bench prints each
+gate's fall in the first 20 ns after enable: 0.1 mV after 2.5 us of power-down and 49 to 54 mV on
+the wake from the operating point, where the source node starts near vdd by leakage (slow_cold,
+schematic). A 54 mV fall leaves the PMOS follower off.
 
 ## Reference pair in moderate inversion
 
