@@ -75,11 +75,14 @@ clean:
 branches: netlists
 	$(PYTHON) scripts/branches.py
 
-# each block's shortest bench at the crossings of the ranges, once, outside CI
-crossings: netlists
+# each block's shortest bench at the crossings of the ranges, once, outside CI, on the extracted
+# cells. CROSSING_FLAGS=--schematic takes every cell from its schematic.
+CROSSING_FLAGS ?=
+
+crossings: netlists layouts
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-		signoff sim crossings/crossings.toml $$bench --samples 0 | tee build/crossings/$$bench.txt; \
+		signoff sim crossings/crossings.toml $$bench --samples 0 $(CROSSING_FLAGS) | tee build/crossings/$$bench.txt; \
 	done
 
 # wake into 1 to 8 receivers and 1 to 8 pF on every line at each corner, a record outside CI that
