@@ -51,6 +51,7 @@ cwire_vng vng 0 30f
 cwire_on on 0 30f
 cwire_off off 0 30f
 cwire_vbn vbn 0 15f
+cwire_vbnl vbnl 0 15f
 cwire_vcn vcn 0 15f
 cwire_vbp vbp 0 15f
 cwire_vcp vcp 0 15f

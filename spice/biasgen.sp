@@ -16,6 +16,7 @@ cwire_vng vng vss 30f
 cwire_on on vss 30f
 cwire_off off vss 30f
 cwire_vbn vbn vss 15f
+cwire_vbnl vbnl vss 15f
 cwire_vcn vcn vss 15f
 cwire_vbp vbp vss 15f
 cwire_vcp vcp vss 15f
