@@ -584,6 +584,8 @@ The drawn cells met these failures on the way to a clean DRC, LVS and extraction
 | casgen | LVS split the vcp assist's threshold node, and pfeed1 and pfeed2 followed | the Metal2 bar from the cut to the threshold device was drawn at the tall device's middle, above the short cut's stripe | the bar is drawn at the middle of the short cut |
 | casgen | M2.d at the inner clamps' gate pads, and M2.d and M3.d on the 0.75 um vcp sense stripes | Via2 on a bare 0.13 um gate pad, and 0.138 um2 stripes | Metal2 stubs on both pads of every clamp, stripes widened by 0.3 um |
 | casgen | M4.b, 0.08 um | the assist NMOS row started 1.53 um left of its column, so two Metal4 risers landed side by side | the row moved to its column |
+| casgen | M3.b, 0.15 um, beside the vcp assist's threshold device | with the cut moved to the threshold source, M27 took the place of M26, and its assist stripe, lifted on Metal3 from 0.62 um above the ring, came within 0.15 um of the vbnl track on the threshold gate pads | the track steps down 0.31 um at M27's gate and runs on to its riser below the stripe |
+| casgen | M3.b notches at that step | the step was first a 0.2 um wire whose ends passed the track ends by 0.15 um | one 0.3 um piece that lines up with the ends of both tracks |
 | all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
 
 A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
@@ -591,6 +593,15 @@ A single 40 um finger with ties only at its ends leaves its middle 20.21 um from
 largest distance to a tie is 5.45 um in bmr, casgen and abgen and 2.56 um in startup and pdctl
 (`scripts/layout_rules.py`, each cell's `signoff run`). pdctl passed DRC, LVS and extraction at its
 first run.
+
+In casgen the offset between the loop follower M9 and the vbn buffer M39, and between their loads M10
+and M40, appears directly between vbnl and the user's vbn. M9 and M39 are therefore drawn as one row
+right of the MIM, each split into two halves of two 8 um fingers in the order M9 M39 M39 M9, all in
+the same orientation, with a one-finger dummy at each end. M10 and M40 are neighbouring units in the
+NMOS row, both diodes drawn alike in Metal1, and each source of the pair drops to its own load's drain
+track. The added unit made the cell 7769 um2, with the largest distance to a tie still 5.45 um and
+the sink output resistance at 6.87, 8.24 and 6.12 MOhm at tt, slow_cold and fast_hot
+(`signoff run signoff/casgen.toml`).
 
 ## Loop gain scattered by the sparse solver
 
