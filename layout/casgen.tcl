@@ -255,7 +255,7 @@ place M28 sg13_lv_pmos [right M24] $rowp 0.13 1 1 {*}$nudge
 place M29 sg13_lv_pmos [right M28] $rowp 0.13 2 1 {*}$nudge
 place M25 sg13_lv_pmos [right M29] $rowp 1 0.75 1
 place M37 sg13_lv_nmos [right M36] $rown 0.13 1 1 {*}$nudge
-place M34 sg13_lv_nmos [right M37] $rown 4 7 1
+place M34 sg13_lv_nmos [right M37] $rown 4 4 1
 place M33 sg13_lv_nmos [right M34] $rown 0.13 1 1 {*}$nudge
 place M26 sg13_lv_nmos [right M33] $rown 0.13 1 1 {*}$nudge
 place M27 sg13_lv_nmos [right M26] $rown 4 7 1
