@@ -1,7 +1,7 @@
 # biasgen build and checks
 
 CELLS := bmr startup casgen abgen pdctl
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 BENCHES := reference loop startup function wake powerdown supply compliance classab model
 CROSSING_BENCHES := reference loop startup function wake powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -33,8 +33,9 @@ build/xschem/%.spice: xschem/%.sch
 		-o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; rm -f $@; exit 1; }
 
-# Magic runs each script in the cell's own folder, where the script writes CELL.gds
-build/layout/%.gds: layout/%.tcl
+# Magic runs each script in the cell's own folder, where the script writes CELL.gds.
+# layout/draw.tcl holds the drawing procedures that the scripts source.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > ../$*.log 2>&1
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds (see build/layout/$*.log)"; exit 1; }

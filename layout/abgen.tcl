@@ -1,14 +1,10 @@
 # abgen cell: kit devices from magic::gencell, wired by hand on Metal1 to Metal4
 
 drc off
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# 0.2 um wires at least 0.8 um long, which keeps every piece above the minimum metal area
+# 0.2 um wires at least 0.8 um long, which keeps every piece above the minimum metal
+# area. They replace the shared hwire and vwire, so the shared track and riser draw them too.
 proc hwire {layer y x1 x2} {
     set left [expr {min($x1, $x2) - 0.15}]
     set right [expr {max(max($x1, $x2) + 0.15, $left + 0.8)}]
@@ -19,25 +15,6 @@ proc vwire {layer x y1 y2} {
     set low [expr {min($y1, $y2) - 0.15}]
     set high [expr {max(max($y1, $y2) + 0.15, $low + 0.8)}]
     rect $layer [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Metal3 track at y, dropping a Via2 onto the stripe or gate pad at each x
-proc track {y x1 x2 args} {
-    hwire metal3 $y $x1 $x2
-    foreach x $args {
-        cut via2 $x $y
-    }
-}
-
-# Metal4 riser with a Via3 at both ends
-proc riser {x y1 y2} {
-    vwire metal4 $x $y1 $y2
-    cut via3 $x $y1
-    cut via3 $x $y2
 }
 
 # Short stripe up to a riser: Via2 at y, Via3 0.45 um above it, never stacked
@@ -53,119 +30,36 @@ proc hop {x y dx top} {
     riser [expr {$x + $dx}] $y $top
 }
 
-# Guard ring to a Metal3 track, on a ring side shared by two devices
-proc ringtie {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
-    cut via1 $x $y
-    cut via2 $x $y
-}
-
-# Kit device with its own guard ring, boundary corner at x y
-proc place {name x y} {
-    lassign $::parts($name) device w l nf
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    set extra {}
-    if {$l < 0.2} {
-        set extra {gate_to_polycont 0.42}
-    }
-    magic::gencell sg13g2::$device $name w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$extra
-    set height [expr {double($w) / $nf + 1.18}]
-    if {$l < 0.2} {
-        set height [expr {$height + 0.4}]
-    }
-    set ::device($name) [list $x $y $l $height [expr {1.02 + $nf * ($l + 0.38)}] $nf]
-}
-
-# Devices left to right from x, rings shared; gives the right edge
+# Devices from the parts table, left to right from x with rings shared; gives the right edge
 proc row {x y names} {
     foreach name $names {
-        place $name $x $y
+        lassign $::parts($name) device w l nf
+        set extra {}
+        if {$l < 0.2} {
+            set extra {gate_to_polycont 0.42}
+        }
+        place $name $device $x $y $l $w $nf {*}$extra
         set x [right $name]
     }
     return $x
 }
 
-proc right {name} {
+# Metal1 bars from ring to ring across every stripe of a dummy, so that with its gates
+# all four terminals sit on the ring's net
+proc bars {name heights} {
     lassign $::device($name) x y l height width
-    expr {$x + $width}
-}
-
-# Stripe k (0 on the left) and gate k of a placed device
-proc sd {name k} {
-    lassign $::device($name) x y l
-    expr {$x + 0.51 + $k * ($l + 0.38)}
-}
-
-proc gate {name k} {
-    lassign $::device($name) x y l
-    expr {$x + 0.51 + ($k + 0.5) * ($l + 0.38)}
-}
-
-proc stripes {name ks} {
-    lmap k $ks {sd $name $k}
-}
-
-proc gates {name} {
-    set nf [lindex $::device($name) 5]
-    set result {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend result [gate $name $k]
-    }
-    return $result
-}
-
-proc bottom {name} {
-    expr {[lindex $::device($name) 1] + 0.37}
-}
-
-proc top {name} {
-    lassign $::device($name) x y l height
-    expr {$y + $height - 0.37}
-}
-
-# Dummy: gates to the ring from the lower pads, and Metal1 bars from ring to ring
-# across every stripe, so all four terminals sit on the ring's net
-proc dummy {name heights} {
-    lassign $::device($name) x y l height width
-    foreach center [gates $name] {
-        rect metal1 [expr {$center - 0.14}] $y [expr {$center + 0.14}] [expr {$y + 0.4}]
-    }
     foreach level $heights {
         rect metal1 [expr {$x - 0.08}] [expr {$y + $level - 0.1}] [expr {$x + $width + 0.08}] [expr {$y + $level + 0.1}]
     }
 }
 
-# Right-hand source stripe of a one-finger device to its ring, in Metal1
-proc sourcetie {name level} {
-    lassign $::device($name) x y
-    set xs [sd $name 1]
-    rect metal1 [expr {$xs - 0.1}] [expr {$y + $level - 0.15}] [right $name] [expr {$y + $level + 0.15}]
-}
-
-# The gate pads of the short devices are below the Metal2 minimum area
-proc stub {name} {
-    set x [gate $name 0]
-    foreach y [list [bottom $name] [top $name]] {
-        rect metal2 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]
-    }
-}
-
-# The same for the narrow pads of a 0.5 um gate, grown outward over the ring,
-# where the lower one stops 0.21 um short of the pads below it
+# Metal2 on the narrow pads of a 0.5 um gate, grown outward over the ring, where the
+# lower one stops 0.21 um short of the pads below it
 proc tallstub {name} {
     lassign $::device($name) x y l height
     set center [gate $name 0]
     rect metal2 [expr {$center - 0.14}] [expr {$y - 0.01}] [expr {$center + 0.14}] [expr {$y + 0.515}]
     rect metal2 [expr {$center - 0.14}] [expr {$y + $height - 0.515}] [expr {$center + 0.14}] [expr {$y + $height + 0.25}]
-}
-
-# Port label on a bare stretch of Metal3, clear of any via
-proc pin {name x y} {
-    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
-        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
-    label $name center metal3
-    port make
 }
 
 load abgen_parts
@@ -241,17 +135,19 @@ load abgen
 # One well over the heads, because their heights differ and leave notches
 rect nwell -0.46 -0.46 [expr {$headright + 0.46}] [expr {[lindex $device(M2) 3] + 0.46}]
 foreach name {DN0 DN1} {
-    dummy $name {2.2 3.4}
+    dummy $name
+    bars $name {2.2 3.4}
 }
 foreach name {DP0 DP1 DQ0 DQ1} {
-    dummy $name {3.0 6.0 9.0}
+    dummy $name
+    bars $name {3.0 6.0 9.0}
 }
 foreach name {M1 M18 M22 M24 M28 M15 M21 M27 M29} {
     stub $name
 }
 tallstub M25
 foreach {name level} {M1 2.14 M18 1.3 M22 1.3 M24 1.3 M28 1.3 M8 2.6 M20 2.5 M21 1.3 M27 1.3 M29 1.3} {
-    sourcetie $name $level
+    sourcetie $name [expr {[lindex $device($name) 1] + $level}]
 }
 
 # vdd

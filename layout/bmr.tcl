@@ -1,11 +1,10 @@
 # bmr cell: kit devices from magic::gencell, wired by hand on Metal1 to Metal4
 
 drc off
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+# This cell redefines hwire, vwire, place, stripe, gate and pin for its wider wires and
+# its own device grid, so the shared procedures of those names are not used here.
 
 # 0.3 um wires along x or y, centred on the given line
 proc hwire {layer x1 x2 y} {
@@ -14,10 +13,6 @@ proc hwire {layer x1 x2 y} {
 
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc place {name device x y args} {

@@ -1,86 +1,13 @@
 # pdctl cell: kit devices from magic::gencell, wired by hand on Metal1 to Metal4
 
 drc off
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# 0.2 um wires whose ends pass the end points by 0.15 um, enough to enclose a via there
-proc hwire {layer y x1 x2} {
-    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
-}
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Metal4 riser with a Via3 at both ends
-proc riser {x y1 y2} {
-    vwire metal4 $x $y1 $y2
-    cut via3 $x $y1
-    cut via3 $x $y2
-}
-
-# Kit device with its own guard ring, boundary corner at x y
-proc place {name device x y l w nf} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    set height [expr {double($w) / $nf + 1.18}]
-    set extra {}
-    # The poly contacts of the short devices are moved off the gate, as in startup and casgen
-    if {$l < 0.2} {
-        set height [expr {$height + 0.4}]
-        set extra {gate_to_polycont 0.42}
-    }
-    magic::gencell sg13g2::$device $name w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$extra
-    set ::device($name) [list $x $y $l $height [expr {1.02 + $nf * ($l + 0.38)}] $nf]
-}
+# This cell ties the left-hand source stripe, stubs one gate pad and labels ports on
+# any layer, so it redefines sourcetie, stub and pin.
 
 proc left {name} {
     lindex $::device($name) 0
-}
-
-proc right {name} {
-    lassign $::device($name) x y l height width
-    expr {$x + $width}
-}
-
-proc sd {name k} {
-    lassign $::device($name) x y l
-    expr {$x + 0.51 + $k * ($l + 0.38)}
-}
-
-proc gate {name k} {
-    lassign $::device($name) x y l
-    expr {$x + 0.51 + ($k + 0.5) * ($l + 0.38)}
-}
-
-# Gate pad rows and the middle of the stripes
-proc bottom {name} {
-    expr {[lindex $::device($name) 1] + 0.37}
-}
-
-proc top {name} {
-    lassign $::device($name) x y l height
-    expr {$y + $height - 0.37}
-}
-
-proc middle {name} {
-    lassign $::device($name) x y l height
-    expr {$y + $height / 2}
-}
-
-# Metal2 of the stripes, 0.925 um in from the ring on the short devices and 0.62 um on the long
-proc stripe {name} {
-    lassign $::device($name) x y l height
-    set inset [expr {$l < 0.2 ? 0.925 : 0.62}]
-    list [expr {$y + $inset}] [expr {$y + $height - $inset}]
 }
 
 # Left-hand source stripe to the ring, in Metal1
@@ -104,58 +31,38 @@ proc stack {name k} {
     cut via2 $x [middle $name]
 }
 
-# Channel tracks on Metal3 between the rows. Each connection drops a via at x and
-# widens the track to reach it.
-proc tap {net via x} {
-    cut $via $x $::track($net)
-    lappend ::taps($net) $x
-}
-
-# Gate pad to a track on Metal2, from the top pad of an NMOS or the bottom pad of a PMOS
-proc gateto {name net} {
-    set side [expr {[lindex $::device($name) 1] < $::track($net) ? "top" : "bottom"}]
-    set x [gate $name 0]
-    vwire metal2 $x [$side $name] $::track($net)
-    tap $net via2 $x
-}
-
-# Stripe k to a track on Metal4
-proc stripeto {name k net} {
-    stack $name $k
-    riser [sd $name $k] [middle $name] $::track($net)
-    tap $net via3 [sd $name $k]
-}
-
 load pdctl_parts
 
 # Floorplan
 # The small devices stand in columns, NMOS below the channel and PMOS above it. Neighbouring
-# rings overlap exactly, so the pitch is the boundary of a 0.13 um finger.
+# rings overlap exactly, so the pitch is the boundary of a 0.13 um finger. The poly contacts
+# of the short devices are moved off the gate, as in startup and casgen.
 set pitch 1.53
+set nudge {gate_to_polycont 0.42}
 set yp 5.6
 proc column {index} {
     expr {$index * $::pitch}
 }
 
 # Enable buffer
-place M2 sg13_lv_nmos [column 0] 0 0.13 1 1
-place M4 sg13_lv_nmos [column 1] 0 0.13 1 1
-place M1 sg13_lv_pmos [column 0] $yp 0.13 2 1
-place M3 sg13_lv_pmos [column 1] $yp 0.13 2 1
-place M13 sg13_lv_pmos [column 2] $yp 0.13 2 1
+place M2 sg13_lv_nmos [column 0] 0 0.13 1 1 {*}$nudge
+place M4 sg13_lv_nmos [column 1] 0 0.13 1 1 {*}$nudge
+place M1 sg13_lv_pmos [column 0] $yp 0.13 2 1 {*}$nudge
+place M3 sg13_lv_pmos [column 1] $yp 0.13 2 1 {*}$nudge
+place M13 sg13_lv_pmos [column 2] $yp 0.13 2 1 {*}$nudge
 
 # Clamps, NMOS to vss from column 2 and PMOS to vdd from column 3, each over its line's port
 set nclamps {M5 vng M6 vbn M8 vabn M20 ntop M7 vcn}
 set pclamps {M10 vbp M11 vcp M12 vabp M9 vpg}
 set index 2
 foreach {name line} $nclamps {
-    place $name sg13_lv_nmos [column $index] 0 0.13 1 1
+    place $name sg13_lv_nmos [column $index] 0 0.13 1 1 {*}$nudge
     set clamp($line) $name
     incr index
 }
 set index 3
 foreach {name line} $pclamps {
-    place $name sg13_lv_pmos [column $index] $yp 0.13 1 1
+    place $name sg13_lv_pmos [column $index] $yp 0.13 1 1 {*}$nudge
     set clamp($line) $name
     incr index
 }
@@ -163,10 +70,10 @@ foreach {name line} $pclamps {
 # vcn slew assist, the long sense and threshold devices beside the rows
 # They keep 1 um from the other rows' wells, and the threshold device's top meets the PMOS row's.
 set assist [expr {max(2 + [llength $nclamps] / 2, 3 + [llength $pclamps] / 2)}]
-place M16 sg13_lv_nmos [column $assist] 0 0.13 1 1
-place M19 sg13_lv_nmos [column [expr {$assist + 1}]] 0 0.13 1 1
-place M14 sg13_lv_pmos [column $assist] $yp 0.13 1 1
-place M18 sg13_lv_pmos [column [expr {$assist + 1}]] $yp 0.13 2 1
+place M16 sg13_lv_nmos [column $assist] 0 0.13 1 1 {*}$nudge
+place M19 sg13_lv_nmos [column [expr {$assist + 1}]] 0 0.13 1 1 {*}$nudge
+place M14 sg13_lv_pmos [column $assist] $yp 0.13 1 1 {*}$nudge
+place M18 sg13_lv_pmos [column [expr {$assist + 1}]] $yp 0.13 2 1 {*}$nudge
 place M17 sg13_lv_nmos [expr {[right M19] + 1.0}] 0 4 6 1
 place M15 sg13_lv_pmos [expr {[right M17] + 1.0}] [expr {$yp + 3.58 - 8.18}] 1 14 2
 
@@ -177,8 +84,8 @@ load pdctl
 # Channel tracks, bottom up
 set y 2.9
 foreach net {boost vcn off boost_source on vpg} {
-    set track($net) $y
-    set taps($net) {}
+    set channel($net) $y
+    set reach($net) {}
     set y [expr {$y + 0.52}]
 }
 
@@ -207,7 +114,7 @@ foreach name {M1 M3 M13 M14 M18} {
 
 # en
 set x [gate M2 0]
-set y $track(vcn)
+set y $channel(vcn)
 vwire metal2 $x [top M2] [bottom M1]
 rect metal2 $xleft [expr {$y - 0.1}] $x [expr {$y + 0.1}]
 set en [list $xleft $y]
@@ -250,7 +157,7 @@ foreach {name line} $pclamps {
 # vcn and vpg into the channel
 foreach line {vcn vpg} {
     set name $clamp($line)
-    riser [sd $name 1] [middle $name] $track($line)
+    riser [sd $name 1] [middle $name] $channel($line)
     tap $line via3 [sd $name 1]
 }
 
@@ -275,7 +182,7 @@ set x [gate M17 0]
 set y [top M17]
 cut via2 $x $y
 rect metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]
-riser $x $y $track(vcn)
+riser $x $y $channel(vcn)
 tap vcn via3 $x
 
 # Threshold gates on vpg, from the bottom pads
@@ -283,17 +190,17 @@ set y [bottom M15]
 hwire metal3 $y [gate M15 0] [gate M15 1]
 cut via2 [gate M15 0] $y
 cut via2 [gate M15 1] $y
-riser [gate M15 0] $y $track(vpg)
+riser [gate M15 0] $y $channel(vpg)
 tap vpg via3 [gate M15 0]
 
 # Tracks, with on and off carried to the left edge
-foreach net [array names track] {
-    set xs $taps($net)
-    hwire metal3 $track($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+foreach net [array names channel] {
+    set xs $reach($net)
+    hwire metal3 $channel($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 foreach net {on off} {
-    set y $track($net)
-    rect metal3 $xleft [expr {$y - 0.1}] [tcl::mathfunc::min {*}$taps($net)] [expr {$y + 0.1}]
+    set y $channel($net)
+    rect metal3 $xleft [expr {$y - 0.1}] [tcl::mathfunc::min {*}$reach($net)] [expr {$y + 0.1}]
     set $net [list $xleft $y]
 }
 

@@ -1,15 +1,14 @@
 # startup cell: kit devices from magic::gencell, wired by hand on Metal1 and Metal2
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set width 0.2
 set gap 0.6
 # guard ring contact centre to the device's outer edge
 set ring 0.46
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# This cell rotates its devices and finds their terminals by label, so it redefines
+# place and stub and takes only rect from the shared procedures.
 
 # Manhattan wire through a list of points
 proc wire {layer points} {

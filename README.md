@@ -138,7 +138,7 @@ run`, with every cell extracted and its five planted faults, took about 40 minut
 | `xschem/` | leaf cells (bmr, startup, casgen, abgen, pdctl), each with the script that types it out |
 | `spice/biasgen.sp` | top level, with estimated wire loads on the nets between cells |
 | `benches/` | ngspice decks, one for each figure group, and the bench loads in `benches/loads/` |
-| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen, abgen, pdctl) |
+| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen, abgen, pdctl) and the drawing procedures they share (`draw.tcl`) |
 | `scripts/measure.py` | the measurements that a `.meas` cannot make, run after each deck |
 | `scripts/layout_rules.py` | LU.b and the spacing beside wide metal, measured on a drawn cell's GDS |
 | `scripts/layout_png.py` | the layout plots in `doc/` |
