@@ -195,7 +195,7 @@ C {lab_pin.sym} 3220 110 0 1 {name=l103 lab=assist_drain}
 C {lab_pin.sym} 3220 80 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cut of the pull-down, minimum width for low leakage} 3340 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 170 0 1 {name=l105 lab=assist_drain}
+C {lab_pin.sym} 3220 170 0 1 {name=l105 lab=assist_limit}
 C {lab_pin.sym} 3180 200 0 0 {name=l106 lab=on}
 C {lab_pin.sym} 3220 230 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 3220 200 0 1 {name=l108 lab=vss}
@@ -211,3 +211,9 @@ C {lab_pin.sym} 2420 -790 0 1 {name=l113 lab=pfeedmid}
 C {lab_pin.sym} 2380 -760 0 0 {name=l114 lab=off}
 C {lab_pin.sym} 2420 -730 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2420 -760 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 320 0 0 {name=M30 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limit of the pull-down, three times the vabn leg's output-side diode} 3340 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 290 0 1 {name=l117 lab=assist_drain}
+C {lab_pin.sym} 3180 320 0 0 {name=l118 lab=nmid}
+C {lab_pin.sym} 3220 350 0 1 {name=l119 lab=assist_limit}
+C {lab_pin.sym} 3220 320 0 1 {name=l120 lab=vss}

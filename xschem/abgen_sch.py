@@ -100,7 +100,7 @@ mos("nmos", f"M{index + 7}", 3200, -40, dict(w="1u", l="0.5u", ng=1), dict(d="as
     "turns the assist off once sense rises")
 mos("nmos", f"M{index + 8}", 3200, 80, dict(w="1u", l="2u", ng=1), dict(d="vabp", g="assist", s="assist_drain", b="vss"),
     "pull-down, 2 um long to limit its current, so that vabp\ndoes not run ahead of the feeds of a class-AB stage")
-mos("nmos", f"M{index + 9}", 3200, 200, switch("1u"), dict(d="assist_drain", g="on", s="vss", b="vss"),
+mos("nmos", f"M{index + 9}", 3200, 200, switch("1u"), dict(d="assist_limit", g="on", s="vss", b="vss"),
     "cut of the pull-down, minimum width for low leakage")
 
 # clamps of the inner nodes
@@ -111,5 +111,12 @@ mos("pmos", f"M{index}", 2000, -760, switch("1u"), dict(s="vdd", g="on", d="pmid
     "holds pmid at vdd in power-down")
 mos("nmos", f"M{index + 1}", 2400, -760, switch("1u"), dict(d="pfeedmid", g="off", s="vss", b="vss"),
     "holds pfeedmid at vss in power-down")
+
+# The pull-down fired at once at enable and took vabp to its first leg current within 20 ns, while vabn
+# was still low. At ss, -40 C and 1.32 V the stage's floating PMOS then opened ahead of its NMOS and the
+# stage peaked at 1.27 times its quiescent current. A mirror of the vabn leg's output-side diode now
+# limits the pull-down, so vabp can only fall as fast as the vabn leg comes up.
+mos("nmos", f"M{index + 2}", 3200, 320, dict(w="3u", l="1u", ng=1), dict(d="assist_drain", g="nmid", s="assist_limit", b="vss"),
+    "limit of the pull-down, three times the vabn leg's output-side diode")
 
 sheet.write(out)
