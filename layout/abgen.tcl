@@ -97,6 +97,7 @@ array set parts {
     M27 {sg13_lv_nmos 1 0.13 1}
     M28 {sg13_lv_pmos 1 0.13 1}
     M29 {sg13_lv_nmos 1 0.13 1}
+    M30 {sg13_lv_nmos 3 1 1}
     DN0 {sg13_lv_nmos 4 1 1}
     DN1 {sg13_lv_nmos 4 1 1}
     DP0 {sg13_lv_pmos 10 1 1}
@@ -107,14 +108,15 @@ array set parts {
 
 # Floorplan
 # Bottom row: the PMOS heads of both legs and the assist in one vdd well, the feed
-# units, then the N diode stack with the small NMOS on top of it. Top row: the
+# units, then the N diode stack with the small NMOS on top of it, the pull-down's
+# limit M30 last, over the stack's end dummy and close to nmid. Top row: the
 # vabp diodes, the output-side one in a vdd well and the five floating-side ones
 # in a well of their own on pmid, 3 um of ring pitch apart so that the wells keep
 # NW.b1 (1.8 um between wells on different nets).
 set heads {M2 M1 M19 M18 M22 M23 M24 M28}
 set units {M17 M16}
 set diodes {DN0 M8 M3 M4 M5 M6 M7 DN1}
-set small {M29 M15 M20 M21 M25 M26 M27}
+set small {M29 M15 M20 M21 M25 M26 M27 M30}
 set vddwell {DP0 M9 DP1}
 set pmidwell {DQ0 M10 M11 M12 M13 M14 DQ1}
 set rowp 14.0
@@ -179,12 +181,14 @@ track $gy [gate M3 0] [gate M7 0] {*}[lmap name {M3 M4 M5 M6 M7} {gate $name 0}]
 vwire metal3 [gate M3 0] $gy $y
 set vabn [list [expr {[right M17] + 1.0}] $y]
 
-# nmid
+# nmid, on to the limit's lower gate pad
 set y 3.6
 set xs [concat [sd M8 0] [lmap name {M3 M4 M5 M6 M7} {sd $name 1}]]
-track $y [sd M8 0] [sd M7 1] {*}$xs
+track $y [sd M8 0] [gate M30 0] {*}$xs
 track [top M8] [gate M8 0] [gate M8 0] [gate M8 0]
 vwire metal3 [gate M8 0] $y [top M8]
+vwire metal3 [gate M30 0] $y [bottom M30]
+cut via2 [gate M30 0] [bottom M30]
 
 # nsource
 track 4.0 [sd M2 0] [sd M1 0] {*}[stripes M2 {0 2}] [sd M1 0]
@@ -212,13 +216,11 @@ track $yassist $x [gate M26 0]
 lift [sd M25 0] 6.35 $yassist
 hop [gate M26 0] [top M26] -0.42 $yassist
 
-# assist_drain
-# The stripe of the short M27 starts higher than those of M25 and M26, so the track
-# steps up to it
-set y 6.0
-track $y [sd M25 1] [sd M27 0] [sd M25 1] [sd M26 0]
-rect metal3 [expr {[sd M27 0] - 0.48}] [expr {$y - 0.1}] [expr {[sd M27 0] + 0.15}] 6.5
-cut via2 [sd M27 0] 6.35
+# assist_drain and assist_limit
+# The stripe of the short M27 starts higher than those of its neighbours, so
+# assist_limit runs 0.5 um above assist_drain and crosses the limit's drain stripe.
+track 6.0 [sd M25 1] [sd M30 0] [sd M25 1] [sd M26 0] [sd M30 0]
+track 6.5 [sd M27 0] [sd M30 1] [sd M27 0] [sd M30 1]
 
 # off
 set gy [bottom M1]
