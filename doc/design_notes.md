@@ -364,8 +364,47 @@ mV past its final value. Each attempt is a wake at slow_cold with the supply at 
 | vbp threshold 0.3 of a quarter unit | 1.02, stage 1.11 | 268 |
 
 A weaker kick costs the stretch row at slow_cold and tt, because the reference then starts later.
-The kick itself stays as it was, and the vbp assist lets go at 0.4 of the line's share instead of
-0.7, which also leaves it further from the settled point under mismatch.
+The vbp assist now lets go at 0.4 of the line's share instead of 0.7, which also leaves it further
+from the settled point under mismatch.
+
+With casgen drawn and extracted, two more cases showed up that the schematic had hidden. The wake
+at tt was 300.6 ns, with every delivered current trailing the monitor's own slow tail (the monitor
+settles at 275 ns at tt), and the class-AB stage peaked at 1.27 times its quiescent current on the
+second wake at ss, -40 C and 1.32 V (1.11 at slow_cold). The stage's peak comes from the vabp
+assist. Its gate is held high in power-down so that the pull-down starts at once, and within 20 ns
+of enable it takes vabp down to the point where the leg first conducts (0.65 V), while vabn, a plain
+vpg copy, is still low. In the bench's test stage the floating PMOS then opens ahead of the floating
+NMOS, the stage sits at about half its current for 60 ns, and it overshoots as vabn and the feeds
+arrive. Each attempt below is a copy of the extracted wake deck with the netlist edited, at tt,
+slow_cold and slow_cold with the supply at 1.32 V (wake in ns, then the stage peak at slow_cold and
+at 1.32 V):
+
+| Attempt | Wake at tt, slow_cold (ns) | Stage peak at slow_cold, at 1.32 V |
+|---|---|---|
+| as drawn | 300.6, 296.7 | 1.11, 1.27 |
+| vcn assist off | 318, 287 | 1.04, 1.22 |
+| pull-down limited by an NMOS on vbnl, 10u/1u | 290, 354 | 1.00, 1.01 |
+| the same, 20u/1u | 297, 318 | 1.09, 1.11 |
+| the same, 40u/1u | 303, 304 | 1.25, 1.31 |
+| start-up pull-up 10 um long instead of 20 um | 200, 215 | 1.30, 1.56 |
+| pull-up 5 um long | 146, 199 (sink 1.18 at tt) | 1.44, 1.89 |
+| pull-up 10 um and injector 3 um | 232, 252 | 1.21, 1.33 |
+| pull-up 10 um and the vbnl limit 10u/1u | 201, 288 | 1.07, 1.21 |
+| pull-up 14 um and the vbnl limit 10u/1u | 240, 315 | 1.04, 1.08 |
+| pull-down limited by a mirror of the vabn leg's output-side diode, 4u/1u | 296, 319 | 1.09, 1.08 |
+| the mirror 8u/1u | 300, 310 | 1.22, 1.22 |
+| pull-up 10 um and the mirror 4u/1u | 177, 251 | 1.15, 1.22 |
+| pull-up 10 um and the mirror 3u/1u | 185, 256 | 1.12, 1.21 |
+| pull-up 10 um and the mirror 2u/1u | 194, 279 | 1.08, 1.20 |
+| pull-up 12 um and the mirror 4u/1u | 213, 265 | 1.14, 1.15 |
+| pull-up 12 um and the mirror 3u/1u | 211, 270 | 1.10, 1.14, kept |
+
+A limit on vbnl ties vabp to the N side in general, a mirror of the vabn leg ties it to the very
+line it must not run ahead of, and that needs the smaller device. The mirror alone slows vabp at
+slow_cold, and a pull-up that starts the kick sooner wins the time back at every corner. The
+pull-up now carries about twice its old current once the reference runs, still well under 1 uA.
+The sink and source peaks stay at most 1.03 at every corner and at 1.32 V, and the monitor, which
+copies vpg directly, peaks at 1.65, 2.8 and 3.7 times its final current at tt, slow_cold and 1.32 V.
 
 ## P-side assists at the enable edge
 
