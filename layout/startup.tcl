@@ -99,12 +99,12 @@ set nrow 1.0
 place M5 sg13_lv_nmos 0 $nrow 0 w 0.5 l 2 nf 1 guard 1 {*}$nudge
 place M6 sg13_lv_nmos [expr {[side M5 right] + $gap}] $nrow 0 w 0.5 l 0.13 nf 1 guard 1 {*}$nudge
 place M3 sg13_lv_nmos [expr {[side M6 right] + $gap}] $nrow 270 w 10 l 4 nf 1 guard 1
-place M4 sg13_lv_nmos [expr {[side M3 right] + $gap}] $nrow 0 w 0.15 l 0.13 nf 1 guard 1 {*}$nudge
 
-# PMOS row
+# PMOS row, with the hold device M4 at its end above M3
 set prow [expr {[side M3 top] + 1.0}]
 place M1 sg13_lv_pmos 0 $prow 0 w 0.15 l 0.13 nf 1 guard 1 {*}$nudge
-place M2 sg13_lv_pmos [expr {[side M1 right] + $gap}] $prow 0 w 0.15 l 20 nf 1 guard 1 {*}$nudge
+place M2 sg13_lv_pmos [expr {[side M1 right] + $gap}] $prow 0 w 0.15 l 12 nf 1 guard 1 {*}$nudge
+place M4 sg13_lv_nmos [expr {[side M2 right] + $gap}] $prow 0 w 0.15 l 0.13 nf 1 guard 1 {*}$nudge
 
 select top cell
 flatten startup
@@ -113,9 +113,13 @@ load startup
 # Wells and rings
 rect nwell [side M1 right] $prow [side M2 left] [expr {min([side M1 top], [side M2 top])}]
 bridge M1 M2 [expr {$prow + $ring}]
-foreach {a b} {M5 M6 M6 M3 M3 M4} {
+foreach {a b} {M5 M6 M6 M3} {
     bridge $a $b [expr {$nrow + $ring}]
 }
+
+# M4 stands beside the vdd ring of M2, and its own ring reaches vss through the M3 ring below
+set x [expr {([side M4 left] + [side M4 right]) / 2}]
+rect metal1 [expr {$x - 0.1}] [expr {[side M3 top] - 0.5}] [expr {$x + 0.1}] [expr {[side M4 bottom] + 0.5}]
 
 # vdd and vss ties
 tie M1.D left
@@ -136,18 +140,23 @@ lassign [at M1.G] x1 y1
 lassign [at M2.G] x2 y2
 wire metal2 [list $x1 $y1 $middle $y1 $middle $y2 $x2 $y2]
 set off [list $middle $y2]
+# The wire to M4 rises to its gate height over the gate contacts of M2. At the gate height
+# of M2 it would pass 0.175 um from the source and drain pads of M4 (M2.b).
 lassign [at M4.G] x y
-wire metal2 [list $x $y2 $x $y]
+wire metal2 [list $x2 $y2 $x2 $y $x $y]
 
 # kick
-set spine [expr {max([side M2 right], [side M4 right]) + 0.3}]
+# M2 reaches the spine below M4, clear of the drain tie of M4
+set spine [expr {[side M4 right] + 0.3}]
 set track [expr {$nrow - 0.35}]
+set below [expr {$prow - 0.5}]
 pad M2.S
 pad M4.S
 lassign [at M2.S] x y
-wire metal2 [list $x $y $spine $y $spine $track]
+set middle [expr {[side M2 right] + $gap / 2}]
+wire metal2 [list $x $y $middle $y $middle $below $spine $below]
 lassign [at M4.S] x y
-wire metal2 [list $x $y $spine $y]
+wire metal2 [list $x $y $spine $y $spine $track]
 lassign [lower M5] x y
 wire metal2 [list $x $y $x $track $spine $track]
 lassign [at M3.D] x y

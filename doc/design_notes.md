@@ -662,6 +662,8 @@ The drawn cells met these failures on the way to a clean DRC, LVS and extraction
 | casgen | M4.b, 0.08 um | the assist NMOS row started 1.53 um left of its column, so two Metal4 risers landed side by side | the row moved to its column |
 | casgen | M3.b, 0.15 um, beside the vcp assist's threshold device | with the cut moved to the threshold source, M27 took the place of M26, and its assist stripe, lifted on Metal3 from 0.62 um above the ring, came within 0.15 um of the vbnl track on the threshold gate pads | the track steps down 0.31 um at M27's gate and runs on to its riser below the stripe |
 | casgen | M3.b notches at that step | the step was first a 0.2 um wire whose ends passed the track ends by 0.15 um | one 0.3 um piece that lines up with the ends of both tracks |
+| startup | LVS put the gate of M4 on kick and left it off the off port, once M2 was 12 um long | the riser to the gate of M4 started on the gate contacts of M2, which no longer reached over M4, and crossed the kick wire from the source of M2 | M4 moved to the end of the PMOS row above M3, with its ring tied to vss through the M3 ring below and the kick from M2 run under M4 to the spine. The cell went from 277.9 um2 at L = 20 um to 226.2 um2 |
+| startup | M2.b, 0.175 um, at M4 | the off wire ran at the gate height of M2 past the source and drain pads of M4 | the wire rises to the gate height of M4 over the gate contacts of M2 |
 | all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
 
 A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
