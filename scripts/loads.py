@@ -21,6 +21,7 @@ CLINES_PF = (1, 2, 4, 8)
 FIGURES = ("t_wake_ns", "sink_peak", "source_peak", "stage_peak")
 WAKE_LIMIT_NS = 1000.0
 PEAK_LIMIT = 1.10
+STAGE_PEAK_LIMIT = 1.20
 MAX_WORKERS = 6
 
 CSV_COLUMNS = ("corner", "receivers", "cline_pf", "result") + FIGURES
@@ -166,6 +167,8 @@ def judge(figures):
         reasons.append("wake")
     if max(figures["sink_peak"], figures["source_peak"]) >= PEAK_LIMIT:
         reasons.append("overshoot")
+    if figures["stage_peak"] >= STAGE_PEAK_LIMIT:
+        reasons.append("stage overshoot")
     return "met" if not reasons else "missed: " + ", ".join(reasons)
 
 
@@ -218,9 +221,9 @@ def describe_views(views):
 def closing_line(rows):
     loads = largest_loads(rows)
     if not loads:
-        return "No load of the sweep wakes within 1 us with under 10 % overshoot at every corner."
+        return "No load of the sweep wakes within 1 us with its peaks within their limits at every corner."
     named = [f"{receivers} receiver{'s' if receivers > 1 else ''} with {cline} pF" for receivers, cline in loads]
-    return (f"Largest load that wakes within 1 us with under 10 % overshoot at every corner, lighter loads "
+    return (f"Largest load that wakes within 1 us with its peaks within their limits at every corner, lighter loads "
             f"included: {plots.join_names(named)} on every line.")
 
 
@@ -236,7 +239,7 @@ def write_record(rows, run, path):
         "cascode source and a class-AB test stage) and `cline` pF of wiring on every bias line. The wake is "
         "the slower of a wake from the operating point and one after 2.5 us of power-down, and each peak is "
         "the larger peak over final of the two. A point meets when it wakes within 1000 ns and the sink and "
-        "source peak below 1.10 times their final values. The stage's peak is listed and not judged.",
+        "source peak below 1.10 times their final values, and the stage's below 1.20 times its quiescent current.",
         "",
         f"Run: {run}.",
     ]

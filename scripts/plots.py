@@ -33,7 +33,7 @@ POWERDOWN_SKIP_S = 100e-9
 
 LOAD_COLUMNS = ("corner", "receivers", "cline_pf", "result", "t_wake_ns", "sink_peak", "source_peak", "stage_peak")
 LOAD_PANELS = (("t_wake_ns", "wake (ns)", 1000.0), ("sink_peak", "sink peak / final", 1.10),
-               ("source_peak", "source peak / final", 1.10))
+               ("source_peak", "source peak / final", 1.10), ("stage_peak", "stage peak / quiescent", 1.20))
 LOAD_STYLES = {1: ":", 2: "-.", 4: "--", 8: "-"}
 
 SIZE_INCHES = (6.4, 4.2)
@@ -384,7 +384,7 @@ def plot_load(records, path):
     axes[-1].legend(handles=styles, fontsize=7, loc="upper right")
     failed = sum(point["result"].startswith("failed") for point in points)
     figure.suptitle(f"Wake against load, run {run.split(' ')[0]}", fontsize=10)
-    note = f"{run}. Dashed lines: 1 us and 10 % overshoot."
+    note = f"{run}. Dashed lines: 1 us, and 10 % and 20 % overshoot."
     if failed:
         note += f" {failed} of {len(points)} points failed and are not drawn."
     finish(figure, note, path)

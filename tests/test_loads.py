@@ -18,7 +18,7 @@ def meets_up_to(largest):
     def figures(corner, receivers, cline):
         heavy = receivers > largest or cline > largest
         return {"t_wake_ns": 1200.0 if heavy else 300.0 + 50 * receivers + 20 * cline,
-                "sink_peak": 1.03, "source_peak": 1.05, "stage_peak": 1.4}
+                "sink_peak": 1.03, "source_peak": 1.05, "stage_peak": 1.15}
     return figures
 
 
@@ -65,7 +65,7 @@ def test_a_real_point_is_read():
     assert figures["sink_peak"] == 1.63942
     assert figures["source_peak"] == 1.04794
     assert header["exit"] == ["0"]
-    assert loads.judge(figures) == "missed: overshoot"
+    assert loads.judge(figures) == "missed: overshoot, stage overshoot"
 
 
 @pytest.mark.parametrize("change, reason", [
@@ -98,8 +98,9 @@ def test_a_missed_row_still_gives_its_figures(tmp_path):
 
 
 def test_limits_are_judged_on_both_sides():
-    base = {"t_wake_ns": 1000.0, "sink_peak": 1.0999, "source_peak": 1.02, "stage_peak": 3.0}
+    base = {"t_wake_ns": 1000.0, "sink_peak": 1.0999, "source_peak": 1.02, "stage_peak": 1.1999}
     assert loads.judge(base) == "met"
+    assert loads.judge({**base, "stage_peak": 1.20}) == "missed: stage overshoot"
     assert loads.judge({**base, "t_wake_ns": 1000.5}) == "missed: wake"
     assert loads.judge({**base, "source_peak": 1.10}) == "missed: overshoot"
     assert loads.judge({**base, "t_wake_ns": 1500.0, "sink_peak": 1.5}) == "missed: wake, overshoot"
@@ -140,7 +141,7 @@ def test_garbled_run_is_recorded_as_failed(tmp_path):
     failed, text, _, rows = record_of(tmp_path, change=garble)
     assert failed == 1
     assert result(rows, "tt", 1, 1).startswith("failed: garbled line")
-    assert text.rstrip().endswith("No load of the sweep wakes within 1 us with under 10 % overshoot at every corner.")
+    assert text.rstrip().endswith("No load of the sweep wakes within 1 us with its peaks within their limits at every corner.")
 
 
 @pytest.mark.parametrize("weak", ["tt", "fast_hot"])
