@@ -10,12 +10,12 @@ cells extracted, see the results below).
 ```
             en ──► pdctl ──► clamps on every line, cuts in every branch
                                         │
-  ┌──────────┐ vpg ┌─────────── PMOS copies of vpg ────────────┐
-  │ bmr      ├────►│ casgen: N leg ──► vcn, vbn                │
-  │ +startup │ vng │         P leg ◄── sinks on vbn, vcn ──► vcp, vbp
-  └──────────┘     │ abgen:  N leg ──► vabn                    │──► outputs
-                   │         P leg ◄── sink on vbn, vcn ──► vabp
-                   └── monitor copy ──► iref ──────────────────┘
+  ┌──────────┐ vpg ┌─────────── PMOS copies of vpg ────────────────┐
+  │ bmr      ├────►│ casgen: N leg ──► vcn, vbnl ──► buffer ──► vbn│
+  │ +startup │ vng │         P leg ◄── sinks on vbnl, vcn ──► vcp, vbp
+  └──────────┘     │ abgen:  N leg ──► vabn                        │──► outputs
+                   │         P leg ◄── sink on vbnl, vcn ──► vabp  │
+                   └── monitor copy ──► iref ──────────────────────┘
 ```
 
 ## Ports

@@ -12,18 +12,20 @@ of the macro, and wakes it again in well under 1 us.
 ```
             en ──► pdctl ──► clamps on every line, cuts in every branch
                                         │
-  ┌──────────┐ vpg ┌─────────── PMOS copies of vpg ────────────┐
-  │ bmr      ├────►│ casgen: N leg ──► vcn, vbn                │
-  │ +startup │ vng │         P leg ◄── sinks on vbn, vcn ──► vcp, vbp
-  └──────────┘     │ abgen:  N leg ──► vabn                    │──► outputs
-                   │         P leg ◄── sink on vbn, vcn ──► vabp
-                   └── monitor copy ──► iref ──────────────────┘
+  ┌──────────┐ vpg ┌─────────── PMOS copies of vpg ────────────────┐
+  │ bmr      ├────►│ casgen: N leg ──► vcn, vbnl ──► buffer ──► vbn│
+  │ +startup │ vng │         P leg ◄── sinks on vbnl, vcn ──► vcp, vbp
+  └──────────┘     │ abgen:  N leg ──► vabn                        │──► outputs
+                   │         P leg ◄── sink on vbnl, vcn ──► vabp  │
+                   └── monitor copy ──► iref ──────────────────────┘
 ```
 
 The reference pair runs with K = 10 and R = 680 um of rsil (ten 68 um segments). The wide-swing
 generator sets vcn and vcp with one undersized diode each, which sets the drain-source margin of
 the bottom device of a unit sink or source. A level-shift follower keeps the cascode
-of the regenerating stack saturated at the fast corner, where vbn sits below 0.2 V. The class-AB leg
+of the regenerating stack saturated at the fast corner, where vbn sits below 0.2 V. That loop closes
+on an inner node (vbnl), and a second follower, matched to the first, copies vbnl onto the
+distributed vbn, so the amplifiers' load on vbn never sits inside a loop. The class-AB leg
 is a translinear loop of two stacked gate-source voltages on each side, with its devices in moderate
 inversion so that the stage's feeds stay saturated at the fast corner. Four slew assists speed up the wake. One
 in pdctl pulls vcn up, one in abgen pulls vabp down, and two in casgen pull vcp and vbp down, and each
