@@ -90,9 +90,9 @@ foreach name $srow {
     place $name sg13_lv_pmos $sx($name) $ytop w 4 l 0.13 nf 1 guard 1
 }
 
-# Resistor, ten 68 um segments in series
+# Resistor, ten 68.6 um segments in series
 set segments 10
-set seglength 68
+set seglength 68.6
 # The guard ring is moved out by 0.12 um, because the generator's default leaves EXTBlock
 # 0.23 um from pSD where EXTB.c asks for 0.31 um.
 place R1 rsil $xres 0 w 0.5 l $seglength nx $segments bar 0 vias 0 res_diff_spacing 0.6 end_spacing 0.6

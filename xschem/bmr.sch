@@ -129,34 +129,34 @@ C {lab_pin.sym} 20 1050 0 1 {name=l69 lab=d2}
 C {lab_pin.sym} -20 1080 0 0 {name=l70 lab=vng}
 C {lab_pin.sym} 20 1110 0 1 {name=l71 lab=sr}
 C {lab_pin.sym} 20 1080 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R1A w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R1A w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l73 lab=sr}
 C {lab_pin.sym} 1600 30 0 0 {name=l74 lab=r1}
-C {sg13g2_pr/rsil.sym} 1600 120 0 0 {name=R1B w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 120 0 0 {name=R1B w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 90 0 0 {name=l75 lab=r1}
 C {lab_pin.sym} 1600 150 0 0 {name=l76 lab=r2}
-C {sg13g2_pr/rsil.sym} 1600 240 0 0 {name=R1C w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 240 0 0 {name=R1C w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 210 0 0 {name=l77 lab=r2}
 C {lab_pin.sym} 1600 270 0 0 {name=l78 lab=r3}
-C {sg13g2_pr/rsil.sym} 1600 360 0 0 {name=R1D w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 360 0 0 {name=R1D w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 330 0 0 {name=l79 lab=r3}
 C {lab_pin.sym} 1600 390 0 0 {name=l80 lab=r4}
-C {sg13g2_pr/rsil.sym} 1600 480 0 0 {name=R1E w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 480 0 0 {name=R1E w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 450 0 0 {name=l81 lab=r4}
 C {lab_pin.sym} 1600 510 0 0 {name=l82 lab=r5}
-C {sg13g2_pr/rsil.sym} 1600 600 0 0 {name=R1F w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 600 0 0 {name=R1F w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l83 lab=r5}
 C {lab_pin.sym} 1600 630 0 0 {name=l84 lab=r6}
-C {sg13g2_pr/rsil.sym} 1600 720 0 0 {name=R1G w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 720 0 0 {name=R1G w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 690 0 0 {name=l85 lab=r6}
 C {lab_pin.sym} 1600 750 0 0 {name=l86 lab=r7}
-C {sg13g2_pr/rsil.sym} 1600 840 0 0 {name=R1H w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 840 0 0 {name=R1H w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 810 0 0 {name=l87 lab=r7}
 C {lab_pin.sym} 1600 870 0 0 {name=l88 lab=r8}
-C {sg13g2_pr/rsil.sym} 1600 960 0 0 {name=R1I w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 960 0 0 {name=R1I w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 930 0 0 {name=l89 lab=r8}
 C {lab_pin.sym} 1600 990 0 0 {name=l90 lab=r9}
-C {sg13g2_pr/rsil.sym} 1600 1080 0 0 {name=R1J w=0.5u l=68u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 1080 0 0 {name=R1J w=0.5u l=68.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1050 0 0 {name=l91 lab=r9}
 C {lab_pin.sym} 1600 1110 0 0 {name=l92 lab=vss}
 T {rsil, 0.5 um wide, in ten segments as drawn, so the schematic carries the

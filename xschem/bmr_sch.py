@@ -8,7 +8,7 @@ from schematic import Schematic  # noqa: E402
 
 UNITS = 10
 SEGMENTS = 10
-SEGMENT_LENGTH = "68u"
+SEGMENT_LENGTH = "68.6u"
 PSWITCH_W = "4u"
 NSWITCH_W = "2u"
 
