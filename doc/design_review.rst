@@ -323,10 +323,90 @@ with the supply at 1.32 V.
        line the wake stayed within 1 us, but the sink overshot by 36 to 69 % and the source by 5
        to 7 %.
      - hurts a user
-     - Not fixed. With the G1 and G2 repairs and the P-side assists the sink still peaks at 1.33 to
-       2.00 and the source at 1.26 to 1.50 at that load. Three recorded attempts on the vbn
-       follower and the vcn assist are in the design notes, and the datasheet rates the load that
-       every corner meets.
+     - Not fixed by the G1 and G2 repairs and the P-side assists, after which the sink still peaked
+       at 1.33 to 2.00 and the source at 1.26 to 1.50 at that load. Four recorded attempts on the
+       vbn follower and the vcn assist are in the design notes. The cause was found in the next
+       review (H1), and its fix meets the rated load.
      - the load bench with its rows rated_load_wake_time, rated_load_sink_peak and
-       rated_load_source_peak at four receivers and 4 pF, listed in the pending list; ``make loads``
-       sweeps 1 to 8 receivers and 1 to 8 pF into the datasheet's load curve
+       rated_load_source_peak at four receivers and 4 pF; ``make loads`` sweeps 1 to 8 receivers
+       and 1 to 8 pF into the datasheet's load curve
+
+Review of the clean wake
+------------------------
+
+With every cell drawn and extracted and the rated-load rows still missed, a reviewer who had no part
+in the design read the netlists, benches and design notes, and ran the wake and load benches with
+probes on inner nodes. The rated load is four unit receivers and 4 pF on every line. The figures in
+the fix column come from ``signoff run signoff/biasgen.toml`` with every cell extracted unless they
+say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The vbn loop carried the user's load. At slow_cold and the rated load vbn rose slowly, the
+       regenerating stack carried far less than its PMOS copy, ntop wound up to 0.83 V against
+       0.70 V, and the follower then drove vbn 31 mV past its final value. The sink peaked at
+       1.86 times its final value and the source, fed from vbn, at 1.53. The loop's phase margin
+       fell from 59 to 47 degrees with the rated load on the lines.
+     - hurts a user
+     - The loop closes on an inner node, vbnl, that carries only the macro's own gates, and a
+       second follower matched to the loop's copies it onto the distributed vbn. Both followers are
+       32u/2u in four fingers, drawn common-centroid, so that their offset costs little of the
+       function rows' margin and the wider pair ends the slow tail that 8u/2u followers left.
+       At the rated load the sink peaks at 1.034, 1.042 and 1.000 times its final value
+       at tt, slow_cold and fast_hot, the source at 1.006, 1.011 and 1.000, and the wake is 482,
+       706 and 376 ns. The loop's phase margin is 52.5, 54.5 and 49.7 degrees at the rated load
+       and 52.8, 54.8 and 49.9 degrees on the benches' own load. The supply current at tt rose from
+       104.8 to 114.2 uA, nearly all of it the second follower and its one-unit load. Over 20 samples the function rows keep at least 0.51 uA
+       at both extreme corners, after R1 was lengthened by 0.9 % to recentre them.
+     - rated_load_sink_peak, rated_load_source_peak and rated_load_wake_time at the three corners;
+       rated_load_phase_margin; function_sink_mismatch_extremes and
+       function_source_mismatch_extremes; ``make loads``
+   * - H2
+     - At the rated load the class-AB test stage peaked at 2.51 times its quiescent current at
+       slow_cold, and no row judged it. abgen's assist threshold sat on vbn, so vbn's overshoot
+       fired the vabp assist a second time.
+     - hurts a user
+     - abgen reads vbnl. The vabp pull-down is also limited by a mirror of the vabn leg (see H3). The stage
+       peaks at 1.000 at the three corners at the rated load.
+     - rated_load_stage_peak at the three corners
+   * - H3
+     - At ss, -40 C, 1.32 V the second wake missed the peak rows (extracted, sink 1.16, source 1.16,
+       stage 1.20), and no row or pending entry held the case.
+     - hurts a user
+     - The vbp assist's threshold is 0.4 of a quarter unit instead of 0.7, so it lets go before vbp
+       passes its final value, and the vabp pull-down is limited by a 3u/1u mirror of the vabn
+       leg's output-side diode, so vabp cannot fall ahead of vabn. A weaker kick (injectors of 3 and
+       4 um, an earlier release) bounded the peaks but lost the stretch row, so the kick was made to
+       start sooner instead, with a 12 um start-up pull-up in place of 20 um. At slow_cold with the
+       supply at 1.32 V the sink, source and stage peak at 1.030, 1.030 and 1.146. The attempts are
+       in the design notes.
+     - wake_sink_peak_high_supply, wake_source_peak_high_supply and wake_stage_peak_high_supply at
+       slow_cold with the supply at 1.32 V (worst-case rsil); ``make crossings`` at ss, -40 C,
+       1.32 V with typical rsil
+   * - H4
+     - The vcp and vbp assists turned on at the enable edge, before the N side was up, because the
+       follower's gate shared its charge with the node between the drain cut and the threshold
+       device, which had leaked to vss in power-down.
+     - minor
+     - The cut sits at the threshold device's source, so nothing but the threshold device's own
+       channel reaches the gate. In the first 20 ns after enable the gates fall 35 to 62 mV at tt
+       and slow_cold and by under 1 mV after 2.5 us of power-down. At fast_hot they fall 200 to
+       415 mV, because there vbnl reaches 0.09 V within 10 ns of enable and the assists then pull
+       as intended.
+     - the wake bench prints vcp_assist_fall_mv and vbp_assist_fall_mv for each wake
+   * - H5
+     - At ff, 85 C, 1.14 V with worst-case rsil the wake was 320 ns extracted, and the documents
+       quoted 310 ns from the schematic.
+     - minor (stretch row only)
+     - The wake at ff, 85 C, 1.14 V with worst-case rsil is {H5NS} ns with every cell extracted
+       (``make crossings``), and the design notes quote it.
+     - ``make crossings`` on the extracted cells
+

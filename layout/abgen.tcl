@@ -97,7 +97,7 @@ array set parts {
     M27 {sg13_lv_nmos 1 0.13 1}
     M28 {sg13_lv_pmos 1 0.13 1}
     M29 {sg13_lv_nmos 1 0.13 1}
-    M30 {sg13_lv_nmos 3 1 1}
+    M30 {sg13_lv_nmos 4 1 1}
     DN0 {sg13_lv_nmos 4 1 1}
     DN1 {sg13_lv_nmos 4 1 1}
     DP0 {sg13_lv_pmos 10 1 1}

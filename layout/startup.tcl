@@ -103,7 +103,7 @@ place M3 sg13_lv_nmos [expr {[side M6 right] + $gap}] $nrow 270 w 10 l 4 nf 1 gu
 # PMOS row, with the hold device M4 at its end above M3
 set prow [expr {[side M3 top] + 1.0}]
 place M1 sg13_lv_pmos 0 $prow 0 w 0.15 l 0.13 nf 1 guard 1 {*}$nudge
-place M2 sg13_lv_pmos [expr {[side M1 right] + $gap}] $prow 0 w 0.15 l 12 nf 1 guard 1 {*}$nudge
+place M2 sg13_lv_pmos [expr {[side M1 right] + $gap}] $prow 0 w 0.15 l 15 nf 1 guard 1 {*}$nudge
 place M4 sg13_lv_nmos [expr {[side M2 right] + $gap}] $prow 0 w 0.15 l 0.13 nf 1 guard 1 {*}$nudge
 
 select top cell
@@ -117,9 +117,12 @@ foreach {a b} {M5 M6 M6 M3} {
     bridge $a $b [expr {$nrow + $ring}]
 }
 
-# M4 stands beside the vdd ring of M2, and its own ring reaches vss through the M3 ring below
+# M4 stands beside the vdd ring of M2, and its own ring reaches vss through the M3 ring below,
+# with a jog back over that ring where M4 sits past its right side
 set x [expr {([side M4 left] + [side M4 right]) / 2}]
-rect metal1 [expr {$x - 0.1}] [expr {[side M3 top] - 0.5}] [expr {$x + 0.1}] [expr {[side M4 bottom] + 0.5}]
+set y [expr {[side M3 top] - $ring}]
+rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {[side M4 bottom] + 0.5}]
+rect metal1 [expr {min($x, [side M3 right] - 1.0) - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 
 # vdd and vss ties
 tie M1.D left

@@ -33,7 +33,7 @@ POWERDOWN_SKIP_S = 100e-9
 
 LOAD_COLUMNS = ("corner", "receivers", "cline_pf", "result", "t_wake_ns", "sink_peak", "source_peak", "stage_peak")
 LOAD_PANELS = (("t_wake_ns", "wake (ns)", 1000.0), ("sink_peak", "sink peak / final", 1.10),
-               ("source_peak", "source peak / final", 1.10), ("stage_peak", "stage peak / quiescent", 1.20))
+               ("source_peak", "source peak / final", 1.10), ("stage_peak", "stage peak / Iq", 1.20))
 LOAD_STYLES = {1: ":", 2: "-.", 4: "--", 8: "-"}
 
 SIZE_INCHES = (6.4, 4.2)

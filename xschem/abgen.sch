@@ -211,8 +211,8 @@ C {lab_pin.sym} 2420 -790 0 1 {name=l113 lab=pfeedmid}
 C {lab_pin.sym} 2380 -760 0 0 {name=l114 lab=off}
 C {lab_pin.sym} 2420 -730 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2420 -760 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 320 0 0 {name=M30 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {limit of the pull-down, three times the vabn leg's output-side diode} 3340 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 320 0 0 {name=M30 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limit of the pull-down, a copy of the vabn leg's output-side diode} 3340 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 290 0 1 {name=l117 lab=assist_drain}
 C {lab_pin.sym} 3180 320 0 0 {name=l118 lab=nmid}
 C {lab_pin.sym} 3220 350 0 1 {name=l119 lab=assist_limit}

@@ -116,7 +116,7 @@ mos("nmos", f"M{index + 1}", 2400, -760, switch("1u"), dict(d="pfeedmid", g="off
 # was still low. At ss, -40 C and 1.32 V the stage's floating PMOS then opened ahead of its NMOS and the
 # stage peaked at 1.27 times its quiescent current. A mirror of the vabn leg's output-side diode now
 # limits the pull-down, so vabp can only fall as fast as the vabn leg comes up.
-mos("nmos", f"M{index + 2}", 3200, 320, dict(w="3u", l="1u", ng=1), dict(d="assist_drain", g="nmid", s="assist_limit", b="vss"),
-    "limit of the pull-down, three times the vabn leg's output-side diode")
+mos("nmos", f"M{index + 2}", 3200, 320, dict(w="4u", l="1u", ng=1), dict(d="assist_drain", g="nmid", s="assist_limit", b="vss"),
+    "limit of the pull-down, a copy of the vabn leg's output-side diode")
 
 sheet.write(out)

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=off}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=pull}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M2 l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M2 l=15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak pull-up, well under 1 uA. Its length sets how soon the kick starts.} 140 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=pull}
 C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=off}

@@ -29,7 +29,7 @@ sheet.text("Start-up for bmr. While vng is low, the weak pull-up raises kick and
 
 # pull-up
 sheet.pmos("M1", 0, -200, "vdd", "off", "pull", "0.15u", "0.13u", "cut, minimum size")
-sheet.pmos("M2", 0, -80, "pull", "off", "kick", "0.15u", "12u",
+sheet.pmos("M2", 0, -80, "pull", "off", "kick", "0.15u", "15u",
            "weak pull-up, well under 1 uA. Its length sets how soon the kick starts.")
 
 # sense and hold

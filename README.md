@@ -4,7 +4,7 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 285 to 296 ns over the corners (`signoff run signoff/biasgen.toml`, all
+clamping every line to its off rail, and wakes it again in 210 to 272 ns over the corners (`signoff run signoff/biasgen.toml`, all
 cells extracted, see the results below).
 
 ```
@@ -60,37 +60,41 @@ and give the mean minus and plus three sigma.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.74 | all cells extracted | met |
-| reference_mismatch (uA) | 7 to 14 | 9.63 to 10.56 | 7.80 to 8.76 | 12.25 to 13.24 | all cells extracted | met |
-| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | all cells extracted | met |
-| shift_loop_phase_margin (degrees) | at least 45 | 57.3 | 59.3 | 54.6 | all cells extracted | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 483 | 469 | 454 | all cells extracted | met |
-| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.11 | 8.13 | 12.90 | all cells extracted | met |
-| function sink over mismatch (uA) | 7 to 14 | | 7.56 to 8.67 | 12.29 to 13.45 | all cells extracted | met |
-| function source over mismatch (uA) | 7 to 14 | | 7.55 to 8.66 | 12.29 to 13.50 | all cells extracted | met |
-| wake_time (ns, slower of two wakes) | at most 1000 | 296 | 290 | 285 | all cells extracted | met |
-| wake_time_target (ns, stretch) | at most 300 | 296 | 290 | 285 | all cells extracted | met |
-| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.020, 1.018 | 1.035, 1.034 | 1.027, 1.026 | all cells extracted | met |
-| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.000 | 1.000 | all cells extracted | met |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 579 | 635 | 520 | all cells extracted | met |
-| rated_load_sink_peak, rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.49, 1.36 | 1.86, 1.53 | 1.31, 1.25 | all cells extracted | missed, pending |
-| powerdown_current (nA) | at most 100 | | | 44.9 | all cells extracted | met |
-| supply_current (uA) | at most 200 | 104.8 | | | all cells extracted | met |
-| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | all cells extracted | met |
-| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | all cells extracted | met |
-| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.71, 0.62 | | | all cells extracted | met |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | all cells extracted | met |
-| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | all cells extracted | met |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.050 | 0.792 to 0.926 | 1.035 to 1.145 | all cells extracted | met |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | all cells extracted | met |
+| reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | all cells extracted | met |
+| reference_mismatch (uA) | 7 to 14 | 9.53 to 10.46 | 7.72 to 8.67 | 12.13 to 13.11 | all cells extracted | met |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | all cells extracted | met |
+| shift_loop_phase_margin (degrees) | at least 45 | 52.8 | 54.8 | 49.9 | all cells extracted | met |
+| rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.5 | 54.5 | 49.7 | all cells extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 499 | 525 | 453 | all cells extracted | met |
+| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.84, 12.86 | all cells extracted | met |
+| function sink over mismatch (uA) | 7 to 14 | | 7.62 to 8.65 | 12.34 to 13.36 | all cells extracted | met |
+| function source over mismatch (uA) | 7 to 14 | | 7.51 to 8.66 | 12.22 to 13.48 | all cells extracted | met |
+| wake_time (ns, slower of two wakes) | at most 1000 | 210 | 272 | 256 | all cells extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 210 | 272 | 256 | all cells extracted | met |
+| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000, 1.000 | 1.008, 1.008 | 1.000, 1.000 | all cells extracted | met |
+| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.108 | 1.000 | all cells extracted | met |
+| wake_sink_peak_high_supply, wake_source_peak_high_supply (at 1.32 V) | at most 1.10 | | 1.030, 1.030 | | all cells extracted | met |
+| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.146 | | all cells extracted | met |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 482 | 706 | 376 | all cells extracted | met |
+| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.034, 1.006 | 1.042, 1.011 | 1.000, 1.000 | all cells extracted | met |
+| rated_load_stage_peak | at most 1.20 | 1.000 | 1.000 | 1.000 | all cells extracted | met |
+| powerdown_current (nA) | at most 100 | | | 44.1 | all cells extracted | met |
+| supply_current (uA) | at most 200 | 114.2 | | | all cells extracted | met |
+| sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | all cells extracted | met |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | all cells extracted | met |
+| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.73, 0.61 | | | all cells extracted | met |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | all cells extracted | met |
+| classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | all cells extracted | met |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.940 to 1.055 | 0.806 to 0.934 | 1.047 to 1.149 | all cells extracted | met |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | all cells extracted | met |
 | model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against all cells extracted | met |
-| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.75 | model fitted to all cells extracted | met |
+| model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | model fitted to all cells extracted | met |
 
-The rated-load rows put four unit receivers (a unit sink, a unit source and a class-AB stage each)
-and 4 pF on every line. Their wake is met, but the sink and source overshoot, so they stay in
-`signoff/pending` with four recorded attempts and the bound in the design notes. `make loads` finds
-that one receiver and 1 pF on every line is the largest load that meets 1 us and 10 % at every
-corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.3
+The run ends `SIGNOFF PASS`. The rated-load rows put four unit receivers (a unit sink, a unit
+source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V run slow_cold with
+the supply at the top of its range, where the start-up kick is strongest. `make loads` finds that
+eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
+every corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.8
 times its final current at slow_cold during a wake. The run's fault check plants five slips in
 copies of the project, and each is caught, as is the layout slip of bmr's own configuration (see the
 datasheet).
@@ -121,7 +125,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make sim` | builds, then prints every bench's figures at tt |
 | `make test` | the Python tests, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make branches` | a record of every device's power-down current at fast_hot |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, once, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the ranges on the extracted cells, once, outside CI (`CROSSING_FLAGS=--schematic` for the schematics) |
 | `make pictures` | the layout plots in `doc/` from the drawn cells |
 | `make loads` | the wake into 1, 2, 4 and 8 unit receivers with 1, 2, 4 and 8 pF on every line at the three corners, into `build/records/load.md` and `load.csv` (`LOAD_WORKERS`, at most 6; `LOAD_FLAGS=--schematic` for the schematics), once, outside CI |
 | `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V and through 100 wakes at 1 % duty, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`) |

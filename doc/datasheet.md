@@ -58,7 +58,7 @@ The subcircuit `biasgen` (`spice/biasgen.sp`) has its pins in this order:
 | Supply vdd | 1.14 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Output voltage of a unit sink or source | 0.25 | | vdd - 0.25 | V |
-| Load on each line, rated | | | one unit receiver and 1 pF | |
+| Load on each line, rated | | | eight unit receivers and 4 pF | |
 
 All figures are untrimmed.
 
@@ -82,13 +82,15 @@ These rules go with them:
   quiescent current follows the device ratio only when both sides of the translinear loop see the
   same body effect, and the abgen leg that sets vabp has its PMOS in wells tied the same way.
 - The figures hold with each line loaded by 1 pF of wiring and one unit receiver, as the benches
-  load them. The macro is rated for one unit receiver and 1 pF on every line, the largest load that
-  wakes within 1 us with under 10 % overshoot at every corner (see the load curve). Heavier loads
-  still wake within 1 us up to four receivers and 4 pF, but the sink and source overshoot their
-  final values after enable, by up to 86 % and 53 % at slow_cold at that load, so a receiver that
-  cannot tolerate that must wait until the lines settle or share the lines with fewer receivers.
+  load them. The macro is rated for eight unit receivers and 4 pF on every line, the largest load of
+  the sweep that wakes within 1 us at every corner with the sink and source within 10 % and the
+  class-AB stage within 20 % of their final values (see the load curve). With 8 pF on every line the
+  wake at slow_cold takes 1.24 to 1.44 us for one to eight receivers. No output overshoots beyond
+  its limit anywhere in the sweep: the sink peaks at up to 1.065, the source at 1.035 and the
+  class-AB stage at 1.11 (one receiver and 1 pF at slow_cold), so a heavier wiring load costs wake
+  time, not overshoot.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to about 2.3 times its final value at slow_cold (1.07 times at tt),
+  V. During a wake it overshoots to about 2.8 times its final value at slow_cold (1.66 times at tt),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
 - The macro holds no state, and every enable starts it from its clamped state. With en low every
@@ -106,42 +108,46 @@ margin is the distance from the worst figure to its limit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 10.09 | 8.27 | 12.74 | 1.26 uA | all cells extracted |
-| reference_mismatch (uA) | 7 to 14 | 9.63 to 10.56 | | | 2.63 uA | all cells extracted |
-| reference_mismatch_extremes (uA) | 7 to 14 | | 7.80 to 8.76 | 12.25 to 13.24 | 0.76 uA | all cells extracted |
-| reference_loop_gain | at most 0.8 | 0.371 | 0.378 | 0.372 | 0.42 | all cells extracted |
-| startup (ns) | at most 1000 | 483 | 469 | 454 | 517 ns | all cells extracted |
-| function_typical, function (uA, sink and source) | 7 to 14 | 10.11 | 8.13 | 12.90 | 1.09 uA | all cells extracted |
-| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.56 to 8.67 | 12.29 to 13.45 | 0.55 uA | all cells extracted |
-| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.55 to 8.66 | 12.29 to 13.50 | 0.50 uA | all cells extracted |
-| wake_time (ns, slower of two wakes) | at most 1000 | 296 | 290 | 285 | 704 ns | all cells extracted |
-| wake_time_target (ns, stretch) | at most 300 | 296 | 290 | 285 | 4 ns | all cells extracted |
-| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.020 | 1.035 | 1.027 | 0.065 | all cells extracted |
-| wake_source_peak | at most 1.10 | 1.018 | 1.034 | 1.026 | 0.066 | all cells extracted |
-| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.000 | 1.000 | 0.200 | all cells extracted |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 579 | 635 | 520 | 365 ns | all cells extracted |
-| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.49 | 1.86 | 1.31 | missed by 0.76 | all cells extracted |
-| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.36 | 1.53 | 1.25 | missed by 0.43 | all cells extracted |
-| powerdown_current (nA) | at most 100 | | | 44.9 | 55.1 nA | all cells extracted |
-| supply_current (uA) | at most 200 | 104.8 | | | 95.2 uA | all cells extracted |
-| sink_compliance (%) | at most 2 | 0.70 | 0.63 | 1.20 | 0.80 % | all cells extracted |
-| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.40 | 0.60 % | all cells extracted |
-| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.71, 0.62 | | | 1.29 % | all cells extracted |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.95 | 8.36 | 6.18 | 1.18 MOhm | all cells extracted |
-| shift_loop_phase_margin (degrees) | at least 45 | 57.3 | 59.3 | 54.6 | 9.6 degrees | all cells extracted |
-| classab_quiescent | 0.7 to 1.4 | 0.989 | 0.861 | 1.091 | 0.161 | all cells extracted |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.926 to 1.050 | | | 0.226 | all cells extracted |
-| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.792 to 0.926 | 1.035 to 1.145 | 0.092 | all cells extracted |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.934 | 0.825 | 1.008 | 0.125 | all cells extracted |
+| reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | 1.19 uA | all cells extracted |
+| reference_mismatch (uA) | 7 to 14 | 9.53 to 10.46 | | | 2.53 uA | all cells extracted |
+| reference_mismatch_extremes (uA) | 7 to 14 | | 7.72 to 8.67 | 12.13 to 13.11 | 0.72 uA | all cells extracted |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | 0.42 | all cells extracted |
+| startup (ns) | at most 1000 | 499 | 525 | 453 | 475 ns | all cells extracted |
+| function_typical, function (uA, sink and source) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.84, 12.86 | 1.11 uA | all cells extracted |
+| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.62 to 8.65 | 12.34 to 13.36 | 0.62 uA | all cells extracted |
+| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.51 to 8.66 | 12.22 to 13.48 | 0.51 uA | all cells extracted |
+| wake_time (ns, slower of two wakes) | at most 1000 | 210 | 272 | 256 | 728 ns | all cells extracted |
+| wake_time_target (ns, stretch) | at most 300 | 210 | 272 | 256 | 28 ns | all cells extracted |
+| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000 | 1.008 | 1.000 | 0.092 | all cells extracted |
+| wake_source_peak | at most 1.10 | 1.000 | 1.008 | 1.000 | 0.092 | all cells extracted |
+| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.108 | 1.000 | 0.092 | all cells extracted |
+| wake_sink_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.030 | | 0.070 | all cells extracted |
+| wake_source_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.030 | | 0.070 | all cells extracted |
+| wake_stage_peak_high_supply (slow_cold at 1.32 V) | at most 1.20 | | 1.146 | | 0.054 | all cells extracted |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 482 | 706 | 376 | 294 ns | all cells extracted |
+| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.034 | 1.042 | 1.000 | 0.058 | all cells extracted |
+| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.006 | 1.011 | 1.000 | 0.089 | all cells extracted |
+| rated_load_stage_peak (four receivers and 4 pF) | at most 1.20 | 1.000 | 1.000 | 1.000 | 0.200 | all cells extracted |
+| powerdown_current (nA) | at most 100 | | | 44.1 | 55.9 nA | all cells extracted |
+| supply_current (uA) | at most 200 | 114.2 | | | 85.8 uA | all cells extracted |
+| sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | 0.80 % | all cells extracted |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | 0.61 % | all cells extracted |
+| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.73, 0.61 | | | 1.27 % | all cells extracted |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | 1.15 MOhm | all cells extracted |
+| shift_loop_phase_margin (degrees) | at least 45 | 52.8 | 54.8 | 49.9 | 4.9 degrees | all cells extracted |
+| rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.5 | 54.5 | 49.7 | 4.7 degrees | all cells extracted |
+| classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | 0.162 | all cells extracted |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.940 to 1.055 | | | 0.240 | all cells extracted |
+| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.806 to 0.934 | 1.047 to 1.149 | 0.106 | all cells extracted |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | 0.126 | all cells extracted |
 | model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against all cells extracted |
-| model_i0 (uA) | 7 to 14 | 10.09 | 8.26 | 12.75 | 1.25 uA | model fitted to all cells extracted |
+| model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | 1.18 uA | model fitted to all cells extracted |
 
-The run ends `SIGNOFF OPEN`, with the two rated-load overshoot rows on the pending list. Every row
-of the specification is met, the stretch rows included. The wake bench wakes the macro from its
-operating point and again after 2.5 us of power-down, and the rows take the slower wake and the
-larger peak. At the crossing ss, -40 C,
-1.32 V the sink and source peak at 1.14 times their final values, and at ff, 85 C, 1.14 V the wake
-is 310 ns (`make crossings`, schematic, in the design notes).
+The run ends `SIGNOFF PASS`. Every row of the specification is met, the stretch rows included. The
+wake bench wakes the macro from its operating point and again after 2.5 us of power-down, and the
+rows take the slower wake and the larger peak. The rows at 1.32 V run slow_cold with the supply at
+the top of its range, where the start-up kick is strongest. The other crossings of the ranges are
+in the design notes (`make crossings`, all cells extracted).
 
 The drawn cells have their own configurations, each of which passes DRC, LVS, extraction, its own row
 and the project's measurement of the latch-up tie distance (LU.b) and of the spacing beside wide
@@ -163,9 +169,9 @@ each must turn a passing row into a failing one. All six are caught in the runs 
 | Fault | Slip | Caught by |
 |---|---|---|
 | clamp_gates_at_vdd | the vbp and vcp clamps' gates on vdd instead of on, in the schematic and as drawn | powerdown_current, which prints nothing with the lines off their rails |
-| bmr_resistor | R1 entered and drawn with eight segments instead of ten (16.7 uA at fast_hot) | reference_current |
-| bmr_resistor_model | the same slip, seen by the model | model_i0 (16.7 uA at fast_hot) |
-| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (389 nA at fast_hot) |
+| bmr_resistor | R1 entered and drawn with eight segments instead of ten (16.5 uA at fast_hot) | reference_current |
+| bmr_resistor_model | the same slip, seen by the model | model_i0 (16.5 uA at fast_hot) |
+| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (631 nA at fast_hot) |
 | startup_injector_open | the injector's drain left off vpg in the layout | wake_time (at slow_cold the sink current has not settled 2.5 us after enable, so no figure) |
 | bmr_drain_open | one M2 unit's drain left off the d2 line in the layout | LVS of bmr |
 
@@ -218,14 +224,15 @@ comparison temperatures:
 
 | Corner | i0 (uA) | a (ppm/K) | b (ppm/K^2) | c (%/V) | sink_ratio | source_ratio | supply_ratio | tau (ns) | iref error (%) | sink, source error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.088 | 161 | 1.89 | 25.5 | 1.0013 | 1.0014 | 10.39 | 70.2 | 0.12 | 0.44, 0.48 |
-| slow_cold | 8.262 | 22 | 1.63 | 31.7 | 0.9928 | 0.9913 | 10.32 | 73.7 | 0.11 | 0.76, 0.80 |
-| fast_hot | 12.749 | 335 | 2.27 | 21.1 | 1.0092 | 1.0108 | 10.45 | 72.4 | 0.14 | 0.19, 0.22 |
+| tt | 9.986 | 162 | 1.88 | 25.5 | 1.0080 | 1.0081 | 11.44 | 53.7 | 0.12 | 0.42, 0.46 |
+| slow_cold | 8.178 | 24 | 1.62 | 31.7 | 1.0004 | 0.9989 | 11.41 | 53.9 | 0.11 | 0.71, 0.75 |
+| fast_hot | 12.620 | 336 | 2.27 | 21.1 | 1.0151 | 1.0167 | 11.48 | 65.2 | 0.14 | 0.20, 0.24 |
 
-The lag reproduces the wake of the three modelled outputs from the operating point (275, 288 and
-283 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage
-or the slower wake after a short power-down. The reference drifts by 146, 207 and 90 ppm/K over
--40 to 85 C (box method, on the transistors at the comparison temperatures).
+The lag reproduces the wake of the three modelled outputs from the operating point (210, 211 and
+255 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage,
+which settles last at slow_cold (272 ns), or the slower wake after a short power-down. The
+reference drifts by 146, 208 and 91 ppm/K over -40 to 85 C (box method, on the transistors at the
+comparison temperatures).
 
 ### Records on the model
 
@@ -235,9 +242,9 @@ tables. The figures below are from the run above. Every one of them is met.
 
 | Corner | iref over -40 to 85 C in 1 C steps (uA) | Box drift (ppm/K) | iref change over 1.14 to 1.32 V | iref at 1.08 V against own supply |
 |---|---|---|---|---|
-| tt | 10.05 to 10.25 | 153 | +4.6 % | -3.1 % |
-| slow_cold | 8.26 to 8.50 | 223 | +5.7 % | -1.9 % |
-| fast_hot | 12.59 to 12.75 | 100 | +3.8 % | -5.1 % |
+| tt | 9.95 to 10.14 | 153 | +4.6 % | -3.1 % |
+| slow_cold | 8.18 to 8.41 | 224 | +5.7 % | -1.9 % |
+| fast_hot | 12.46 to 12.62 | 100 | +3.8 % | -5.1 % |
 
 The supply sweep runs from 1.08 to 1.32 V in 10 mV steps. Below 1.14 V the model extrapolates its
 linear supply term, which was fitted at 1.14 and 1.32 V only.
@@ -247,12 +254,12 @@ through 1 kOhm:
 
 | Corner | Wake of every wake (ns) | Charge delivered in the 1 us window | Mean supply current (uA) |
 |---|---|---|---|
-| tt | 274.6 | 93.0 % | 1.05 |
-| slow_cold | 287.7 to 288.1 | 92.6 % | 0.85 |
-| fast_hot | 282.6 | 92.8 % | 1.33 |
+| tt | 210.0 | 94.6 % | 1.14 |
+| slow_cold | 211.0 | 94.6 % | 0.93 |
+| fast_hot | 254.9 | 93.5 % | 1.45 |
 
 The mean supply current leaves out the power-down leakage, because the cards leave ioff at 0. With
-the 44.9 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
+the 44.1 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
 
 ## Curves
 
@@ -275,9 +282,11 @@ pulls it down:
 
 ![wake transient](plot_wake.png)
 
-Wake time and the sink and source peak over final against the load, 1 to 8 unit receivers and 1 to
-8 pF on every line, at the three corners (`make loads`, all cells extracted). Only one receiver and
-1 pF meets 1 us and 10 % at every corner, which sets the rated load:
+Wake time, the sink and source peaks over final and the class-AB stage's peak over its quiescent
+current against the load, 1 to 8 unit receivers and 1 to 8 pF on every line, at the three corners
+(`make loads`, all cells extracted). Every load of the sweep up to eight receivers and 4 pF meets
+1 us and the peak limits at every corner, which sets the rated load. At 8 pF the wake at slow_cold
+passes 1 us:
 
 ![wake and overshoot against load](plot_load.png)
 
