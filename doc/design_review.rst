@@ -360,11 +360,11 @@ say otherwise.
        second follower matched to the loop's copies it onto the distributed vbn. Both followers are
        32u/2u in four fingers, drawn common-centroid, so that their offset costs little of the
        function rows' margin and the wider pair ends the slow tail that 8u/2u followers left.
-       At the rated load the sink peaks at 1.034, 1.042 and 1.000 times its final value
-       at tt, slow_cold and fast_hot, the source at 1.006, 1.011 and 1.000, and the wake is 482,
-       706 and 376 ns. The loop's phase margin is 52.5, 54.5 and 49.7 degrees at the rated load
+       At the rated load the sink peaks at 1.026, 1.041 and 1.000 times its final value
+       at tt, slow_cold and fast_hot, the source at 1.002, 1.011 and 1.000, and the wake is 469,
+       665 and 372 ns. The loop's phase margin is 52.5, 54.5 and 49.7 degrees at the rated load
        and 52.8, 54.8 and 49.9 degrees on the benches' own load. The supply current at tt rose from
-       104.8 to 114.2 uA, nearly all of it the second follower and its one-unit load. Over 20 samples the function rows keep at least 0.51 uA
+       104.8 to 114.1 uA, nearly all of it the second follower and its one-unit load. Over 20 samples the function rows keep at least 0.51 uA
        at both extreme corners, after R1 was lengthened by 0.9 % to recentre them.
      - rated_load_sink_peak, rated_load_source_peak and rated_load_wake_time at the three corners;
        rated_load_phase_margin; function_sink_mismatch_extremes and
@@ -374,20 +374,20 @@ say otherwise.
        slow_cold, and no row judged it. abgen's assist threshold sat on vbn, so vbn's overshoot
        fired the vabp assist a second time.
      - hurts a user
-     - abgen reads vbnl. The vabp pull-down is also limited by a mirror of the vabn leg (see H3). The stage
-       peaks at 1.000 at the three corners at the rated load.
+     - abgen reads vbnl. The vabp pull-down is also limited by a mirror of the vabn leg (see H3). At the rated
+       load the stage peaks at 1.000, 1.008 and 1.000.
      - rated_load_stage_peak at the three corners
    * - H3
      - At ss, -40 C, 1.32 V the second wake missed the peak rows (extracted, sink 1.16, source 1.16,
        stage 1.20), and no row or pending entry held the case.
      - hurts a user
      - The vbp assist's threshold is 0.4 of a quarter unit instead of 0.7, so it lets go before vbp
-       passes its final value, and the vabp pull-down is limited by a 3u/1u mirror of the vabn
-       leg's output-side diode, so vabp cannot fall ahead of vabn. A weaker kick (injectors of 3 and
-       4 um, an earlier release) bounded the peaks but lost the stretch row, so the kick was made to
-       start sooner instead, with a 12 um start-up pull-up in place of 20 um. At slow_cold with the
-       supply at 1.32 V the sink, source and stage peak at 1.030, 1.030 and 1.146. The attempts are
-       in the design notes.
+       passes its final value, and the vabp pull-down is limited by a copy of the vabn leg's
+       output-side diode, so vabp cannot fall ahead of vabn. A weaker kick (injectors of 3 and 4 um,
+       an earlier release) bounded the peaks but lost the stretch row, so the kick was made to start
+       sooner instead, with a 15 um start-up pull-up in place of 20 um. At slow_cold with the supply
+       at 1.32 V the sink, source and stage peak at 1.025, 1.024 and 1.107, and with typical rsil
+       there at {CH}. The attempts are in the design notes.
      - wake_sink_peak_high_supply, wake_source_peak_high_supply and wake_stage_peak_high_supply at
        slow_cold with the supply at 1.32 V (worst-case rsil); ``make crossings`` at ss, -40 C,
        1.32 V with typical rsil

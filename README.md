@@ -4,7 +4,7 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 210 to 272 ns over the corners (`signoff run signoff/biasgen.toml`, all
+clamping every line to its off rail, and wakes it again in 253 to 288 ns over the corners (`signoff run signoff/biasgen.toml`, all
 cells extracted, see the results below).
 
 ```
@@ -65,21 +65,21 @@ and give the mean minus and plus three sigma.
 | reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | all cells extracted | met |
 | shift_loop_phase_margin (degrees) | at least 45 | 52.8 | 54.8 | 49.9 | all cells extracted | met |
 | rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.5 | 54.5 | 49.7 | all cells extracted | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 499 | 525 | 453 | all cells extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 506 | 529 | 453 | all cells extracted | met |
 | function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.84, 12.86 | all cells extracted | met |
 | function sink over mismatch (uA) | 7 to 14 | | 7.62 to 8.65 | 12.34 to 13.36 | all cells extracted | met |
 | function source over mismatch (uA) | 7 to 14 | | 7.51 to 8.66 | 12.22 to 13.48 | all cells extracted | met |
-| wake_time (ns, slower of two wakes) | at most 1000 | 210 | 272 | 256 | all cells extracted | met |
-| wake_time_target (ns, stretch) | at most 300 | 210 | 272 | 256 | all cells extracted | met |
-| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000, 1.000 | 1.008, 1.008 | 1.000, 1.000 | all cells extracted | met |
-| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.108 | 1.000 | all cells extracted | met |
-| wake_sink_peak_high_supply, wake_source_peak_high_supply (at 1.32 V) | at most 1.10 | | 1.030, 1.030 | | all cells extracted | met |
-| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.146 | | all cells extracted | met |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 482 | 706 | 376 | all cells extracted | met |
-| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.034, 1.006 | 1.042, 1.011 | 1.000, 1.000 | all cells extracted | met |
-| rated_load_stage_peak | at most 1.20 | 1.000 | 1.000 | 1.000 | all cells extracted | met |
+| wake_time (ns, slower of two wakes) | at most 1000 | 253 | 288 | 256 | all cells extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 253 | 288 | 256 | all cells extracted | met |
+| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000, 1.000 | 1.010, 1.009 | 1.000, 1.000 | all cells extracted | met |
+| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.125 | 1.000 | all cells extracted | met |
+| wake_sink_peak_high_supply, wake_source_peak_high_supply (at 1.32 V) | at most 1.10 | | 1.025, 1.024 | | all cells extracted | met |
+| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.107 | | all cells extracted | met |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 469 | 665 | 372 | all cells extracted | met |
+| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.026, 1.002 | 1.041, 1.011 | 1.000, 1.000 | all cells extracted | met |
+| rated_load_stage_peak | at most 1.20 | 1.000 | 1.008 | 1.000 | all cells extracted | met |
 | powerdown_current (nA) | at most 100 | | | 44.1 | all cells extracted | met |
-| supply_current (uA) | at most 200 | 114.2 | | | all cells extracted | met |
+| supply_current (uA) | at most 200 | 114.1 | | | all cells extracted | met |
 | sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | all cells extracted | met |
 | source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | all cells extracted | met |
 | sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.73, 0.61 | | | all cells extracted | met |
@@ -94,7 +94,7 @@ The run ends `SIGNOFF PASS`. The rated-load rows put four unit receivers (a unit
 source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V run slow_cold with
 the supply at the top of its range, where the start-up kick is strongest. `make loads` finds that
 eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
-every corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.8
+every corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.6
 times its final current at slow_cold during a wake. The run's fault check plants five slips in
 copies of the project, and each is caught, as is the layout slip of bmr's own configuration (see the
 datasheet).
@@ -105,11 +105,11 @@ beside wide metal (`scripts/layout_rules.py`).
 
 | Cell | Area (um2) | Row on the extracted cell | tt | slow_cold | fast_hot | Largest distance to a substrate tie (um) | Run |
 |---|---|---|---|---|---|---|---|
-| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.74 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 278 | startup (ns) | 490 | 471 | 457 | 2.56 | `signoff run signoff/startup.toml` |
-| casgen | 6995 | sink_output_resistance (MOhm) | 6.95 | 8.36 | 6.18 | 5.45 | `signoff run signoff/casgen.toml` |
-| abgen | 2242 | classab_quiescent | 0.989 | 0.861 | 1.091 | 5.45 | `signoff run signoff/abgen.toml` |
-| pdctl | 254 | powerdown_current (nA) | | | 45.4 | 2.56 | `signoff run signoff/pdctl.toml` |
+| bmr | 7364 | reference_current (uA) | 9.99 | 8.19 | 12.61 | 5.45 | `signoff run signoff/bmr.toml` |
+| startup | 258 | startup (ns) | 510 | 539 | 457 | 2.56 | `signoff run signoff/startup.toml` |
+| casgen | 7769 | sink_output_resistance (MOhm) | 6.91 | 8.29 | 6.15 | 5.45 | `signoff run signoff/casgen.toml` |
+| abgen | 2242 | classab_quiescent | 0.990 | 0.862 | 1.092 | 5.45 | `signoff run signoff/abgen.toml` |
+| pdctl | 254 | powerdown_current (nA) | | | 44.6 | 2.56 | `signoff run signoff/pdctl.toml` |
 
 ## Building and checking
 

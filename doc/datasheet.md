@@ -85,12 +85,12 @@ These rules go with them:
   load them. The macro is rated for eight unit receivers and 4 pF on every line, the largest load of
   the sweep that wakes within 1 us at every corner with the sink and source within 10 % and the
   class-AB stage within 20 % of their final values (see the load curve). With 8 pF on every line the
-  wake at slow_cold takes 1.24 to 1.44 us for one to eight receivers. No output overshoots beyond
-  its limit anywhere in the sweep: the sink peaks at up to 1.065, the source at 1.035 and the
-  class-AB stage at 1.11 (one receiver and 1 pF at slow_cold), so a heavier wiring load costs wake
+  wake at slow_cold takes 1.24 to 1.38 us for one to eight receivers. No output overshoots beyond
+  its limit anywhere in the sweep: the sink peaks at up to 1.060, the source at 1.035 and the
+  class-AB stage at 1.13 (one receiver and 1 pF at slow_cold), so a heavier wiring load costs wake
   time, not overshoot.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to about 2.8 times its final value at slow_cold (1.66 times at tt),
+  V. During a wake it overshoots to about 2.6 times its final value at slow_cold (1.41 times at tt),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
 - The macro holds no state, and every enable starts it from its clamped state. With en low every
@@ -112,24 +112,24 @@ margin is the distance from the worst figure to its limit.
 | reference_mismatch (uA) | 7 to 14 | 9.53 to 10.46 | | | 2.53 uA | all cells extracted |
 | reference_mismatch_extremes (uA) | 7 to 14 | | 7.72 to 8.67 | 12.13 to 13.11 | 0.72 uA | all cells extracted |
 | reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | 0.42 | all cells extracted |
-| startup (ns) | at most 1000 | 499 | 525 | 453 | 475 ns | all cells extracted |
+| startup (ns) | at most 1000 | 506 | 529 | 453 | 471 ns | all cells extracted |
 | function_typical, function (uA, sink and source) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.84, 12.86 | 1.11 uA | all cells extracted |
 | function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.62 to 8.65 | 12.34 to 13.36 | 0.62 uA | all cells extracted |
 | function_source_mismatch_extremes (uA) | 7 to 14 | | 7.51 to 8.66 | 12.22 to 13.48 | 0.51 uA | all cells extracted |
-| wake_time (ns, slower of two wakes) | at most 1000 | 210 | 272 | 256 | 728 ns | all cells extracted |
-| wake_time_target (ns, stretch) | at most 300 | 210 | 272 | 256 | 28 ns | all cells extracted |
-| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000 | 1.008 | 1.000 | 0.092 | all cells extracted |
-| wake_source_peak | at most 1.10 | 1.000 | 1.008 | 1.000 | 0.092 | all cells extracted |
-| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.108 | 1.000 | 0.092 | all cells extracted |
-| wake_sink_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.030 | | 0.070 | all cells extracted |
-| wake_source_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.030 | | 0.070 | all cells extracted |
-| wake_stage_peak_high_supply (slow_cold at 1.32 V) | at most 1.20 | | 1.146 | | 0.054 | all cells extracted |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 482 | 706 | 376 | 294 ns | all cells extracted |
-| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.034 | 1.042 | 1.000 | 0.058 | all cells extracted |
-| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.006 | 1.011 | 1.000 | 0.089 | all cells extracted |
-| rated_load_stage_peak (four receivers and 4 pF) | at most 1.20 | 1.000 | 1.000 | 1.000 | 0.200 | all cells extracted |
+| wake_time (ns, slower of two wakes) | at most 1000 | 253 | 288 | 256 | 712 ns | all cells extracted |
+| wake_time_target (ns, stretch) | at most 300 | 253 | 288 | 256 | 12 ns | all cells extracted |
+| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000 | 1.010 | 1.000 | 0.090 | all cells extracted |
+| wake_source_peak | at most 1.10 | 1.000 | 1.009 | 1.000 | 0.091 | all cells extracted |
+| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.125 | 1.000 | 0.075 | all cells extracted |
+| wake_sink_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.025 | | 0.075 | all cells extracted |
+| wake_source_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.024 | | 0.076 | all cells extracted |
+| wake_stage_peak_high_supply (slow_cold at 1.32 V) | at most 1.20 | | 1.107 | | 0.093 | all cells extracted |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 469 | 665 | 372 | 335 ns | all cells extracted |
+| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.026 | 1.041 | 1.000 | 0.059 | all cells extracted |
+| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.002 | 1.011 | 1.000 | 0.089 | all cells extracted |
+| rated_load_stage_peak (four receivers and 4 pF) | at most 1.20 | 1.000 | 1.008 | 1.000 | 0.192 | all cells extracted |
 | powerdown_current (nA) | at most 100 | | | 44.1 | 55.9 nA | all cells extracted |
-| supply_current (uA) | at most 200 | 114.2 | | | 85.8 uA | all cells extracted |
+| supply_current (uA) | at most 200 | 114.1 | | | 85.9 uA | all cells extracted |
 | sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | 0.80 % | all cells extracted |
 | source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | 0.61 % | all cells extracted |
 | sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.73, 0.61 | | | 1.27 % | all cells extracted |
@@ -155,11 +155,11 @@ metal:
 
 | Cell | Area (um2) | Own row | tt | slow_cold | fast_hot | Largest distance to a tie (um) | Run |
 |---|---|---|---|---|---|---|---|
-| bmr | 7302 | reference_current (uA) | 10.09 | 8.27 | 12.74 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 278 | startup (ns) | 490 | 471 | 457 | 2.56 | `signoff run signoff/startup.toml` |
-| casgen | 6995 | sink_output_resistance (MOhm) | 6.95 | 8.36 | 6.18 | 5.45 | `signoff run signoff/casgen.toml` |
-| abgen | 2242 | classab_quiescent | 0.989 | 0.861 | 1.091 | 5.45 | `signoff run signoff/abgen.toml` |
-| pdctl | 254 | powerdown_current (nA) | | | 45.4 | 2.56 | `signoff run signoff/pdctl.toml` |
+| bmr | 7364 | reference_current (uA) | 9.99 | 8.19 | 12.61 | 5.45 | `signoff run signoff/bmr.toml` |
+| startup | 258 | startup (ns) | 510 | 539 | 457 | 2.56 | `signoff run signoff/startup.toml` |
+| casgen | 7769 | sink_output_resistance (MOhm) | 6.91 | 8.29 | 6.15 | 5.45 | `signoff run signoff/casgen.toml` |
+| abgen | 2242 | classab_quiescent | 0.990 | 0.862 | 1.092 | 5.45 | `signoff run signoff/abgen.toml` |
+| pdctl | 254 | powerdown_current (nA) | | | 44.6 | 2.56 | `signoff run signoff/pdctl.toml` |
 
 ### Planted faults
 
@@ -171,7 +171,7 @@ each must turn a passing row into a failing one. All six are caught in the runs 
 | clamp_gates_at_vdd | the vbp and vcp clamps' gates on vdd instead of on, in the schematic and as drawn | powerdown_current, which prints nothing with the lines off their rails |
 | bmr_resistor | R1 entered and drawn with eight segments instead of ten (16.5 uA at fast_hot) | reference_current |
 | bmr_resistor_model | the same slip, seen by the model | model_i0 (16.5 uA at fast_hot) |
-| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (631 nA at fast_hot) |
+| startup_pullup_on | the start-up pull-up's gates on vss instead of off, in the schematic and as drawn | powerdown_current (514 nA at fast_hot) |
 | startup_injector_open | the injector's drain left off vpg in the layout | wake_time (at slow_cold the sink current has not settled 2.5 us after enable, so no figure) |
 | bmr_drain_open | one M2 unit's drain left off the d2 line in the layout | LVS of bmr |
 
@@ -224,13 +224,13 @@ comparison temperatures:
 
 | Corner | i0 (uA) | a (ppm/K) | b (ppm/K^2) | c (%/V) | sink_ratio | source_ratio | supply_ratio | tau (ns) | iref error (%) | sink, source error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.986 | 162 | 1.88 | 25.5 | 1.0080 | 1.0081 | 11.44 | 53.7 | 0.12 | 0.42, 0.46 |
-| slow_cold | 8.178 | 24 | 1.62 | 31.7 | 1.0004 | 0.9989 | 11.41 | 53.9 | 0.11 | 0.71, 0.75 |
-| fast_hot | 12.620 | 336 | 2.27 | 21.1 | 1.0151 | 1.0167 | 11.48 | 65.2 | 0.14 | 0.20, 0.24 |
+| tt | 9.986 | 161 | 1.88 | 25.5 | 1.0080 | 1.0081 | 11.43 | 63.1 | 0.12 | 0.42, 0.46 |
+| slow_cold | 8.178 | 24 | 1.62 | 31.7 | 1.0004 | 0.9989 | 11.40 | 59.8 | 0.11 | 0.71, 0.75 |
+| fast_hot | 12.619 | 335 | 2.27 | 21.1 | 1.0151 | 1.0167 | 11.47 | 65.3 | 0.14 | 0.20, 0.23 |
 
-The lag reproduces the wake of the three modelled outputs from the operating point (210, 211 and
+The lag reproduces the wake of the three modelled outputs from the operating point (247, 234 and
 255 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage,
-which settles last at slow_cold (272 ns), or the slower wake after a short power-down. The
+which settles last at slow_cold (288 ns), or the slower wake after a short power-down. The
 reference drifts by 146, 208 and 91 ppm/K over -40 to 85 C (box method, on the transistors at the
 comparison temperatures).
 
@@ -254,9 +254,9 @@ through 1 kOhm:
 
 | Corner | Wake of every wake (ns) | Charge delivered in the 1 us window | Mean supply current (uA) |
 |---|---|---|---|
-| tt | 210.0 | 94.6 % | 1.14 |
-| slow_cold | 211.0 | 94.6 % | 0.93 |
-| fast_hot | 254.9 | 93.5 % | 1.45 |
+| tt | 246.7 | 93.7 % | 1.14 |
+| slow_cold | 233.8 | 94.0 % | 0.93 |
+| fast_hot | 255.3 | 93.5 % | 1.45 |
 
 The mean supply current leaves out the power-down leakage, because the cards leave ioff at 0. With
 the 44.1 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
@@ -303,6 +303,10 @@ dummies in a 3 by 5 common-centroid array with M1 at the centre:
 ![bmr](layout_bmr.png)
 
 ![startup](layout_startup.png)
+
+casgen draws the loop follower and the vbn buffer as one common-centroid row (M9, M39, M39, M9,
+each half two 8 um fingers, with a dummy at each end), and their one-unit loads side by side in the
+unit row:
 
 ![casgen](layout_casgen.png)
 

@@ -341,6 +341,17 @@ uA, `signoff sim signoff/biasgen.toml function --samples 20 --schematic`). One o
 capacitors alone gave a margin of 52 degrees but a sink peak of 1.86 at slow_cold, because vbnl
 then ran ahead of ntop on the first large step, so both stay.
 
+With every cell extracted, the first full run left the source's mean plus three sigma at 13.62 uA
+at fast_hot, 0.38 uA from the limit, because the wider pair's smaller level shift puts the
+delivered currents 2.0 % over the monitor there against 1.2 to 1.4 % before (the stack's cascode sits
+nearer its knee). R1's ten segments went from 68 to 68.6 um, which moves every current down by
+0.9 %, and the function rows now keep 0.62 and 0.51 uA at slow_cold and 0.64 and 0.52 uA at
+fast_hot (sink and source). At the rated load the sink peaks at 1.026, 1.041 and 1.000 times its
+final value at tt, slow_cold and fast_hot, the source at 1.002, 1.011 and 1.000, the stage at 1.000,
+1.008 and 1.000, and the wake is 469, 665 and 372 ns (`signoff run signoff/biasgen.toml`, all cells
+extracted). `make loads` now rates eight receivers and 4 pF on every line, and at 8 pF only the
+wake at slow_cold passes 1 us. The supply current at tt went from 104.8 to 114.1 uA.
+
 ## Peaks at ss, -40 C, 1.32 V
 
 With the loop split, the source peaked at 1.19 times its final value on the first wake at ss,
@@ -397,14 +408,35 @@ at 1.32 V):
 | pull-up 10 um and the mirror 3u/1u | 185, 256 | 1.12, 1.21 |
 | pull-up 10 um and the mirror 2u/1u | 194, 279 | 1.08, 1.20 |
 | pull-up 12 um and the mirror 4u/1u | 213, 265 | 1.14, 1.15 |
-| pull-up 12 um and the mirror 3u/1u | 211, 270 | 1.10, 1.14, kept |
+| pull-up 12 um and the mirror 3u/1u | 211, 270 | 1.10, 1.14 |
 
-A limit on vbnl ties vabp to the N side in general, a mirror of the vabn leg ties it to the very
-line it must not run ahead of, and that needs the smaller device. The mirror alone slows vabp at
-slow_cold, and a pull-up that starts the kick sooner wins the time back at every corner. The
-pull-up now carries about twice its old current once the reference runs, still well under 1 uA.
-The sink and source peaks stay at most 1.03 at every corner and at 1.32 V, and the monitor, which
-copies vpg directly, peaks at 1.65, 2.8 and 3.7 times its final current at tt, slow_cold and 1.32 V.
+A limit on vbnl ties vabp to the N side in general, while a mirror of the vabn leg ties it to the
+very line it must not run ahead of, and that needs the smaller device. The mirror alone slows vabp
+at slow_cold, and a pull-up that starts the kick sooner wins the time back at every corner.
+
+The 12 um pull-up with the 3u/1u mirror met every row, but `make crossings` then found ss, -40 C,
+1.32 V with typical rsil (about 7 % more current than the row's worst-case rsil) over the peak
+limits on the second wake: sink 1.095, source 1.112 and stage 1.243. The kick there drove ntop and
+vbnl 7 to 10 mV past their final values, and vcn and the P-side feeds followed. The pull-up length
+and the mirror were then swept together on copies of the extracted decks (wake in ns, stage peak):
+
+| Pull-up, mirror | tt | slow_cold | slow_cold at 1.32 V | ss, -40 C, 1.32 V, typical rsil |
+|---|---|---|---|---|
+| 12 um, 3u/1u | 210 | 272, 1.11 | 1.15 | sink 1.095, source 1.112, stage 1.243 |
+| 14 um, 3u/1u | 233 | | | 1.026, 1.046, 1.186 |
+| 14 um, 4u/1u | | 280, 1.13 | | 1.026, 1.048, 1.203 |
+| 14 um, 5u/1u | | 278, 1.17 | | 1.027, 1.050, 1.216 |
+| 15 um, 3u/1u | 243 | 293, 1.09 | 1.06 | 1.011, 1.022, 1.155 |
+| 15 um, 4u/1u | 252 | 287, 1.13 | 1.11 | 1.013, 1.024, 1.169, kept |
+| 15 um, 5u/1u | | 285, 1.16 | | 1.016, 1.025, 1.180 |
+| 16 um, 3u/1u | 254 | 300, 1.08 | 1.06 | 1.009, 1.010, 1.124 |
+| 20 um, 3u/1u | 292 | | | 1.004, 1.005, 1.015 |
+
+The pull-up is 15 um long and the mirror a full copy of the output-side diode (4u/1u), which keeps
+13 ns of the stretch row at slow_cold and every peak inside its limit at the crossing. The pull-up
+carries about a third more current than at 20 um once the reference runs, still well under 1 uA.
+The monitor, which copies vpg directly, now peaks at up to 2.6 times its final current at slow_cold
+and 3.5 times at 1.32 V.
 
 ## P-side assists at the enable edge
 
@@ -416,7 +448,11 @@ enable, with vbn still at vss, so both assists pulled on their lines before the 
 so nothing but the threshold device's own channel touches the gate. The wake bench prints each
 gate's fall in the first 20 ns after enable: 0.1 mV after 2.5 us of power-down and 49 to 54 mV on
 the wake from the operating point, where the source node starts near vdd by leakage (slow_cold,
-schematic). A 54 mV fall leaves the PMOS follower off.
+schematic). A 54 mV fall leaves the PMOS follower off. With every cell extracted the falls are 35
+to 62 mV at tt and slow_cold. At fast_hot they are 200 to 415 mV, because there the reference needs
+no kick and vbnl reaches 0.09 V within 10 ns of enable, so the gates start to fall some 8 ns after
+the edge, as the threshold devices on vbnl turn on. That is the assists following the N side, as
+designed, not the charge sharing at the edge.
 
 ## Reference pair in moderate inversion
 
