@@ -79,14 +79,15 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l30 lab=off}
 C {lab_pin.sym} 1220 -370 0 1 {name=l31 lab=fdrain}
 C {lab_pin.sym} 1220 -400 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M9 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower, shorter than the unit for a higher threshold} 1340 -290 0 0 0.2 0.2 {}
+T {follower, shorter than the unit for a higher threshold.
+64 um2 of gate, because its offset against the buffer reaches every user's sink.} 1340 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -310 0 1 {name=l33 lab=fdrain}
 C {lab_pin.sym} 1180 -280 0 0 {name=l34 lab=nshift}
 C {lab_pin.sym} 1220 -250 0 1 {name=l35 lab=vbnl}
 C {lab_pin.sym} 1220 -280 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M10 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower load, one unit. Its current sets the
-second pole of the vbn loop.} 1340 -170 0 0 0.2 0.2 {}
+second pole of the vbnl loop.} 1340 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -190 0 1 {name=l37 lab=vbnl}
 C {lab_pin.sym} 1180 -160 0 0 {name=l38 lab=vbnl}
 C {lab_pin.sym} 1220 -130 0 1 {name=l39 lab=vss}

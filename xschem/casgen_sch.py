@@ -59,9 +59,10 @@ sheet.unit_n(f"M{index + 3}", 800, -40, "nmid", "vbnl", "vss", "unit bottom, as 
 sheet.pmos(f"M{index + 4}", 1200, -400, "vdd", "off", "fdrain", "0.5u", "0.13u",
            "cut, narrow because its drain sits near vss in power-down")
 sheet.nmos(f"M{index + 5}", 1200, -280, "fdrain", "nshift", "vbnl", FOLLOWER["w"], FOLLOWER["l"],
-           "follower, shorter than the unit for a higher threshold", FOLLOWER["ng"])
+           "follower, shorter than the unit for a higher threshold.\n"
+           "64 um2 of gate, because its offset against the buffer reaches every user's sink.", FOLLOWER["ng"])
 sheet.unit_n(f"M{index + 6}", 1200, -160, "vbnl", "vbnl", "vss",
-           "follower load, one unit. Its current sets the\nsecond pole of the vbn loop.")
+           "follower load, one unit. Its current sets the\nsecond pole of the vbnl loop.")
 for number, x in ((1, 1200), (2, 1400)):
     sheet.symbol("sg13g2_pr/cap_cmim.sym", x, 0, f"name=C{number} model=cap_cmim w={COMPENSATION} "
                  f"l={COMPENSATION} m=1 spiceprefix=X")
@@ -130,6 +131,5 @@ sheet.nmos(f"M{index + 1}", 6000, -280, "bdrain", "ntop", "vbn", FOLLOWER["w"], 
            "buffer follower, matched to the loop follower", FOLLOWER["ng"])
 sheet.unit_n(f"M{index + 2}", 6000, -160, "vbn", "vbn", "vss", "buffer load, one unit, matched to the loop follower's")
 sheet.nmos(f"M{index + 3}", 3200, 80, "vbnl", "off", "vss", "1u", "0.13u", "holds vbnl at vss in power-down")
-index += 4
 
 sheet.write(out)
