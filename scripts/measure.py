@@ -61,8 +61,8 @@ DECK_NAMES = {
     "vdd": "v(vdd)", "en": "v(en)",
     "vbn": "v(vbn)", "vcn": "v(vcn)", "vbp": "v(vbp)", "vcp": "v(vcp)",
     "vabn": "v(vabn)", "vabp": "v(vabp)", "gn": "v(gn)", "gp": "v(gp)",
-    "drive": "v(drive)",
-    "vcp_assist": "v(xdut.xcascode.vcp_assist)", "vbp_assist": "v(xdut.xcascode.vbp_assist)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
+    "drive": "v(drive)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
+    "vcp_assist": "v(xdut.xcascode.vcp_assist)", "vbp_assist": "v(xdut.xcascode.vbp_assist)",
 }
 
 
