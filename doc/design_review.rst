@@ -387,7 +387,7 @@ say otherwise.
        an earlier release) bounded the peaks but lost the stretch row, so the kick was made to start
        sooner instead, with a 15 um start-up pull-up in place of 20 um. At slow_cold with the supply
        at 1.32 V the sink, source and stage peak at 1.025, 1.024 and 1.107, and with typical rsil
-       there at {CH}. The attempts are in the design notes.
+       there at 1.012, 1.024 and 1.168. The attempts are in the design notes.
      - wake_sink_peak_high_supply, wake_source_peak_high_supply and wake_stage_peak_high_supply at
        slow_cold with the supply at 1.32 V (worst-case rsil); ``make crossings`` at ss, -40 C,
        1.32 V with typical rsil
@@ -406,7 +406,7 @@ say otherwise.
      - At ff, 85 C, 1.14 V with worst-case rsil the wake was 320 ns extracted, and the documents
        quoted 310 ns from the schematic.
      - minor (stretch row only)
-     - The wake at ff, 85 C, 1.14 V with worst-case rsil is {H5NS} ns with every cell extracted
+     - The wake at ff, 85 C, 1.14 V with worst-case rsil is 307 ns with every cell extracted
        (``make crossings``), and the design notes quote it.
      - ``make crossings`` on the extracted cells
 

@@ -488,27 +488,28 @@ The source current is the tighter line, with 0.43 uA left at slow_cold and 0.37 
 
 The corners of the specification pair the slow process with the cold end and the low supply, and the
 fast process with the hot end and the high supply. `make crossings` runs each block's shortest bench
-once at the crossings of those ranges, on the schematic netlists of every cell. The table is from its
-last run, with the inner clamps, the 2 um start-up injector and the P-side slew assists. Every bench
+once at the crossings of those ranges. The table is from its last run, on every cell's extracted
+layout, with the vbn buffer, the 15 um start-up pull-up and the vabp pull-down's limit. Every bench
 worked at every crossing. The peaks are the larger of the two wakes, each over its final value:
 
 | Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns) | sink, source, stage, monitor peak | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 10.09 | 57.5, 3.21 | 486 | 10.11, 10.11 | +0.2, +0.2 | 258 | 1.04, 1.03, 1.00, 1.39 | 0.8 | 0.70, 0.58 | 6.95 | 0.989 |
-| ss, -40 C, 1.14 V, best-case rsil | 11.53 | 57.8, 4.29 | 462 | 11.30, 11.28 | -2.0, -2.2 | 230 | 1.04, 1.04, 1.00, 1.71 | 0.3 | 0.55, 0.42 | 6.72 | 0.840 |
-| ff, 85 C, 1.14 V, worst-case rsil | 8.85 | 57.6, 2.47 | 430 | 8.96, 8.97 | +1.2, +1.3 | 310 | 1.03, 1.03, 1.00, 1.00 | 39.3 | 0.91, 0.76 | 7.36 | 1.076 |
-| ss, -40 C, 1.32 V | 10.20 | 57.4, 4.04 | 527 | 10.14, 10.13 | -0.6, -0.6 | 205 | 1.14, 1.14, 1.06, 2.73 | 0.4 | 0.70, 0.42 | 7.20 | 0.944 |
-| sf, 27 C, 1.2 V | 10.07 | 57.8, 3.19 | 479 | 10.06, 10.06 | -0.1, -0.1 | 257 | 1.03, 1.03, 1.00, 1.48 | 1.2 | 0.70, 0.56 | 6.92 | 0.974 |
-| fs, 27 C, 1.2 V | 10.09 | 57.2, 3.24 | 492 | 10.14, 10.15 | +0.5, +0.5 | 265 | 1.03, 1.03, 1.00, 1.22 | 0.9 | 0.69, 0.60 | 7.00 | 1.004 |
+| tt, 27 C, 1.2 V | 9.99 | 52.8, 4.22 | 506 | 10.07, 10.07 | +0.9, +0.9 | 253 | 1.00, 1.00, 1.00, 1.41 | 0.8 | 0.70, 0.58 | 6.91 | 0.990 |
+| ss, -40 C, 1.14 V, best-case rsil | 11.41 | 52.3, 5.74 | 506 | 11.29, 11.26 | -1.1, -1.3 | 255 | 1.00, 1.00, 1.04, 1.84 | 0.3 | 0.56, 0.42 | 6.67 | 0.841 |
+| ff, 85 C, 1.14 V, worst-case rsil | 8.77 | 53.5, 3.16 | 431 | 8.93, 8.94 | +1.8, +2.0 | 307 | 1.00, 1.00, 1.00, 1.00 | 38.0 | 0.92, 0.76 | 7.30 | 1.077 |
+| ss, -40 C, 1.32 V | 10.09 | 52.0, 5.43 | 560 | 10.10, 10.09 | +0.1, +0.0 | 234 | 1.01, 1.02, 1.17, 2.95 | 0.5 | 0.71, 0.42 | 7.17 | 0.945 |
+| sf, 27 C, 1.2 V | 9.97 | 53.0, 4.20 | 495 | 10.03, 10.03 | +0.6, +0.6 | 245 | 1.00, 1.00, 1.00, 1.53 | 1.3 | 0.71, 0.56 | 6.87 | 0.975 |
+| fs, 27 C, 1.2 V | 9.99 | 52.5, 4.24 | 516 | 10.11, 10.11 | +1.2, +1.2 | 267 | 1.00, 1.00, 1.00, 1.19 | 0.8 | 0.70, 0.59 | 6.95 | 1.004 |
 
-Two figures stand out, and neither is a row, because the locked corners do not judge these
-crossings. At ff, 85 C and 1.14 V the wake is 310 ns, over the 300 ns of the stretch row. At ss,
--40 C and 1.32 V the sink and source peak at 1.14 times their final values on the second wake, over
-the 10 % that the peak rows allow at the three corners. The start-up kick is strongest there
-(the monitor peaks at 2.7 times its final current), and before the kick was bounded the sink peaked
-at 1.61 and the class-AB stage at 3.9 (see the entry on the start-up kick). The mismatch at the
-extreme corners is kept as rows of the project's own configuration (see the entry on centring R
-above).
+Every peak is inside the limits of the peak rows, and ss, -40 C, 1.32 V with worst-case rsil is a
+row of its own (slow_cold with the supply at 1.32 V). With typical rsil there the first cut of the
+line buffer, with a 12 um pull-up and a 3u/1u limit, peaked at 1.095, 1.112 and 1.243 on the second
+wake, which set the pull-up and the limit as they are (see the entry on the peaks at 1.32 V). At ff,
+85 C and 1.14 V with worst-case rsil the wake is 307 ns, over the 300 ns of the stretch row, which
+no locked corner judges there. It was 320 ns with every cell extracted before the line buffer, and
+the schematic gave 310 ns. The class-AB stage and vcn settle last at that crossing, on the smallest
+current of the ranges (8.8 uA). The mismatch at the extreme corners is kept as rows of the project's
+own configuration (see the entry on centring R above).
 
 ## Mismatched cut switches between cells
 
