@@ -360,12 +360,13 @@ say otherwise.
        second follower matched to the loop's copies it onto the distributed vbn. Both followers are
        32u/2u in four fingers, drawn common-centroid, so that their offset costs little of the
        function rows' margin and the wider pair ends the slow tail that 8u/2u followers left.
-       At the rated load the sink peaks at 1.026, 1.041 and 1.000 times its final value
-       at tt, slow_cold and fast_hot, the source at 1.002, 1.011 and 1.000, and the wake is 469,
+       At the rated load the sink peaks at 1.026, 1.041 and 1.000 times its final value at tt,
+       slow_cold and fast_hot, the source at 1.002, 1.011 and 1.000, and the wake is 469,
        665 and 372 ns. The loop's phase margin is 52.5, 54.5 and 49.7 degrees at the rated load
        and 52.8, 54.8 and 49.9 degrees on the benches' own load. The supply current at tt rose from
-       104.8 to 114.1 uA, nearly all of it the second follower and its one-unit load. Over 20 samples the function rows keep at least 0.51 uA
-       at both extreme corners, after R1 was lengthened by 0.9 % to recentre them.
+       104.8 to 114.1 uA, nearly all of it the second follower and its one-unit load. Over 20
+       samples the function rows keep at least 0.51 uA at both extreme corners, after R1 was
+       lengthened by 0.9 % to recentre them.
      - rated_load_sink_peak, rated_load_source_peak and rated_load_wake_time at the three corners;
        rated_load_phase_margin; function_sink_mismatch_extremes and
        function_source_mismatch_extremes; ``make loads``
@@ -374,8 +375,8 @@ say otherwise.
        slow_cold, and no row judged it. abgen's assist threshold sat on vbn, so vbn's overshoot
        fired the vabp assist a second time.
      - hurts a user
-     - abgen reads vbnl. The vabp pull-down is also limited by a mirror of the vabn leg (see H3). At the rated
-       load the stage peaks at 1.000, 1.008 and 1.000.
+     - abgen reads vbnl. The vabp pull-down is also limited by a mirror of the vabn leg (see
+       H3). At the rated load the stage peaks at 1.000, 1.008 and 1.000.
      - rated_load_stage_peak at the three corners
    * - H3
      - At ss, -40 C, 1.32 V the second wake missed the peak rows (extracted, sink 1.16, source 1.16,
@@ -398,9 +399,9 @@ say otherwise.
      - minor
      - The cut sits at the threshold device's source, so nothing but the threshold device's own
        channel reaches the gate. In the first 20 ns after enable the gates fall 35 to 62 mV at tt
-       and slow_cold and by under 1 mV after 2.5 us of power-down. At fast_hot they fall 200 to
-       415 mV, because there vbnl reaches 0.09 V within 10 ns of enable and the assists then pull
-       as intended.
+       and slow_cold on the wake from the operating point and under 2 mV after 2.5 us of
+       power-down. At fast_hot they fall 200 to 422 mV, because there vbnl reaches 0.09 V within
+       10 ns of enable and the assists then pull as intended.
      - the wake bench prints vcp_assist_fall_mv and vbp_assist_fall_mv for each wake
    * - H5
      - At ff, 85 C, 1.14 V with worst-case rsil the wake was 320 ns extracted, and the documents
