@@ -20,7 +20,7 @@ of the macro, and wakes it again in well under 1 us.
                    └── monitor copy ──► iref ──────────────────────┘
 ```
 
-The reference pair runs with K = 10 and R = 680 um of rsil (ten 68 um segments). The wide-swing
+The reference pair runs with K = 10 and R = 686 um of rsil (ten 68.6 um segments). The wide-swing
 generator sets vcn and vcp with one undersized diode each, which sets the drain-source margin of
 the bottom device of a unit sink or source. A level-shift follower keeps the cascode
 of the regenerating stack saturated at the fast corner, where vbn sits below 0.2 V. That loop closes

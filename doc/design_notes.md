@@ -471,7 +471,8 @@ to 715 um to pull the fast_hot function figure under 14 uA. After the level shif
 so R was shortened again to centre the mean plus and minus three sigma between 7 and 14 uA at both
 extreme corners. It is ten series rsil segments of 0.5 um by 68 um, which the layout folds into equal
 strips. With 69 um segments the source current kept 0.30 uA at slow_cold against 0.60 uA at fast_hot,
-and 68 um evens them out.
+and 68 um evened them out. The line buffer's wider follower pair later moved the currents up at
+fast_hot, and the segments are now 68.6 um (see the entry on the vbn loop).
 
 The margins from 20 fixed-seed samples (`signoff run signoff/biasgen.toml`, core extracted, pdctl and
 abgen schematic) are:
