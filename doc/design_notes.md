@@ -742,6 +742,7 @@ The drawn cells met these failures on the way to a clean DRC, LVS and extraction
 | casgen | M3.b notches at that step | the step was first a 0.2 um wire whose ends passed the track ends by 0.15 um | one 0.3 um piece that lines up with the ends of both tracks |
 | startup | LVS put the gate of M4 on kick and left it off the off port, once M2 was 12 um long | the riser to the gate of M4 started on the gate contacts of M2, which no longer reached over M4, and crossed the kick wire from the source of M2 | M4 moved to the end of the PMOS row above M3, with its ring tied to vss through the M3 ring below and the kick from M2 run under M4 to the spine. The cell went from 277.9 um2 at L = 20 um to 226.2 um2 |
 | startup | M2.b, 0.175 um, at M4 | the off wire ran at the gate height of M2 past the source and drain pads of M4 | the wire rises to the gate height of M4 over the gate contacts of M2 |
+| startup | LVS found a device that reached vss only through the substrate, once M2 was 15 um long | M4 moved 3 um right with M2's end, past the right side of the M3 ring, so the Metal1 strip from its ring came down beside that ring | the strip stops at the ring's contact line and jogs left onto the ring, which keeps M4 at the end of the PMOS row (257.9 um2) |
 | all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
 
 A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
