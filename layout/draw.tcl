@@ -44,7 +44,7 @@ proc ringtie {x y} {
 proc place {name device x y l w nf args} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::$device $name w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$args
-    set height [expr {$w / $nf + 1.18}]
+    set height [expr {double($w) / $nf + 1.18}]
     if {$l < 0.2} {
         set height [expr {$height + 0.4}]
     }
