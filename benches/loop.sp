@@ -31,20 +31,7 @@ vsrchold source 0 {vdd/2}
 
 * receivers unit loads and cline pF on every line, as in the load bench, the class-AB stages left out
 .param receivers=1 cline=1
-.if (receivers > 1)
-xbank_sink bank_sink vbn vcn 0 unit_sink copies={receivers-1}
-vbank_sink bank_sink 0 {vdd/2}
-xbank_source bank_source vbp vcp vddl unit_source copies={receivers-1}
-vbank_source bank_source 0 {vdd/2}
-.endif
-.if (cline > 1)
-xbank_cap_vbn vbn 0 line_cap copies={cline-1}
-xbank_cap_vcn vcn 0 line_cap copies={cline-1}
-xbank_cap_vbp vbp 0 line_cap copies={cline-1}
-xbank_cap_vcp vcp 0 line_cap copies={cline-1}
-xbank_cap_vabn vabn 0 line_cap copies={cline-1}
-xbank_cap_vabp vabp 0 line_cap copies={cline-1}
-.endif
+.include $ROOT/benches/loads/banks.sp
 
 cwire_vpg vpg 0 30f
 cwire_vng vng 0 30f
