@@ -132,7 +132,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
-empty HOME, and nothing else running, it took 20 min 42 s on an 8-core design machine (about 110 min of
+empty HOME, and nothing else running, it took 20 min 42 s on an 8-core design machine (about 107 min of
 CPU time), of which the whole macro's `signoff run`, with every cell extracted and its five planted
 faults, took most. 153 tests passed, every configuration ended `SIGNOFF PASS`, and the pending list
 held only the top cell and the macro's views.
