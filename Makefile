@@ -2,7 +2,7 @@
 
 CELLS := bmr startup casgen abgen pdctl
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
-BENCHES := reference loop startup function wake powerdown supply compliance classab model
+BENCHES := reference loop startup function wake powerdown supply compliance classab offset model
 CROSSING_BENCHES := reference loop startup function wake powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

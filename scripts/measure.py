@@ -21,6 +21,10 @@ ASSIST_WINDOW = 20e-9
 # Start-up counts from the end of the ramp, because the currents follow the supply until then.
 RAMP_END_FRACTION = 0.99999
 HIGH_FRACTION = 0.99
+# The offset bench steps each receiver's rail either side of the macro's and holds it there.
+OFFSETS = {"sink": "ground_offset", "source": "supply_offset"}
+PLATEAU_TOLERANCE_V = 1e-6
+OFFSET_STEP_MIN_V = 0.1e-3
 
 
 class MeasureError(Exception):
@@ -63,6 +67,7 @@ DECK_NAMES = {
     "vabn": "v(vabn)", "vabp": "v(vabp)", "gn": "v(gn)", "gp": "v(gp)",
     "drive": "v(drive)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
     "vcp_assist": "v(xdut.xcascode.vcp_assist)", "vbp_assist": "v(xdut.xcascode.vbp_assist)",
+    "i_receiver_sink": "i(vreceiver_sink)", "i_receiver_source": "i(vreceiver_source)",
 }
 
 
@@ -138,15 +143,15 @@ def flat_final(time, values, start, stop, tolerance=FLAT_TOLERANCE):
     return final
 
 
-def live_finals(time, currents, start, stop):
+def live_finals(time, currents, start, stop, nominal=NOMINAL_UA):
     """Final value of each delivered current (uA) over [start, stop], or raise if one is dead."""
     finals = {}
     for name, values in currents.items():
         final = flat_final(time, values, start, stop)
         if final is None:
             raise CircuitFailure(f"{name} is not settled within {FLAT_TOLERANCE:.1%} over the last fifth")
-        if final < LIVE_FRACTION * NOMINAL_UA[name]:
-            raise CircuitFailure(f"{name} is {final:.3g} uA, under half its nominal {NOMINAL_UA[name]:g} uA")
+        if final < LIVE_FRACTION * nominal[name]:
+            raise CircuitFailure(f"{name} is {final:.3g} uA, under half its nominal {nominal[name]:g} uA")
         finals[name] = final
     return finals
 
@@ -389,6 +394,58 @@ def bench_classab(folder):
     return [("iq_ratio", finals["stage"] / (10 * finals["iref"]))]
 
 
+def last_plateau(time, offset, level, start):
+    """Start and end of the last stretch after start over which offset holds level."""
+    held = (time >= start) & (np.abs(offset - level) <= PLATEAU_TOLERANCE_V)
+    indices = np.nonzero(held)[0]
+    if len(indices) < 2:
+        raise MeasureError(f"offset never holds {level * 1e3:g} mV after {start:g} s")
+    end = indices[-1]
+    begin = end
+    while begin > 0 and held[begin - 1]:
+        begin -= 1
+    if begin == end:
+        raise MeasureError(f"offset holds {level * 1e3:g} mV for a single sample")
+    return float(time[begin]), float(time[end])
+
+
+def offset_slope(time, offset, current, start):
+    """Slope of current between its low and high offset, in percent of its current at zero offset per mV."""
+    after = offset[time >= start]
+    low, high = float(np.min(after)), float(np.max(after))
+    if low > -OFFSET_STEP_MIN_V or high < OFFSET_STEP_MIN_V:
+        raise MeasureError(f"offset runs from {low * 1e3:g} to {high * 1e3:g} mV, not to either side of zero")
+    finals = []
+    for level in (low, 0.0, high):
+        begin, end = last_plateau(time, offset, level, start)
+        final = flat_final(time, current, begin, end)
+        if final is None:
+            raise CircuitFailure(f"current is not settled at an offset of {level * 1e3:g} mV")
+        finals.append(final)
+    return (finals[2] - finals[0]) / ((high - low) * 1e3) / finals[1] * 100
+
+
+def bench_offset(folder):
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    vdd = float(np.median(column(columns, "vdd")))
+    rises, _ = enable_edges(time, column(columns, "en"), vdd)
+    if len(rises) != 1:
+        raise MeasureError(f"{len(rises)} enable rises, expected one")
+    figures = []
+    for name, rail in (("sink", "ground"), ("source", "supply")):
+        offset = column(columns, OFFSETS[name])
+        current = column(columns, f"i_receiver_{name}") * 1e6
+
+        # liveness at zero offset, the macro's own loads and this receiver
+        begin, end = last_plateau(time, offset, 0.0, rises[0])
+        currents = dict(delivered(columns), receiver=current)
+        live_finals(time, currents, begin, end, dict(NOMINAL_UA, receiver=NOMINAL_UA[name]))
+
+        figures.append((f"{name}_{rail}_pct_per_mv", offset_slope(time, offset, current, rises[0])))
+    return figures
+
+
 BENCHES = {
     "reference": bench_reference,
     "supply": bench_supply,
@@ -398,6 +455,7 @@ BENCHES = {
     "startup": bench_startup,
     "compliance": bench_compliance,
     "classab": bench_classab,
+    "offset": bench_offset,
 }
 
 

@@ -372,3 +372,85 @@ def test_powerdown_window_ends_before_the_fall_edge(tmp_path, monkeypatch, capsy
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["powerdown"]) == 0
     assert capsys.readouterr().out.strip() == "idd_na = 40"
+
+
+# Offset bench
+
+def offset_waves(sink_slope, source_slope, steps=(-0.5e-3, 0.5e-3), scale=1.0):
+    """A macro enabled at 0.5 us, with each receiver's offset at 0 until 2 us and then at each step for 1 us."""
+    time = np.linspace(0, 4e-6, 4001)
+    columns = macro_waves(time, 0.5e-6, {name: 20e-9 for name in measure.NOMINAL_UA}, scale=scale)
+    offset = np.zeros_like(time)
+    for start, level in zip((2e-6, 3e-6), steps):
+        offset = np.where(time >= start, level, offset)
+    columns["ground_offset"] = offset
+    columns["supply_offset"] = offset
+    for name, slope in (("sink", sink_slope), ("source", source_slope)):
+        columns[f"i_receiver_{name}"] = columns[f"i_{name}"] * (1 + slope / 100 * offset * 1e3)
+    return columns
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("steps", [(-0.5e-3, 0.5e-3), (0.5e-3, -0.5e-3), (-2e-3, 1e-3)])
+@pytest.mark.parametrize("sink_slope, source_slope", [(-1.8, 1.4), (1.4, -1.8)])
+def test_offset_slope_known_answer(tmp_path, monkeypatch, capsys, steps, sink_slope, source_slope):
+    write_waves(os.path.join(tmp_path, "waves.txt"), offset_waves(sink_slope, source_slope, steps))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["sink_ground_pct_per_mv"] == pytest.approx(sink_slope, rel=1e-4)
+    assert printed["source_supply_pct_per_mv"] == pytest.approx(source_slope, rel=1e-4)
+
+
+def test_offset_slope_of_an_exponential_is_its_log_slope(tmp_path, monkeypatch, capsys):
+    columns = offset_waves(0.0, 0.0)
+    for name, sign in (("sink", -1), ("source", 1)):
+        columns[f"i_receiver_{name}"] = columns[f"i_{name}"] * np.exp(sign * columns["ground_offset"] / 0.035)
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["sink_ground_pct_per_mv"] == pytest.approx(-100 / 35, rel=1e-3)
+    assert printed["source_supply_pct_per_mv"] == pytest.approx(100 / 35, rel=1e-3)
+
+
+@pytest.mark.parametrize("dead", ["macro", "sink", "source"])
+def test_offset_prints_nothing_when_dead(tmp_path, monkeypatch, capsys, dead):
+    columns = offset_waves(-1.8, 1.4, scale=0.4 if dead == "macro" else 1.0)
+    if dead != "macro":
+        columns[f"i_receiver_{dead}"] *= 0.4
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 0
+    assert capsys.readouterr().out == ""
+
+
+def test_offset_needs_a_settled_step(tmp_path, monkeypatch, capsys):
+    columns = offset_waves(-1.8, 1.4)
+    time = columns["time"]
+    columns["i_receiver_source"] = columns["i_receiver_source"] * np.where(time >= 3e-6, 1 + (time - 3e-6) / 1e-6, 1.0)
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("fault", ["no_step", "one_side", "no_column", "garbled"])
+def test_offset_bad_input_fails(tmp_path, monkeypatch, capsys, fault):
+    columns = offset_waves(-1.8, 1.4)
+    if fault == "no_step":
+        columns["supply_offset"] = np.zeros_like(columns["time"])
+    elif fault == "one_side":
+        columns["ground_offset"] = np.abs(columns["ground_offset"])
+    elif fault == "no_column":
+        del columns["i_receiver_sink"]
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    if fault == "garbled":
+        with open(os.path.join(CASES, "garbled.txt")) as source, open(os.path.join(tmp_path, "waves.txt"), "w") as target:
+            target.write(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 1
+    assert capsys.readouterr().out == ""
