@@ -12,9 +12,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layouts model pictures sim test pytest signoff pending branches crossings loads clean
+.PHONY: all netlists layouts views model pictures sim test pytest signoff pending branches crossings loads clean
 
-all: netlists layouts model
+all: netlists layouts views model
 
 netlists: $(NETLISTS)
 
@@ -26,10 +26,11 @@ build/model/biasgen.osdi: model/biasgen.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# xschem needs a settings folder in HOME, and the memory undo keeps parallel runs apart
+# xschem needs a settings folder in HOME, and the memory undo keeps parallel runs apart.
+# The kit's xschemrc reads PDK, which may name another kit in the caller's environment.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; rm -f $@; exit 1; }
 
@@ -40,6 +41,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > ../$*.log 2>&1
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds (see build/layout/$*.log)"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# The top cell places the leaf cells' GDS and writes its LEF in the same Magic run
+build/layout/biasgen.gds: $(CELLS:%=build/layout/%.gds)
+
+build/lef/biasgen.lef: build/layout/biasgen.gds
+	@mkdir -p $(@D)
+	@test -s build/layout/biasgen/biasgen.lef || { echo "magic wrote no biasgen.lef (see build/layout/biasgen.log)"; exit 1; }
+	cp build/layout/biasgen/biasgen.lef $@
+
+# the top level with the leaf netlists, the schematic that the top cell's layout is matched to
+build/spice/biasgen.spice: spice/biasgen.sp $(NETLISTS)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+views: build/layout/biasgen.gds build/lef/biasgen.lef build/spice/biasgen.spice
 
 # the layout plots in doc/ are committed, so this runs by hand after a layout change
 pictures: $(PICTURES)
@@ -55,7 +71,7 @@ sim: netlists model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layouts model
+signoff: netlists layouts views model
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
