@@ -1,16 +1,12 @@
 * biasgen reference loop gain and vbnl loop phase margin, each loop broken at one gate
-* The top level is repeated here with the mirror gate (vpm) apart from vpg and the follower
-* gate (nshift) apart from ntop.
+* scripts/loop_bench.py runs this deck on biasgen_open, a copy of the simulated netlist of the
+* top cell with the mirror gate (vpm) apart from vpg and the follower gate (nshift) apart from ntop.
 
 .include $ROOT/benches/loads/loads.sp
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xpower vdd 0 en on off vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
-xreference vdd 0 on off vpg vpm vng iref bmr
-xstart vdd 0 on off vpg vng startup
-xcascode vdd 0 on off vpg vbn vcn vbp vcp ntop nshift vbnl casgen
-xclassab vdd 0 on off vpg vbnl vcn vabn vabp abgen
+xdut vdd 0 en vbn vcn vbp vcp vabn vabp iref vpg vpm ntop nshift biasgen_open
 xcap_vbn vbn 0 line_cap
 xcap_vcn vcn 0 line_cap
 xcap_vbp vbp 0 line_cap
@@ -20,7 +16,7 @@ xcap_vabp vabp 0 line_cap
 vmon iref mon_hold 0
 vmonhold mon_hold 0 {vdd/2}
 
-* the harness's unit sink and source, and the top level's wire loads
+* the harness's unit sink and source
 * The class-AB test stage is left out. Its gates are held only by the harness's ideal loop, and
 * with it in place the ratio across the break showed peaks that no transient run shows.
 vddl vddl 0 {vdd}
@@ -32,19 +28,6 @@ vsrchold source 0 {vdd/2}
 * receivers unit loads and cline pF on every line, as in the load bench, the class-AB stages left out
 .param receivers=1 cline=1
 .include $ROOT/benches/loads/banks.sp
-
-cwire_vpg vpg 0 30f
-cwire_vng vng 0 30f
-cwire_on on 0 30f
-cwire_off off 0 30f
-cwire_vbn vbn 0 15f
-cwire_vbnl vbnl 0 15f
-cwire_vcn vcn 0 15f
-cwire_vbp vbp 0 15f
-cwire_vcp vcp 0 15f
-cwire_vabn vabn 0 15f
-cwire_vabp vabp 0 15f
-cwire_iref iref 0 10f
 
 * loop break
 * The inductor closes the loop for the operating point and opens it above a few mHz,
@@ -68,7 +51,7 @@ but ut 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19
 set num_threads=1
 op
 let monitor = i(vmon)
-let resistor_drop = v(xreference.sr) / v(ut)
+let resistor_drop = v(xdut.xreference.sr) / v(ut)
 echo "vr_over_ut = $&resistor_drop"
 if monitor > 5e-6
   ac dec 20 1 10g

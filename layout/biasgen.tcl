@@ -205,17 +205,18 @@ foreach net [array names track] {
 }
 
 # vdd strap on TopMetal1
-# The left leg takes casgen's PMOS copies and pdctl, the bar the reference's PMOS, startup and
-# abgen's copies.
-rect metal6 0 17 5 75.5
-rect metal6 0 66.5 129.5 75.5
+# The foot lies along casgen's vdd line over its PMOS copies, the left leg takes pdctl, and the bar
+# takes the reference's PMOS in bmr, startup and abgen's copies.
+rect metal6 0 16 8 75.5
+rect metal6 0 16 33 21
+rect metal6 0 63.6 129.5 75.5
 set pin(vdd) [list metal6 0 30 5 35]
 
-# casgen: its vdd line leaves at the cell's left edge
-lassign [at casgen -0.15 23.42] x y
-rect metal3 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.1}]
-rect metal3 3.5 [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
-padtap metal3 1.0 [expr {$y - 0.5}] 4.0 [expr {$y + 0.5}]
+foreach {a b} {2.75 6.95 9.8 16.45 17.55 20.3 21.4 22.45} {
+    lassign [at casgen $a 23.42] x1 y
+    lassign [at casgen $b 23.42] x2 y
+    rowtap metal3 $x1 $x2 $y
+}
 
 # pdctl: its vdd ring reaches the cell's left edge
 lassign [at pdctl 0.05 6.2] x y
@@ -224,9 +225,9 @@ padtap metal1 1.0 [expr {$y - 0.5}] 4.0 [expr {$y + 0.5}]
 
 # bmr: the PMOS ring comes out into the empty strip on Metal1
 lassign [at bmr 38.0 56.16] x1 y1
-lassign [at bmr 45.0 58.6] x2 y2
+lassign [at bmr 45.0 61.34] x2 y2
 rect metal1 $x1 $y1 $x2 $y2
-padtap metal1 $x1 $y2 $x2 [expr {$y2 + 1.2}]
+padtap metal1 $x1 $y2 $x2 [expr {$y2 + 3.9}]
 
 lassign [at startup 2.11 8.78] x1 y
 lassign [at startup 3.51 8.78] x2 y
@@ -235,13 +236,15 @@ lassign [at abgen 1.63 15.2] x1 y
 lassign [at abgen 11.45 15.2] x2 y
 rowtap metal3 $x1 $x2 $y
 
-# vss strap on TopMetal1: the top bar over bmr's NMOS, the right leg, bar C over the lower
-# edges of pdctl, startup and abgen, and bar A along casgen's vss line
-rect metal6 10 125.5 $right $top
-rect metal6 199 38.5 $right $top
-rect metal6 10 59.3 $right 64.3
-rect metal6 60 38.5 $right 41.0
-set pin(vss) [list metal6 150 [expr {$top - 1}] 160 $top]
+# vss strap on TopMetal1: the top bar over bmr's NMOS, the middle and right legs, bar C over the
+# lower edges of pdctl, startup and abgen, and bar A along casgen's vss line and over the channel.
+# Bar A stays clear of the MIM capacitors below it.
+rect metal6 10 122 $right $top
+rect metal6 132 30.5 150 $top
+rect metal6 197 30.5 $right $top
+rect metal6 10 59.0 $right 61.9
+rect metal6 60 30.5 $right 47
+set pin(vss) [list metal6 160 [expr {$top - 1}] 170 $top]
 
 # bmr: a row of cuts just outside its substrate ring along the NMOS array, joined to the ring
 # by short bridges. A ring widened along its whole length would break the wide-line spacing

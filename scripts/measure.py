@@ -66,8 +66,13 @@ DECK_NAMES = {
     "vbn": "v(vbn)", "vcn": "v(vcn)", "vbp": "v(vbp)", "vcp": "v(vcp)",
     "vabn": "v(vabn)", "vabp": "v(vabp)", "gn": "v(gn)", "gp": "v(gp)",
     "drive": "v(drive)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
-    "vcp_assist": "v(xdut.xcascode.vcp_assist)", "vbp_assist": "v(xdut.xcascode.vbp_assist)",
     "i_receiver_sink": "i(vreceiver_sink)", "i_receiver_source": "i(vreceiver_source)",
+}
+
+# Inner nodes, by their names in the flat extraction of the top cell and in the schematic
+INNER_NAMES = {
+    "vcp_assist": ("v(xdut.xcascode_vcp_assist)", "v(xdut.xcascode.vcp_assist)"),
+    "vbp_assist": ("v(xdut.xcascode_vbp_assist)", "v(xdut.xcascode.vbp_assist)"),
 }
 
 
@@ -77,6 +82,10 @@ def read_bench(path):
     for name, written in DECK_NAMES.items():
         if written in columns:
             columns[name] = columns[written]
+    for name, choices in INNER_NAMES.items():
+        for written in choices:
+            if written in columns:
+                columns[name] = columns[written]
     if "i(vdd)" in columns and "i(vmon)" in columns:
         columns["i_vdd"] = -columns["i(vdd)"] - columns["i(vmon)"]
     return columns

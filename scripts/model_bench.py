@@ -91,7 +91,6 @@ def transistor_deck(root, header, netlist, vdd, points, wake_point):
         "* biasgen over temperature and supply, for the model fit",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/spice/biasgen.sp",
         f".include {root}/benches/loads/loads.sp",
         f".include {root}/benches/loads/classab_stage.sp",
         f".include {root}/benches/harness.sp",

@@ -1,9 +1,11 @@
-"""Largest DC drop between the taps of each supply strap of the top cell, at full current.
+"""Largest DC drop along each supply strap of the top cell between the cells that hold mirrors.
 
-The extraction is capacitance only, so the drop along the straps is computed here from the drawn
-shapes: the TopMetal1 strap that carries a supply label, the stacks of cuts under each of its
-TopVia1 groups (the taps into the cells) and any lead of the top cell's own metal that leaves a
-stack. The kit's high-end sheet and cut resistances are read from its Magic extraction rules.
+The extraction is capacitance only, so the drop is computed here from the drawn shapes. Each
+strap is the TopMetal1 under a supply label, and each group of TopVia1 cuts on it is a tap into
+the cell whose metal the stack below it lands on. The figure is the strap's own resistance
+between the farthest taps of two such cells at the full current. The resistance of each cell's
+stacks of cuts is printed beside it. The kit's high-end sheet and cut resistances are read from
+its Magic extraction rules.
 """
 
 import argparse
@@ -21,6 +23,7 @@ CUTS = {"via5": (125, 0), "via4": (66, 0), "via3": (49, 0), "via2": (29, 0), "vi
 METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0)}
 STRAP_METAL = "metal6"
 VARIANT = "(hrhc),(hrlc)"
+LANDING = {"via1": "metal1", "via2": "metal2", "via3": "metal3", "via4": "metal4", "via5": "metal5"}
 
 
 def fail(message):
@@ -75,8 +78,34 @@ def straps(layout, cell):
     return found
 
 
+def instance_metal(layout, cell):
+    """Each placed cell's shapes on every metal, in the top cell's coordinates."""
+    placed = []
+    for instance in cell.each_inst():
+        shapes = {}
+        for name, layer in METALS.items():
+            child = db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer)))
+            shapes[name] = child.transformed(instance.cplx_trans)
+        placed.append((instance.cell.name, shapes))
+    return placed
+
+
+def landing_cell(layout, cell, placed, footprint, counts):
+    """The placed cell whose metal the lowest cut of a stack, or a lead from it, lands on."""
+    levels = [name for name in ("via1", "via2", "via3", "via4", "via5") if counts[name]]
+    metal = LANDING[levels[0]]
+    reach = footprint + region(layout, cell, METALS[metal]).merged().interacting(footprint)
+    names = sorted({name for name, shapes in placed if shapes[metal].interacting(reach).count()})
+    if len(names) != 1:
+        where = footprint.bbox().center()
+        fail(f"the tap at ({where.x * layout.dbu:.2f}, {where.y * layout.dbu:.2f}) lands on "
+             f"{len(names)} cells ({', '.join(names) or 'none'})")
+    return names[0]
+
+
 def taps(layout, cell, strap, sheet, cut):
-    """TopVia1 groups under the strap, each with the resistance of its stack and leads."""
+    """TopVia1 groups under the strap, each with its cell and the resistance of its stack and leads."""
+    placed = instance_metal(layout, cell)
     top_cuts = region(layout, cell, CUTS["via5"]) & strap
     groups = top_cuts.sized(int(0.5 / layout.dbu)).merged()
     result = []
@@ -90,18 +119,21 @@ def taps(layout, cell, strap, sheet, cut):
             counts[name] = cuts.count()
             if cuts.count():
                 resistance += cut[name] / cuts.count()
+        # leads: the top cell's metal from the stack out to the cell, each piece counted in series,
+        # with the current flowing away from the stack
+        near = footprint.sized(int(0.5 / layout.dbu))
         for name, layer in METALS.items():
-            for lead in region(layout, cell, layer).merged().interacting(footprint).each():
-                outside = db.Region(lead) - footprint.sized(int(0.5 / layout.dbu))
-                if outside.is_empty():
-                    continue
-                lead_box = lead.bbox()
-                long_side = max(lead_box.width(), lead_box.height())
-                short_side = min(lead_box.width(), lead_box.height())
-                resistance += sheet[name] * long_side / short_side
+            leads = region(layout, cell, layer).merged().interacting(footprint)
+            for piece in (leads - near).each():
+                piece_box = piece.bbox()
+                beside = piece_box.left >= near.bbox().right or piece_box.right <= near.bbox().left
+                if beside:
+                    resistance += sheet[name] * piece_box.width() / piece_box.height()
+                else:
+                    resistance += sheet[name] * piece_box.height() / piece_box.width()
         center = box.center()
-        result.append({"x": center.x * layout.dbu, "y": center.y * layout.dbu,
-                       "counts": counts, "ohm": resistance})
+        result.append({"x": center.x * layout.dbu, "y": center.y * layout.dbu, "counts": counts,
+                       "ohm": resistance, "cell": landing_cell(layout, cell, placed, footprint, counts)})
     return result
 
 
@@ -164,28 +196,34 @@ def distances(start, filled, across_x, across_y, rho):
     return best
 
 
-def strap_drops(layout, cell, strap, sheet, cut, current):
+def strap_drops(layout, cell, strap, sheet, cut, current, mirrors):
+    """Taps, each mirror cell's stack resistance (its taps in parallel), and the worst strap drop."""
     found = taps(layout, cell, strap, sheet, cut)
-    if len(found) < 2:
-        fail("a strap has fewer than two taps")
     box, step, filled, across_x, across_y = raster(layout, strap)
-    nodes = []
     for tap in found:
         column = int((tap["x"] / layout.dbu - box.left) // step)
         row = int((tap["y"] / layout.dbu - box.bottom) // step)
         if (column, row) not in filled:
             fail(f"tap at ({tap['x']:.2f}, {tap['y']:.2f}) is not under the strap")
-        nodes.append((column, row))
+        tap["node"] = (column, row)
+    stacks = {}
+    for name in mirrors:
+        mine = [tap for tap in found if tap["cell"] == name]
+        if not mine:
+            fail(f"no tap of the strap lands on {name}")
+        stacks[name] = 1 / sum(1 / tap["ohm"] for tap in mine)
     worst = None
-    for first, node in enumerate(nodes):
-        reach = distances(node, filled, across_x, across_y, sheet[STRAP_METAL])
-        for second in range(first + 1, len(nodes)):
-            if nodes[second] not in reach:
-                fail("two taps of one strap are not connected by it")
-            ohm = found[first]["ohm"] + reach[nodes[second]] + found[second]["ohm"]
-            if worst is None or ohm > worst[0]:
-                worst = (ohm, found[first], found[second])
-    return found, worst, current * worst[0]
+    for index, first in enumerate(mirrors):
+        for second in mirrors[index + 1:]:
+            for tap in (tap for tap in found if tap["cell"] == first):
+                reach = distances(tap["node"], filled, across_x, across_y, sheet[STRAP_METAL])
+                for other in (other for other in found if other["cell"] == second):
+                    if other["node"] not in reach:
+                        fail(f"the strap does not join {first} and {second}")
+                    ohm = reach[other["node"]]
+                    if worst is None or ohm > worst[0]:
+                        worst = (ohm, tap, other)
+    return found, stacks, worst, current * worst[0]
 
 
 def main():
@@ -196,6 +234,8 @@ def main():
     default_rules = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "magic",
                                  "ihp-sg13g2-extract.tech")
     parser.add_argument("--rules", default=default_rules)
+    parser.add_argument("--mirrors", nargs="+", default=["bmr", "casgen", "abgen"],
+                        help="cells whose copies and mirrors must see the same supply")
     arguments = parser.parse_args()
 
     sheet, cut = kit_resistances(arguments.rules)
@@ -213,17 +253,24 @@ def main():
         if name not in found:
             fail(f"no {name} label on the strap metal")
     largest = 0.0
+    stack_largest = 0.0
     for name in ("vdd", "vss"):
-        tap_list, worst, drop = strap_drops(layout, cell, found[name], sheet, cut, arguments.current)
+        tap_list, stacks, worst, drop = strap_drops(layout, cell, found[name], sheet, cut,
+                                                    arguments.current, arguments.mirrors)
         for tap in tap_list:
             counts = " ".join(f"{level}:{count}" for level, count in tap["counts"].items() if count)
-            print(f"# {name} tap at ({tap['x']:.2f}, {tap['y']:.2f}): {counts}, {tap['ohm']:.3f} ohm")
+            print(f"# {name} tap into {tap['cell']} at ({tap['x']:.2f}, {tap['y']:.2f}): {counts}, "
+                  f"{tap['ohm']:.3f} ohm")
+        for mirror, ohm in stacks.items():
+            print(f"# {name} stacks into {mirror} in parallel: {ohm:.3f} ohm")
+            stack_largest = max(stack_largest, ohm)
         ohm, first, second = worst
-        print(f"# {name} worst pair ({first['x']:.2f}, {first['y']:.2f}) to ({second['x']:.2f}, "
-              f"{second['y']:.2f}): {ohm:.3f} ohm at {arguments.current * 1e6:.0f} uA")
-        print(f"{name}_drop_uv = {drop * 1e6:.2f}")
+        print(f"# {name} strap, worst pair {first['cell']} ({first['x']:.2f}, {first['y']:.2f}) to "
+              f"{second['cell']} ({second['x']:.2f}, {second['y']:.2f}): {ohm:.4f} ohm")
+        print(f"{name}_strap_drop_uv = {drop * 1e6:.2f}")
         largest = max(largest, drop)
     print(f"strap_drop_uv = {largest * 1e6:.2f}")
+    print(f"tap_stack_ohm = {stack_largest:.3f}")
 
 
 if __name__ == "__main__":
