@@ -63,6 +63,10 @@ pictures: $(PICTURES)
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< $@
 
+# the top cell's picture is its floorplan, with the placed cells, straps and pins named
+doc/layout_biasgen.png: build/layout/biasgen.gds scripts/floorplan_png.py
+	$(PYTHON) scripts/floorplan_png.py $< $@
+
 sim: netlists model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/biasgen.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; \

@@ -12,7 +12,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 8.5u
-* the assists' gates by their names in the flat extraction of the top cell
-wrdata waves.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd) v(xdut.xcascode_vcp_assist) v(xdut.xcascode_vbp_assist)
+wrdata waves.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd) v(xdut.xcascode.vcp_assist) v(xdut.xcascode.vbp_assist)
 .endc
 .end

@@ -275,6 +275,14 @@ foreach {x1 x2} {139 143.5 149 160 169 173} {
     rowtap metal3 $x1 $x2 $y
 }
 
+# Inner nets that the benches probe, named in the top cell as the flat extraction names them, so
+# that a probe finds them even in a layout that does not match its schematic
+foreach {name lx ly} {xcascode_vbp_assist 4.0 29.16 xcascode_vcp_assist 15.0 29.16} {
+    lassign [at casgen $lx $ly] x y
+    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
+    label $name center metal3
+}
+
 # Ports in the subcircuit's order
 foreach name {vdd vss en vbn vcn vbp vcp vabn vabp iref} {
     lassign $pin($name) layer x1 y1 x2 y2

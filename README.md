@@ -111,22 +111,42 @@ beside wide metal (`scripts/layout_rules.py`).
 | abgen | 2242 | classab_quiescent | 0.990 | 0.862 | 1.092 | 5.45 | `signoff run signoff/abgen.toml` |
 | pdctl | 254 | powerdown_current (nA) | | | 44.6 | 2.56 | `signoff run signoff/pdctl.toml` |
 
+## Views
+
+biasgen is delivered as a hard macro of 205.0 by 131.5 um, drawn by `layout/biasgen.tcl`. The
+datasheet has its floorplan, the pin table and the rules for placing it.
+
+| View | File | Built by | For | Checked by |
+|---|---|---|---|---|
+| GDS | `build/layout/biasgen.gds` | `make views` (never committed) | the layout, the five drawn cells as subcells | DRC, LVS and extraction in `signoff run signoff/macro.toml` |
+| LEF | `build/lef/biasgen.lef` | `make views`, written by Magic in the same run as the GDS | an OpenROAD or LibreLane top level: CLASS BLOCK, each pin on its own metal at the edge, vdd USE POWER, vss USE GROUND, obstructions over all other metal | the LEF check of `signoff run signoff/macro.toml` |
+| Verilog | `verilog/biasgen.v` | hand-written | a blackbox for synthesis and place and route, with vdd and vss only under `USE_POWER_PINS` | `tests/test_views.py`: Icarus compiles a small top level with and without the define and must refuse the supplies without it, and the ports must follow the subcircuit's order and directions |
+| Symbol | `xschem/biasgen.sym` | hand-written | placing the macro in an xschem schematic, with the subcircuit's pins and directions | `tests/test_views.py`: xschem netlists a schematic that places the symbol, and the instance line must carry the nets in the subcircuit's order, while a copy with two pins swapped must be caught |
+| SPICE | `spice/biasgen.sp` and `build/xschem/*.spice`, joined into `build/spice/biasgen.spice` | `make views` | simulation and LVS | LVS of the top cell |
+
+Both hand-written views keep the pins in the order of the `biasgen` subcircuit, and
+`tests/test_views.py` reads that line, so a pin added later fails the test until both views follow.
+The symbol includes `spice/biasgen.sp` in the netlist, so place it with the project's `xschem/`
+folder on xschem's library path.
+
 ## Building and checking
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout with
-its Python module, OpenVAF, Python 3 with NumPy and pytest (and Matplotlib for `make plots`), and
+its Python module, OpenVAF, Icarus Verilog (for the test of the Verilog view), Python 3 with NumPy and
+pytest (and Matplotlib for `make plots` and `make pictures`), and
 `signoff`, the project's sign-off command, which is installed on the design machines.
 `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells into `build/xschem/`, draws the layouts into `build/layout/` and compiles the Verilog-A model into `build/model/` |
+| `make` | netlists the xschem cells into `build/xschem/`, draws the layouts into `build/layout/`, builds the macro's views and compiles the Verilog-A model into `build/model/` |
+| `make views` | the top cell's GDS (`build/layout/biasgen.gds`) and LEF (`build/lef/biasgen.lef`) from `layout/biasgen.tcl`, and the schematic netlist of the whole macro (`build/spice/biasgen.spice`) |
 | `make sim` | builds, then prints every bench's figures at tt |
 | `make test` | the Python tests, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make branches` | a record of every device's power-down current at fast_hot |
 | `make crossings` | each block's shortest bench at the crossings of the ranges on the extracted cells, once, outside CI (`CROSSING_FLAGS=--schematic` for the schematics) |
-| `make pictures` | the layout plots in `doc/` from the drawn cells |
+| `make pictures` | the layout plots in `doc/` from the drawn cells, and the floorplan of the top cell |
 | `make loads` | the wake into 1, 2, 4 and 8 unit receivers with 1, 2, 4 and 8 pF on every line at the three corners, into `build/records/load.md` and `load.csv` (`LOAD_WORKERS`, at most 6; `LOAD_FLAGS=--schematic` for the schematics), once, outside CI |
 | `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V and through 100 wakes at 1 % duty, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`) |
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
@@ -142,12 +162,16 @@ held only the top cell and the macro's views.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells (bmr, startup, casgen, abgen, pdctl), each with the script that types it out |
-| `spice/biasgen.sp` | top level, with estimated wire loads on the nets between cells |
+| `spice/biasgen.sp` | top level |
+| `verilog/biasgen.v` | blackbox module of the macro for a digital top level |
+| `xschem/biasgen.sym` | symbol of the macro for an xschem schematic |
 | `benches/` | ngspice decks, one for each figure group, and the bench loads in `benches/loads/` |
-| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen, abgen, pdctl) and the drawing procedures they share (`draw.tcl`) |
+| `layout/` | Magic scripts of the drawn cells (bmr, startup, casgen, abgen, pdctl), of the top cell that places and wires them (`biasgen.tcl`, which also writes the LEF), and the drawing procedures they share (`draw.tcl`) |
 | `scripts/measure.py` | the measurements that a `.meas` cannot make, run after each deck |
 | `scripts/layout_rules.py` | LU.b and the spacing beside wide metal, measured on a drawn cell's GDS |
-| `scripts/layout_png.py` | the layout plots in `doc/` |
+| `scripts/layout_png.py`, `scripts/floorplan_png.py` | the layout plots and the floorplan in `doc/` |
+| `scripts/strap_drop.py` | the DC drop along the top cell's supply straps, from the drawn shapes |
+| `scripts/loop_bench.py` | the loop bench: opens both loops in the simulated netlist of the top cell |
 | `model/biasgen.va` | the Verilog-A model of the delivered currents |
 | `scripts/model_bench.py` | the model bench: fits the model to the transistors at a corner and compares them |
 | `scripts/records.py` | records of the model over ranges too long for the transistors |

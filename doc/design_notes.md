@@ -743,6 +743,12 @@ The drawn cells met these failures on the way to a clean DRC, LVS and extraction
 | startup | LVS put the gate of M4 on kick and left it off the off port, once M2 was 12 um long | the riser to the gate of M4 started on the gate contacts of M2, which no longer reached over M4, and crossed the kick wire from the source of M2 | M4 moved to the end of the PMOS row above M3, with its ring tied to vss through the M3 ring below and the kick from M2 run under M4 to the spine. The cell went from 277.9 um2 at L = 20 um to 226.2 um2 |
 | startup | M2.b, 0.175 um, at M4 | the off wire ran at the gate height of M2 past the source and drain pads of M4 | the wire rises to the gate height of M4 over the gate contacts of M2 |
 | startup | LVS found a device that reached vss only through the substrate, once M2 was 15 um long | M4 moved 3 um right with M2's end, past the right side of the M3 ring, so the Metal1 strip from its ring came down beside that ring | the strip stops at the ring's contact line and jogs left onto the ring, which keeps M4 at the end of the PMOS row (257.9 um2) |
+| biasgen | LVS split vpg in four | the Metal5 drop from casgen's vpg and pdctl's riser landed on bmr's vpg net 1.6 um off its Metal3, which is a single line at y = 53.2 um in bmr, not the 53 to 57 um block that its bounding box suggests | every landing point was checked against the cell's own metal with its clearance, and the two landings moved onto the line |
+| biasgen | LVS split vng | bmr's vng drop came down at x = 82.5 um and startup's vng pad sat at 82.8 um, 0.01 um apart | both at 82.8 um |
+| biasgen | V1.c and V1.c1 (118 and 236 places) | the first vss taps into bmr put rows of Via1 on the 0.2 um Metal1 ties of its dummy gates, which leave 0.005 um of enclosure | the taps moved to a row just outside bmr's substrate ring along the NMOS array |
+| biasgen | M1.e (28 places) | the ring, widened outwards along its whole length for those cuts, became a wide line 0.185 um from the gate pads inside it, where a wide line needs 0.22 um | the row stands 0.42 um off the ring, joined to it by 0.3 um bridges every 4.6 um |
+| biasgen | M2.b, 0.065 um | the row's Metal2 started beside a Metal2 stub at bmr's lower left corner | the row starts 1 um further in |
+| biasgen | M1.b (9 places) | the Metal1 leads to pdctl's vdd and vss ran 0.3 um into the cell, past its ring, and made notches with the gate pads there | the leads end on the ring |
 | all | the layout-rule rows gave no value | signoff takes a command bench's figures only from a run that reads the simulated netlist | `scripts/layout_rules.py --netlist` checks that the netlist holds the cell's own subcircuit |
 
 A single 40 um finger with ties only at its ends leaves its middle 20.21 um from a tie, over the
@@ -759,6 +765,40 @@ NMOS row, both diodes drawn alike in Metal1, and each source of the pair drops t
 track. The added unit made the cell 7769 um2, with the largest distance to a tie still 5.45 um and
 the sink output resistance at 6.87, 8.24 and 6.12 MOhm at tt, slow_cold and fast_hot
 (`signoff run signoff/casgen.toml`).
+
+## Top cell
+
+The top cell (`layout/biasgen.tcl`) places the five drawn cells and wires them with explicit
+segments, which met the layout failures in the table above. Three more failures came from
+simulating the whole macro from its flat extraction.
+
+The wake and load benches probe the vcp and vbp assists' gates. signoff turns the deck's
+`v(xdut.xcascode.vcp_assist)` into the flat name `xcascode_vcp_assist`, so the waveform column
+changed its name and the wake script found no assist column. The script now takes either name.
+Under the planted injector fault, though, the layout no longer matches its schematic, the inner
+nets keep Magic's own names, ngspice found no such vector, and the fault was reported as an error
+instead of a catch. The top cell now labels both gates with their flat names, so a probe finds
+them in any layout.
+
+The loop bench repeated the top level from the leaf cells with the mirror gate and the follower gate
+apart, so it would have missed the wiring between cells. It is now a command bench that copies the
+simulated netlist of the top cell and moves the gates of the devices that close each loop: the PMOS
+with its gate on vpg and its drain on vng, and the NMOS with its gate on ntop and a channel terminal
+on vbnl. In the flat extraction these are two fingers and four fingers. The figures at tt moved
+from 52.8 to 53.1 degrees (`signoff sim signoff/biasgen.toml loop`, whole macro extracted).
+
+The first estimate of the supply drop ran the specification's 200 uA through every part of the path
+between any two taps, the stacks of cuts included, and gave 19.6 mV. It was set by startup's taps,
+one cut on each level (86 ohm at the kit's high-end cut resistance of 20 ohm a cut), although
+startup holds no mirror and draws under 1 uA. The figure now counts only the TopMetal1 strap
+between the farthest taps of two cells that hold mirrors (bmr, casgen and abgen), and each such
+cell's stacks are printed beside it. The taps grew too. bmr's PMOS ring comes out into the empty
+strip on Metal1 under an 84-cut array (1.1 ohm, from three single stacks that would have been 28
+ohm), and casgen's vdd is taken by four rows of cuts along its own vdd line under a TopMetal1 foot,
+where a pad at the cell's edge needed a 9 um Metal3 lead (1.5 ohm in parallel, from 6.3 ohm). The
+vss strap first ran round the macro's edge with a 2.5 um bar along casgen, 0.38 mV at 200 uA. A
+middle leg between bmr and abgen and a 16.5 um bar over casgen's upper edge and the channel bring it
+to 77 uV (`python3 scripts/strap_drop.py build/layout/biasgen.gds`).
 
 ## Loop gain scattered by the sparse solver
 
