@@ -11,7 +11,14 @@ ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 5u
-wrdata waves.txt v(vdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(vabn) v(vabp) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
+
+* vectors that measure.py reads
+save i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
+
+* The step is bounded at 20 ns only to keep 25 points in the last fifth of the run (2 to 2.5 us),
+* where every figure is read. ngspice still takes short steps through the enable edge because its
+* corners are breakpoints.
+tran 1n 2.5u 0 20n
+wrdata waves.txt i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)
 .endc
 .end
