@@ -796,3 +796,17 @@ fast_hot grew from 176 to 302 ns (`signoff sim signoff/biasgen.toml wake`), with
 source current now last there. The same run on the schematics alone gives 177 against 304 ns, so the
 change comes from the model of the unit and not from the layout.
 
+
+## Step bound of the steady-state benches
+
+The function, enabled and class-AB benches ran `tran 1n` with no bound of their own, so ngspice kept
+its step at 1 ns over the whole run, although every figure of these benches is a level read over the
+last fifth of a window. We first raised the bound to 1 us. Between the edges the step then grew to
+the bound, and the last fifth of the function bench's final power-down window, 0.5 us long, held
+fewer than two samples, so measure.py stopped without a figure (a rerun of the slow_cold run folder
+of `signoff sim signoff/biasgen.toml function`, all cells extracted). The bound is now 20 ns, which
+keeps at least 20 points in the last fifth of every window, and each enabled window is 2 us long. The
+enable corners are breakpoints, so ngspice still steps through each edge in about 0.2 ns. The figures
+at tt, slow_cold and fast_hot, for three slow_cold mismatch samples and at the six crossings agree
+with the 1 ns runs to within one unit in the last of the six digits that measure.py prints (`signoff
+sim` of the function, reference, supply and classab benches, all cells extracted).
