@@ -58,6 +58,16 @@ def kit_resistances(path):
     return sheet, cut
 
 
+def check_netlist(path, cell_name):
+    """The simulated netlist must hold this layout's own cell, or the figure belongs to another circuit."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        fail(f"cannot read the netlist: {error}")
+    if not re.search(rf"^\.subckt\s+{re.escape(cell_name)}\s", text, re.MULTILINE | re.IGNORECASE):
+        fail(f"{path} holds no subcircuit {cell_name}")
+
+
 def region(layout, cell, layer):
     return db.Region(cell.shapes(layout.layer(*layer)))
 
@@ -234,6 +244,7 @@ def main():
     default_rules = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "magic",
                                  "ihp-sg13g2-extract.tech")
     parser.add_argument("--rules", default=default_rules)
+    parser.add_argument("--netlist", help="simulated netlist, which must hold the top cell")
     parser.add_argument("--mirrors", nargs="+", default=["bmr", "casgen", "abgen"],
                         help="cells whose copies and mirrors must see the same supply")
     arguments = parser.parse_args()
@@ -247,6 +258,8 @@ def main():
     cell = layout.cell(arguments.cell)
     if cell is None:
         fail(f"no cell {arguments.cell} in {arguments.gds}")
+    if arguments.netlist:
+        check_netlist(arguments.netlist, arguments.cell)
 
     found = straps(layout, cell)
     for name in ("vdd", "vss"):

@@ -151,3 +151,17 @@ def test_garbled_layout(tmp_path, rules):
     path.write_bytes(open(os.path.join(ROOT, "tests", "cases", "garbled.txt"), "rb").read())
     code, _, _ = run(path, rules)
     assert code != 0
+
+
+def test_netlist_of_this_cell(tmp_path, rules):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt biasgen vdd vss\n.ends biasgen\n")
+    code, _, error = run(three_cells(tmp_path), rules, "--mirrors", "left", "right", "--netlist", str(netlist))
+    assert code == 0, error
+
+
+def test_netlist_of_another_cell(tmp_path, rules):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt nokit_top vdd vss\n.ends nokit_top\n")
+    code, _, error = run(three_cells(tmp_path), rules, "--mirrors", "left", "right", "--netlist", str(netlist))
+    assert code != 0 and "no subcircuit biasgen" in error
