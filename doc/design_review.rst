@@ -398,10 +398,10 @@ say otherwise.
        device, which had leaked to vss in power-down.
      - minor
      - The cut sits at the threshold device's source, so nothing but the threshold device's own
-       channel reaches the gate. In the first 20 ns after enable the gates fall 35 to 62 mV at tt
+       channel reaches the gate. In the first 20 ns after enable the gates fall 34 to 62 mV at tt
        and slow_cold on the wake from the operating point and under 2 mV after 2.5 us of
-       power-down. At fast_hot they fall 200 to 422 mV, because there vbnl reaches 0.09 V within
-       10 ns of enable and the assists then pull as intended.
+       power-down (whole macro extracted). At fast_hot they fall 212 to 445 mV, because there vbnl
+       reaches 0.09 V within 10 ns of enable and the assists then pull as intended.
      - the wake bench prints vcp_assist_fall_mv and vbp_assist_fall_mv for each wake
    * - H5
      - At ff, 85 C, 1.14 V with worst-case rsil the wake was 320 ns extracted, and the documents

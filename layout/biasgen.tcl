@@ -76,6 +76,20 @@ proc padtap {layer x1 y1 x2 y2} {
     }
 }
 
+# Supply tap along a cell's own supply line, from lx1 to lx2 at ly in the cell's coordinates
+proc celltap {cell layer lx1 lx2 ly} {
+    lassign [at $cell $lx1 $ly] x1 y
+    lassign [at $cell $lx2 $ly] x2 y
+    rowtap $layer $x1 $x2 $y
+}
+
+# Supply tap beside pdctl's left edge, on a Metal1 lead from its ring at ly
+proc edgetap {ly x1 x2} {
+    lassign [at pdctl 0.05 $ly] x y
+    rect metal1 $x1 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    padtap metal1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+}
+
 # Channel: one Metal4 track a net, Metal5 drops onto it
 array set track {
     vcn 43.0 vbn 44.2 vcp 45.4 vbp 46.6 vabn 47.8 vabp 49.0
@@ -213,15 +227,11 @@ rect metal6 0 63.6 129.5 75.5
 set pin(vdd) [list metal6 0 30 5 35]
 
 foreach {a b} {2.75 6.95 9.8 16.45 17.55 20.3 21.4 22.45} {
-    lassign [at casgen $a 23.42] x1 y
-    lassign [at casgen $b 23.42] x2 y
-    rowtap metal3 $x1 $x2 $y
+    celltap casgen metal3 $a $b 23.42
 }
 
 # pdctl: its vdd ring reaches the cell's left edge
-lassign [at pdctl 0.05 6.2] x y
-rect metal1 1.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-padtap metal1 1.0 [expr {$y - 0.5}] 4.0 [expr {$y + 0.5}]
+edgetap 6.2 1.0 4.0
 
 # bmr: the PMOS ring comes out into the empty strip on Metal1
 lassign [at bmr 38.0 56.16] x1 y1
@@ -229,12 +239,8 @@ lassign [at bmr 45.0 61.34] x2 y2
 rect metal1 $x1 $y1 $x2 $y2
 padtap metal1 $x1 $y2 $x2 [expr {$y2 + 3.9}]
 
-lassign [at startup 2.11 8.78] x1 y
-lassign [at startup 3.51 8.78] x2 y
-rowtap metal1 $x1 $x2 $y
-lassign [at abgen 1.63 15.2] x1 y
-lassign [at abgen 11.45 15.2] x2 y
-rowtap metal3 $x1 $x2 $y
+celltap startup metal1 2.11 3.51 8.78
+celltap abgen metal3 1.63 11.45 15.2
 
 # vss strap on TopMetal1: the top bar over bmr's NMOS, the middle and right legs, bar C over the
 # lower edges of pdctl, startup and abgen, and bar A along casgen's vss line and over the channel.
@@ -262,13 +268,8 @@ foreach {x1 x2} {62 72 100 112 115 125 145 160 165 180 183 194} {
     rowtap metal3 $x1 $x2 $y
 }
 
-lassign [at pdctl 0.05 0.6] x y
-rect metal1 11.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-padtap metal1 11.0 [expr {$y - 0.5}] 14.0 [expr {$y + 0.5}]
-
-lassign [at startup 3.92 1.46] x1 y
-lassign [at startup 5.32 1.46] x2 y
-rowtap metal1 $x1 $x2 $y
+edgetap 0.6 11.0 14.0
+celltap startup metal1 3.92 5.32 1.46
 
 lassign [at abgen 0 1.2] x y
 foreach {x1 x2} {139 143.5 149 160 169 173} {

@@ -4,8 +4,8 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 253 to 288 ns over the corners (`signoff run signoff/biasgen.toml`, all
-cells extracted, see the results below).
+clamping every line to its off rail, and wakes it again in 254 to 292 ns over the corners (`signoff run signoff/biasgen.toml`,
+whole macro extracted, see the results below).
 
 ```
             en ──► pdctl ──► clamps on every line, cuts in every branch
@@ -50,63 +50,72 @@ when both sides of the translinear loop see the same body effect.
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), has the pins, operating conditions, user rules,
-every row with its margin, the Verilog-A model and its records, and the main curves. The figures
-below come from `signoff run signoff/biasgen.toml` at the three corners of the specification: tt
-(1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors) and fast_hot (ff, 1.32 V, 85 C,
-best-case resistors). Every cell is drawn, and every row simulates all five cells from their
-extracted layout with wiring capacitance ("all cells extracted"). The nets between cells still carry
-estimated wire loads, because the top cell is not drawn yet. Mismatch rows use 20 fixed-seed samples
-and give the mean minus and plus three sigma.
+the rules for placing the macro, every row with its margin, the Verilog-A model and its records, and
+the main curves. The figures below come from `signoff run signoff/biasgen.toml` at the three
+corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors)
+and fast_hot (ff, 1.32 V, 85 C, best-case resistors). The whole macro is drawn, and every row
+simulates the flat extraction of the top cell with wiring capacitance, the wiring between the cells
+included ("whole macro extracted"). Mismatch rows use 20 fixed-seed samples and give the mean minus
+and plus three sigma.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | all cells extracted | met |
-| reference_mismatch (uA) | 7 to 14 | 9.53 to 10.46 | 7.72 to 8.67 | 12.13 to 13.11 | all cells extracted | met |
-| reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | all cells extracted | met |
-| shift_loop_phase_margin (degrees) | at least 45 | 52.8 | 54.8 | 49.9 | all cells extracted | met |
-| rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.5 | 54.5 | 49.7 | all cells extracted | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 506 | 529 | 453 | all cells extracted | met |
-| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.84, 12.86 | all cells extracted | met |
-| function sink over mismatch (uA) | 7 to 14 | | 7.62 to 8.65 | 12.34 to 13.36 | all cells extracted | met |
-| function source over mismatch (uA) | 7 to 14 | | 7.51 to 8.66 | 12.22 to 13.48 | all cells extracted | met |
-| wake_time (ns, slower of two wakes) | at most 1000 | 253 | 288 | 256 | all cells extracted | met |
-| wake_time_target (ns, stretch) | at most 300 | 253 | 288 | 256 | all cells extracted | met |
-| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000, 1.000 | 1.010, 1.009 | 1.000, 1.000 | all cells extracted | met |
-| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.125 | 1.000 | all cells extracted | met |
-| wake_sink_peak_high_supply, wake_source_peak_high_supply (at 1.32 V) | at most 1.10 | | 1.025, 1.024 | | all cells extracted | met |
-| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.107 | | all cells extracted | met |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 469 | 665 | 372 | all cells extracted | met |
-| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.026, 1.002 | 1.041, 1.011 | 1.000, 1.000 | all cells extracted | met |
-| rated_load_stage_peak | at most 1.20 | 1.000 | 1.008 | 1.000 | all cells extracted | met |
-| powerdown_current (nA) | at most 100 | | | 44.1 | all cells extracted | met |
-| supply_current (uA) | at most 200 | 114.1 | | | all cells extracted | met |
-| sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | all cells extracted | met |
-| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | all cells extracted | met |
-| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.73, 0.61 | | | all cells extracted | met |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | all cells extracted | met |
-| classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | all cells extracted | met |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.940 to 1.055 | 0.806 to 0.934 | 1.047 to 1.149 | all cells extracted | met |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | all cells extracted | met |
-| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against all cells extracted | met |
-| model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | model fitted to all cells extracted | met |
+| reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | whole macro extracted | met |
+| reference_mismatch (uA) | 7 to 14 | 9.36 to 10.48 | 7.56 to 8.68 | 11.93 to 13.14 | whole macro extracted | met |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | whole macro extracted | met |
+| shift_loop_phase_margin (degrees) | at least 45 | 53.2 | 55.1 | 50.3 | whole macro extracted | met |
+| rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.9 | 54.8 | 50.1 | whole macro extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 505 | 530 | 453 | whole macro extracted | met |
+| function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.83, 12.86 | whole macro extracted | met |
+| function sink over mismatch (uA) | 7 to 14 | | 7.45 to 8.67 | 12.11 to 13.44 | whole macro extracted | met |
+| function source over mismatch (uA) | 7 to 14 | | 7.49 to 8.68 | 12.16 to 13.53 | whole macro extracted | met |
+| wake_time (ns, slower of two wakes) | at most 1000 | 256 | 292 | 254 | whole macro extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 256 | 292 | 254 | whole macro extracted | met |
+| wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000, 1.000 | 1.008, 1.008 | 1.000, 1.000 | whole macro extracted | met |
+| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.107 | 1.000 | whole macro extracted | met |
+| wake_sink_peak_high_supply, wake_source_peak_high_supply (at 1.32 V) | at most 1.10 | | 1.022, 1.022 | | whole macro extracted | met |
+| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.091 | | whole macro extracted | met |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 471 | 670 | 372 | whole macro extracted | met |
+| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.023, 1.001 | 1.039, 1.008 | 1.000, 1.000 | whole macro extracted | met |
+| rated_load_stage_peak | at most 1.20 | 1.000 | 1.009 | 1.000 | whole macro extracted | met |
+| powerdown_current (nA) | at most 100 | | | 44.1 | whole macro extracted | met |
+| supply_current (uA) | at most 200 | 114.1 | | | whole macro extracted | met |
+| sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | whole macro extracted | met |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | whole macro extracted | met |
+| sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.74, 0.61 | | | whole macro extracted | met |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | whole macro extracted | met |
+| classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | whole macro extracted | met |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.936 to 1.054 | 0.801 to 0.931 | 1.045 to 1.149 | whole macro extracted | met |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | whole macro extracted | met |
+| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against the whole macro extracted | met |
+| model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | model fitted to the whole macro extracted | met |
+| receiver_ground_offset, receiver_supply_offset (%/mV, at tt only) | -2.5 to -1.0, 1.0 to 2.5 | -1.83, +1.41 | | | whole macro extracted | met |
 
 The run ends `SIGNOFF PASS`. The rated-load rows put four unit receivers (a unit sink, a unit
 source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V run slow_cold with
-the supply at the top of its range, where the start-up kick is strongest. `make loads` finds that
+the supply at the top of its range, where the start-up kick is strongest. `make loads` found that
 eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
-every corner, and the datasheet rates that. The monitor pin, a plain copy of vpg, peaks at up to 2.6
-times its final current at slow_cold during a wake. The run's fault check plants five slips in
-copies of the project, and each is caught, as is the layout slip of bmr's own configuration (see the
-datasheet).
+every corner (a record of the revision before the top cell was drawn, all cells extracted with
+estimated wire loads between them), and the datasheet rates that. The monitor pin, a plain copy of
+vpg, peaks at up to 2.6 times its final current at slow_cold during a wake. The run's fault check
+plants five slips in copies of the project, and each is caught, as is the layout slip of bmr's own
+configuration (see the datasheet).
 
-Each drawn cell has its own configuration, whose run passes DRC, LVS and extraction, its own row on
-the extracted cell at the three corners, and the project's measurement of LU.b and of the spacing
+The top cell has its own configuration, `signoff/macro.toml`, whose run passes DRC, LVS, extraction
+and the LEF check of the whole macro, the function row on the top cell alone (8.11 to 12.86 uA over
+the three corners), LU.b and the spacing beside wide metal over the whole macro, and the row
+supply_strap_drop: at most 84 uV along the vdd or vss strap between any two cells that hold mirrors
+at 200 uA, computed from the drawn TopMetal1 because the extraction holds no resistance.
+
+Each drawn cell has its own configuration too, whose run passes DRC, LVS and extraction, its own row
+on the extracted cell at the three corners, and the project's measurement of LU.b and of the spacing
 beside wide metal (`scripts/layout_rules.py`).
 
 | Cell | Area (um2) | Row on the extracted cell | tt | slow_cold | fast_hot | Largest distance to a substrate tie (um) | Run |
 |---|---|---|---|---|---|---|---|
+| biasgen (top cell) | 26958 | function (uA) | 10.07 | 8.11 | 12.86 | 5.45 | `signoff run signoff/macro.toml` |
 | bmr | 7364 | reference_current (uA) | 9.99 | 8.19 | 12.61 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 258 | startup (ns) | 510 | 539 | 457 | 2.56 | `signoff run signoff/startup.toml` |
+| startup | 258 | startup (ns) | 504 | 539 | 455 | 2.56 | `signoff run signoff/startup.toml` |
 | casgen | 7769 | sink_output_resistance (MOhm) | 6.91 | 8.29 | 6.15 | 5.45 | `signoff run signoff/casgen.toml` |
 | abgen | 2242 | classab_quiescent | 0.990 | 0.862 | 1.092 | 5.45 | `signoff run signoff/abgen.toml` |
 | pdctl | 254 | powerdown_current (nA) | | | 44.6 | 2.56 | `signoff run signoff/pdctl.toml` |

@@ -90,58 +90,140 @@ These rules go with them:
   class-AB stage at 1.13 (one receiver and 1 pF at slow_cold), so a heavier wiring load costs wake
   time, not overshoot.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to about 2.6 times its final value at slow_cold (1.41 times at tt),
+  V. During a wake it overshoots to about 2.6 times its final value at slow_cold (1.37 times at tt),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
 - The macro holds no state, and every enable starts it from its clamped state. With en low every
   line sits at its off rail and the supply current is only leakage.
 
+## Placing the macro
+
+biasgen is delivered as a hard macro of 205.0 by 131.5 um (26,958 um2). The top cell
+(`layout/biasgen.tcl`) places the five drawn cells and wires them by explicit segments: signals run
+on Metal4 tracks in a channel between casgen and the cells above it, with Metal5 drops from each
+cell's pins, and the supplies on TopMetal1 straps. casgen is flipped so that its two MIM capacitors
+sit at the bottom edge, with no metal of the top cell over them, and bmr is flipped so that its empty
+upper strip comes down beside the channel, where pdctl and startup are placed.
+
+![biasgen floorplan](layout_biasgen.png)
+
+| Pin | Metal | Edge | Position (um from the lower left corner) |
+|---|---|---|---|
+| vdd | TopMetal1 | left | x = 0, y = 16.0 to 75.5 (8 um wide strap) |
+| vss | TopMetal1 | top | y = 131.5, x = 10.0 to 205.0 (9.5 um wide strap) |
+| en | Metal2 | left | x = 0, y = 63.10 |
+| iref | Metal3 | left | x = 0, y = 79.34 |
+| vcn | Metal4 | right | x = 205.0, y = 43.00 |
+| vbn | Metal4 | right | x = 205.0, y = 44.20 |
+| vcp | Metal4 | right | x = 205.0, y = 45.40 |
+| vbp | Metal4 | right | x = 205.0, y = 46.60 |
+| vabn | Metal4 | right | x = 205.0, y = 47.80 |
+| vabp | Metal4 | right | x = 205.0, y = 49.00 |
+
+Signal pins are 0.2 um wide tracks ending at the edge. The views that `make` builds are these:
+
+| View | File | For |
+|---|---|---|
+| GDS | `build/layout/biasgen.gds` | the layout, with the five cells as subcells |
+| LEF | `build/lef/biasgen.lef` | an OpenROAD or LibreLane top level: CLASS BLOCK, each pin on its own metal, vdd USE POWER, vss USE GROUND, and obstructions over all other metal |
+| Verilog | `verilog/biasgen.v` | a blackbox for a digital top level, with vdd and vss under `USE_POWER_PINS` |
+| xschem symbol | `xschem/biasgen.sym` | placing the macro in an xschem schematic; its netlist includes `spice/biasgen.sp` |
+| SPICE | `spice/biasgen.sp` with `build/xschem/*.spice` | the schematic netlist, joined into `build/spice/biasgen.spice` |
+
+These rules go with the macro:
+
+- Connect vdd and vss to the chip's grid at their straps, with as many TopVia2 cuts as the strap
+  allows. Inside the macro the straps join every cell that holds mirrors (bmr, casgen and abgen).
+  The drop along a strap between the farthest taps of two such cells is at most 84 uV on vdd and
+  77 uV on vss at 200 uA, the specification's supply-current limit. That moves a weak-inversion
+  copy by about 0.3 %. The figure is computed from the drawn TopMetal1 with the kit's high-end sheet
+  resistance (`scripts/strap_drop.py`, the row supply_strap_drop of `signoff run
+  signoff/macro.toml`), because the extraction holds no resistance. The stacks of cuts from the
+  straps down into each of those cells come to 0.27 to 2.3 ohm at the kit's high-end cut
+  resistance, which the cell's own current of tens of uA turns into tens of uV. The wiring inside
+  each cell is not counted.
+- Route nothing over the macro. The LEF obstructs every metal from Metal1 to TopMetal1 outside the
+  pins, the MIM capacitors included, so a router keeps off. TopMetal2 is not drawn in the macro, and
+  the LEF leaves it free, so a top level that runs TopMetal2 over the macro must block it there
+  itself.
+- Run each line to its receivers as a plain wire, with no other net beside it for long runs. The
+  rated load (eight unit receivers and 4 pF on every line) covers the wiring.
+- A receiver copies a line's gate voltage against its own rail, so keep its ground at the macro's
+  vss and its supply at the macro's vdd (see below).
+
+### Receivers away from the macro's rails
+
+A receiver copies a line's gate voltage against its own rail. If its ground is not at the macro's
+vss (for example because of IR drop in the ground grid), the sink's gate-source voltage changes by
+the difference, and so does a source's against its supply. The delivered current then moves by the
+gm/I of the unit's device on that rail for each volt. The units run in moderate inversion, so this is
+below the weak-inversion value of 1/(n UT).
+
+| Slope (% of the current per mV) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Sink against its ground's offset from vss | -1.83 | -2.41 | -1.44 |
+| Source against its supply's offset from vdd | +1.41 | +1.76 | +1.17 |
+
+A positive offset puts the receiver's rail above the macro's. The sink's current then falls and the
+source's rises. The figures come from the offset bench (`benches/offset.sp`) on the whole macro
+extracted, at tt in `signoff run signoff/biasgen.toml` (rows receiver_ground_offset and
+receiver_supply_offset) and at the other corners from `signoff sim signoff/biasgen.toml offset`.
+
+For 1 % of current error at every corner, keep a receiver's ground within 400 uV of the macro's vss
+and its supply within 550 uV of vdd (550 and 700 uV at tt alone). For example, a ground strap that
+carries 1 mA through 0.2 ohm between the macro and a receiver puts 200 uV between them, which moves
+a sink by 0.37 % at tt. The figures assume that the receiver's substrate ties sit on its own ground.
+Place receivers on the same ground and supply straps as the macro, close to it, or budget the drop
+from the drawn grid, because no extracted netlist of this flow holds the grid's resistance.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/biasgen.toml` of this revision, at the three
 corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, worst-case resistors
-and capacitors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors and capacitors). Every cell is
-drawn and simulated from its extracted layout with wiring capacitance, so the source column reads
-"all cells extracted". The nets between cells carry estimated wire loads until the top cell is
-drawn. Mismatch rows use 20 fixed-seed samples and give the mean minus and plus three sigma. The
-margin is the distance from the worst figure to its limit.
+and capacitors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors and capacitors). The whole
+macro is drawn, and every row simulates the flat extraction of the top cell with wiring
+capacitance, the wiring between the cells included, so the source column reads "whole macro
+extracted". Mismatch rows use 20 fixed-seed samples and give the mean minus and plus three sigma.
+The margin is the distance from the worst figure to its limit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | 1.19 uA | all cells extracted |
-| reference_mismatch (uA) | 7 to 14 | 9.53 to 10.46 | | | 2.53 uA | all cells extracted |
-| reference_mismatch_extremes (uA) | 7 to 14 | | 7.72 to 8.67 | 12.13 to 13.11 | 0.72 uA | all cells extracted |
-| reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | 0.42 | all cells extracted |
-| startup (ns) | at most 1000 | 506 | 529 | 453 | 471 ns | all cells extracted |
-| function_typical, function (uA, sink and source) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.84, 12.86 | 1.11 uA | all cells extracted |
-| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.62 to 8.65 | 12.34 to 13.36 | 0.62 uA | all cells extracted |
-| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.51 to 8.66 | 12.22 to 13.48 | 0.51 uA | all cells extracted |
-| wake_time (ns, slower of two wakes) | at most 1000 | 253 | 288 | 256 | 712 ns | all cells extracted |
-| wake_time_target (ns, stretch) | at most 300 | 253 | 288 | 256 | 12 ns | all cells extracted |
-| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000 | 1.010 | 1.000 | 0.090 | all cells extracted |
-| wake_source_peak | at most 1.10 | 1.000 | 1.009 | 1.000 | 0.091 | all cells extracted |
-| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.125 | 1.000 | 0.075 | all cells extracted |
-| wake_sink_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.025 | | 0.075 | all cells extracted |
-| wake_source_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.024 | | 0.076 | all cells extracted |
-| wake_stage_peak_high_supply (slow_cold at 1.32 V) | at most 1.20 | | 1.107 | | 0.093 | all cells extracted |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 469 | 665 | 372 | 335 ns | all cells extracted |
-| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.026 | 1.041 | 1.000 | 0.059 | all cells extracted |
-| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.002 | 1.011 | 1.000 | 0.089 | all cells extracted |
-| rated_load_stage_peak (four receivers and 4 pF) | at most 1.20 | 1.000 | 1.008 | 1.000 | 0.192 | all cells extracted |
-| powerdown_current (nA) | at most 100 | | | 44.1 | 55.9 nA | all cells extracted |
-| supply_current (uA) | at most 200 | 114.1 | | | 85.9 uA | all cells extracted |
-| sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | 0.80 % | all cells extracted |
-| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | 0.61 % | all cells extracted |
-| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.73, 0.61 | | | 1.27 % | all cells extracted |
-| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | 1.15 MOhm | all cells extracted |
-| shift_loop_phase_margin (degrees) | at least 45 | 52.8 | 54.8 | 49.9 | 4.9 degrees | all cells extracted |
-| rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.5 | 54.5 | 49.7 | 4.7 degrees | all cells extracted |
-| classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | 0.162 | all cells extracted |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.940 to 1.055 | | | 0.240 | all cells extracted |
-| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.806 to 0.934 | 1.047 to 1.149 | 0.106 | all cells extracted |
-| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | 0.126 | all cells extracted |
-| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against all cells extracted |
-| model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | 1.18 uA | model fitted to all cells extracted |
+| reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | 1.19 uA | whole macro extracted |
+| reference_mismatch (uA) | 7 to 14 | 9.36 to 10.48 | | | 2.36 uA | whole macro extracted |
+| reference_mismatch_extremes (uA) | 7 to 14 | | 7.56 to 8.68 | 11.93 to 13.14 | 0.56 uA | whole macro extracted |
+| reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | 0.42 | whole macro extracted |
+| startup (ns) | at most 1000 | 505 | 530 | 453 | 470 ns | whole macro extracted |
+| function_typical, function (uA, sink and source) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.83, 12.86 | 1.11 uA | whole macro extracted |
+| function_sink_mismatch_extremes (uA) | 7 to 14 | | 7.45 to 8.67 | 12.11 to 13.44 | 0.45 uA | whole macro extracted |
+| function_source_mismatch_extremes (uA) | 7 to 14 | | 7.49 to 8.68 | 12.16 to 13.53 | 0.47 uA | whole macro extracted |
+| wake_time (ns, slower of two wakes) | at most 1000 | 256 | 292 | 254 | 708 ns | whole macro extracted |
+| wake_time_target (ns, stretch) | at most 300 | 256 | 292 | 254 | 8 ns | whole macro extracted |
+| wake_sink_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000 | 1.008 | 1.000 | 0.092 | whole macro extracted |
+| wake_source_peak | at most 1.10 | 1.000 | 1.008 | 1.000 | 0.092 | whole macro extracted |
+| wake_stage_peak (over quiescent) | at most 1.20 | 1.000 | 1.107 | 1.000 | 0.093 | whole macro extracted |
+| wake_sink_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.022 | | 0.078 | whole macro extracted |
+| wake_source_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.022 | | 0.078 | whole macro extracted |
+| wake_stage_peak_high_supply (slow_cold at 1.32 V) | at most 1.20 | | 1.091 | | 0.109 | whole macro extracted |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 471 | 670 | 372 | 330 ns | whole macro extracted |
+| rated_load_sink_peak (four receivers and 4 pF) | at most 1.10 | 1.023 | 1.039 | 1.000 | 0.061 | whole macro extracted |
+| rated_load_source_peak (four receivers and 4 pF) | at most 1.10 | 1.001 | 1.008 | 1.000 | 0.092 | whole macro extracted |
+| rated_load_stage_peak (four receivers and 4 pF) | at most 1.20 | 1.000 | 1.009 | 1.000 | 0.191 | whole macro extracted |
+| powerdown_current (nA) | at most 100 | | | 44.1 | 55.9 nA | whole macro extracted |
+| supply_current (uA) | at most 200 | 114.1 | | | 85.9 uA | whole macro extracted |
+| sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | 0.80 % | whole macro extracted |
+| source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | 0.61 % | whole macro extracted |
+| sink_compliance_mismatch, source_compliance_mismatch (%, worst sample) | at most 2 | 0.74, 0.61 | | | 1.26 % | whole macro extracted |
+| sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | 1.15 MOhm | whole macro extracted |
+| shift_loop_phase_margin (degrees) | at least 45 | 53.2 | 55.1 | 50.3 | 5.3 degrees | whole macro extracted |
+| rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.9 | 54.8 | 50.1 | 5.1 degrees | whole macro extracted |
+| classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | 0.162 | whole macro extracted |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.936 to 1.054 | | | 0.236 | whole macro extracted |
+| classab_quiescent_mismatch_extremes | 0.7 to 1.4 | | 0.801 to 0.931 | 1.045 to 1.149 | 0.101 | whole macro extracted |
+| classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | 0.126 | whole macro extracted |
+| model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | 2.86 % | model against the whole macro extracted |
+| model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | 1.18 uA | model fitted to the whole macro extracted |
+| receiver_ground_offset (%/mV, tt only) | -2.5 to -1.0 | -1.83 | | | 0.67 %/mV | whole macro extracted |
+| receiver_supply_offset (%/mV, tt only) | 1.0 to 2.5 | +1.41 | | | 0.41 %/mV | whole macro extracted |
 
 The run ends `SIGNOFF PASS`. Every row of the specification is met, the stretch rows included. The
 wake bench wakes the macro from its operating point and again after 2.5 us of power-down, and the
@@ -149,14 +231,16 @@ rows take the slower wake and the larger peak. The rows at 1.32 V run slow_cold 
 the top of its range, where the start-up kick is strongest. The other crossings of the ranges are
 in the design notes (`make crossings`, all cells extracted).
 
-The drawn cells have their own configurations, each of which passes DRC, LVS, extraction, its own row
-and the project's measurement of the latch-up tie distance (LU.b) and of the spacing beside wide
-metal:
+The top cell and the drawn cells have their own configurations, each of which passes DRC, LVS,
+extraction, its own row and the project's measurement of the latch-up tie distance (LU.b) and of the
+spacing beside wide metal. The top cell's run also checks its LEF and holds the supply straps' drop
+to 100 uV (84 uV, see "Placing the macro"):
 
 | Cell | Area (um2) | Own row | tt | slow_cold | fast_hot | Largest distance to a tie (um) | Run |
 |---|---|---|---|---|---|---|---|
+| biasgen (top cell) | 26958 | function (uA) | 10.07 | 8.11 | 12.86 | 5.45 | `signoff run signoff/macro.toml` |
 | bmr | 7364 | reference_current (uA) | 9.99 | 8.19 | 12.61 | 5.45 | `signoff run signoff/bmr.toml` |
-| startup | 258 | startup (ns) | 510 | 539 | 457 | 2.56 | `signoff run signoff/startup.toml` |
+| startup | 258 | startup (ns) | 504 | 539 | 455 | 2.56 | `signoff run signoff/startup.toml` |
 | casgen | 7769 | sink_output_resistance (MOhm) | 6.91 | 8.29 | 6.15 | 5.45 | `signoff run signoff/casgen.toml` |
 | abgen | 2242 | classab_quiescent | 0.990 | 0.862 | 1.092 | 5.45 | `signoff run signoff/abgen.toml` |
 | pdctl | 254 | powerdown_current (nA) | | | 44.6 | 2.56 | `signoff run signoff/pdctl.toml` |
@@ -224,13 +308,13 @@ comparison temperatures:
 
 | Corner | i0 (uA) | a (ppm/K) | b (ppm/K^2) | c (%/V) | sink_ratio | source_ratio | supply_ratio | tau (ns) | iref error (%) | sink, source error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.986 | 161 | 1.88 | 25.5 | 1.0080 | 1.0081 | 11.43 | 63.1 | 0.12 | 0.42, 0.46 |
-| slow_cold | 8.178 | 24 | 1.62 | 31.7 | 1.0004 | 0.9989 | 11.40 | 59.8 | 0.11 | 0.71, 0.75 |
-| fast_hot | 12.619 | 335 | 2.27 | 21.1 | 1.0151 | 1.0167 | 11.47 | 65.3 | 0.14 | 0.20, 0.23 |
+| tt | 9.986 | 161 | 1.88 | 25.5 | 1.0080 | 1.0081 | 11.43 | 62.5 | 0.12 | 0.42, 0.46 |
+| slow_cold | 8.178 | 24 | 1.62 | 31.7 | 1.0004 | 0.9989 | 11.40 | 61.4 | 0.11 | 0.71, 0.75 |
+| fast_hot | 12.619 | 335 | 2.27 | 21.1 | 1.0151 | 1.0167 | 11.47 | 64.9 | 0.14 | 0.20, 0.23 |
 
-The lag reproduces the wake of the three modelled outputs from the operating point (247, 234 and
-255 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage,
-which settles last at slow_cold (288 ns), or the slower wake after a short power-down. The
+The lag reproduces the wake of the three modelled outputs from the operating point (245, 240 and
+254 ns on the transistors, the same to 0.1 ns on the model). It does not model the class-AB stage,
+which settles last at slow_cold (292 ns), or the slower wake after a short power-down. The
 reference drifts by 146, 208 and 91 ppm/K over -40 to 85 C (box method, on the transistors at the
 comparison temperatures).
 
@@ -254,9 +338,9 @@ through 1 kOhm:
 
 | Corner | Wake of every wake (ns) | Charge delivered in the 1 us window | Mean supply current (uA) |
 |---|---|---|---|
-| tt | 246.7 | 93.7 % | 1.14 |
-| slow_cold | 233.8 | 94.0 % | 0.93 |
-| fast_hot | 255.3 | 93.5 % | 1.45 |
+| tt | 244.4 | 93.8 % | 1.14 |
+| slow_cold | 240.1 | 93.9 % | 0.93 |
+| fast_hot | 253.5 | 93.5 % | 1.45 |
 
 The mean supply current leaves out the power-down leakage, because the cards leave ioff at 0. With
 the 44.1 nA of the powerdown row it would rise by about 0.04 uA at fast_hot.
@@ -297,8 +381,8 @@ Supply current after en falls at fast_hot, outputs and monitor excluded:
 ## Layout
 
 Every cell is drawn in Magic (`layout/*.tcl`), with each NMOS unit as four 10 um fingers in its own
-guard ring. bmr places its eleven units and four
-dummies in a 3 by 5 common-centroid array with M1 at the centre:
+guard ring, and the top cell places them as shown in the floorplan above. bmr places its eleven
+units and four dummies in a 3 by 5 common-centroid array with M1 at the centre:
 
 ![bmr](layout_bmr.png)
 

@@ -448,9 +448,10 @@ enable, with vbn still at vss, so both assists pulled on their lines before the 
 so nothing but the threshold device's own channel touches the gate. The wake bench prints each
 gate's fall in the first 20 ns after enable: 0.1 mV after 2.5 us of power-down and 49 to 54 mV on
 the wake from the operating point, where the source node starts near vdd by leakage (slow_cold,
-schematic). A 54 mV fall leaves the PMOS follower off. With every cell extracted the falls are 35
-to 62 mV at tt and slow_cold from the operating point and under 2 mV after power-down. At fast_hot
-they are 200 to 422 mV, because there the reference needs
+schematic). A 54 mV fall leaves the PMOS follower off. With every cell extracted the falls were 35
+to 62 mV at tt and slow_cold from the operating point and under 2 mV after power-down, and with the
+whole macro extracted they are 34 to 62 mV and under 2 mV. At fast_hot they are 212 to 445 mV
+(whole macro extracted), because there the reference needs
 no kick and vbnl reaches 0.09 V within 10 ns of enable, so the gates start to fall some 8 ns after
 the edge, as the threshold devices on vbnl turn on. That is the assists following the N side, as
 designed, not the charge sharing at the edge.
