@@ -67,7 +67,7 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 doc/layout_biasgen.png: build/layout/biasgen.gds scripts/floorplan_png.py
 	$(PYTHON) scripts/floorplan_png.py $< $@
 
-sim: netlists model
+sim: netlists layouts views model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/biasgen.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; \
 	done
@@ -96,11 +96,11 @@ clean:
 branches: netlists
 	$(PYTHON) scripts/branches.py
 
-# each block's shortest bench at the crossings of the ranges, once, outside CI, on the extracted
-# cells. CROSSING_FLAGS=--schematic takes every cell from its schematic.
+# each block's shortest bench at the crossings of the ranges, once, outside CI, on the whole macro
+# extracted. CROSSING_FLAGS=--schematic takes every cell from its schematic.
 CROSSING_FLAGS ?=
 
-crossings: netlists layouts
+crossings: netlists layouts views
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench --samples 0 $(CROSSING_FLAGS) | tee build/crossings/$$bench.txt; \
@@ -111,7 +111,7 @@ crossings: netlists layouts
 LOAD_WORKERS ?= 4
 LOAD_FLAGS ?=
 
-loads: netlists layouts model
+loads: netlists layouts views model
 	$(PYTHON) scripts/loads.py run --workers $(LOAD_WORKERS) $(LOAD_FLAGS)
 	$(PYTHON) scripts/loads.py record
 

@@ -154,7 +154,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make sim` | builds, then prints every bench's figures at tt |
 | `make test` | the Python tests, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make branches` | a record of every device's power-down current at fast_hot |
-| `make crossings` | each block's shortest bench at the crossings of the ranges on the extracted cells, once, outside CI (`CROSSING_FLAGS=--schematic` for the schematics) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges on the whole macro extracted, once, outside CI (`CROSSING_FLAGS=--schematic` for the schematics) |
 | `make pictures` | the layout plots in `doc/` from the drawn cells, and the floorplan of the top cell |
 | `make loads` | the wake into 1, 2, 4 and 8 unit receivers with 1, 2, 4 and 8 pF on every line at the three corners, into `build/records/load.md` and `load.csv` (`LOAD_WORKERS`, at most 6; `LOAD_FLAGS=--schematic` for the schematics), once, outside CI |
 | `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V and through 100 wakes at 1 % duty, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`) |
