@@ -95,8 +95,7 @@ The run ends `SIGNOFF PASS`. The rated-load rows put four unit receivers (a unit
 source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V run slow_cold with
 the supply at the top of its range, where the start-up kick is strongest. `make loads` found that
 eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
-every corner (a record of the revision before the top cell was drawn, all cells extracted with
-estimated wire loads between them), and the datasheet rates that. The monitor pin, a plain copy of
+every corner (whole macro extracted), and the datasheet rates that. The monitor pin, a plain copy of
 vpg, peaks at up to 2.6 times its final current at slow_cold during a wake. The run's fault check
 plants five slips in copies of the project, and each is caught, as is the layout slip of bmr's own
 configuration (see the datasheet).

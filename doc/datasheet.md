@@ -84,11 +84,11 @@ These rules go with them:
 - The figures hold with each line loaded by 1 pF of wiring and one unit receiver, as the benches
   load them. The macro is rated for eight unit receivers and 4 pF on every line, the largest load of
   the sweep that wakes within 1 us at every corner with the sink and source within 10 % and the
-  class-AB stage within 20 % of their final values (see the load curve). With 8 pF on every line the
-  wake at slow_cold takes 1.24 to 1.38 us for one to eight receivers. No output overshoots beyond
-  its limit anywhere in the sweep: the sink peaks at up to 1.060, the source at 1.035 and the
-  class-AB stage at 1.13 (one receiver and 1 pF at slow_cold), so a heavier wiring load costs wake
-  time, not overshoot.
+  class-AB stage within 20 % of their final values (see the load curve, `make loads` on the whole
+  macro extracted). With 8 pF on every line the wake at slow_cold takes 1.25 to 1.38 us for one to
+  eight receivers. No output overshoots beyond its limit anywhere in the sweep: the sink peaks at
+  up to 1.060, the source at 1.034 and the class-AB stage at 1.107 (one receiver and 1 pF at
+  slow_cold), so a heavier wiring load costs wake time, not overshoot.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
   V. During a wake it overshoots to about 2.6 times its final value at slow_cold (1.37 times at tt),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
@@ -229,7 +229,7 @@ The run ends `SIGNOFF PASS`. Every row of the specification is met, the stretch 
 wake bench wakes the macro from its operating point and again after 2.5 us of power-down, and the
 rows take the slower wake and the larger peak. The rows at 1.32 V run slow_cold with the supply at
 the top of its range, where the start-up kick is strongest. The other crossings of the ranges are
-in the design notes (`make crossings`, all cells extracted).
+in the design notes (`make crossings`, whole macro extracted).
 
 The top cell and the drawn cells have their own configurations, each of which passes DRC, LVS,
 extraction, its own row and the project's measurement of the latch-up tie distance (LU.b) and of the
@@ -368,7 +368,7 @@ pulls it down:
 
 Wake time, the sink and source peaks over final and the class-AB stage's peak over its quiescent
 current against the load, 1 to 8 unit receivers and 1 to 8 pF on every line, at the three corners
-(`make loads`, all cells extracted). Every load of the sweep up to eight receivers and 4 pF meets
+(`make loads`, whole macro extracted). Every load of the sweep up to eight receivers and 4 pF meets
 1 us and the peak limits at every corner, which sets the rated load. At 8 pF the wake at slow_cold
 passes 1 us:
 

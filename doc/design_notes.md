@@ -837,7 +837,6 @@ fast_hot grew from 176 to 302 ns (`signoff sim signoff/biasgen.toml wake`), with
 source current now last there. The same run on the schematics alone gives 177 against 304 ns, so the
 change comes from the model of the unit and not from the layout.
 
-
 ## Step bound of the steady-state benches
 
 The function, enabled and class-AB benches ran `tran 1n` with no bound of their own, so ngspice kept
