@@ -408,6 +408,7 @@ say otherwise.
        quoted 310 ns from the schematic.
      - minor (stretch row only)
      - The wake at ff, 85 C, 1.14 V with worst-case rsil is 307 ns with every cell extracted
-       (``make crossings``), and the design notes quote it.
-     - ``make crossings`` on the extracted cells
+       and 305 ns with the whole macro extracted (``make crossings``), and the design notes quote
+       it.
+     - ``make crossings`` on the whole macro extracted
 

@@ -118,6 +118,7 @@ pindrop casgen vbnl 43.5 10.81
 pindrop casgen vcn 70.0 0.37
 pindrop casgen ntop 85.0 6.8
 pindrop casgen vbn 120.5 15.6
+# nshift, the loop follower's gate, joins ntop on its track
 pindrop casgen ntop 130.0 11.55
 
 # pdctl's lower pins, from above
