@@ -185,7 +185,7 @@ held only the top cell and the macro's views.
 | `scripts/records.py` | records of the model over ranges too long for the transistors |
 | `scripts/loads.py` | the load sweep of `make loads` and its record |
 | `scripts/plots.py` | the datasheet's curves |
-| `tests/` | tests of the measurements, the model bench, the records, the plots and the layout rules, their cases, and the planted faults |
-| `signoff/` | the sign-off configurations (the whole macro and each drawn cell), the locked limits and the pending list |
+| `tests/` | tests of the measurements, the model bench, the loop bench, the records, the plots, the layout rules, the strap drop and the Verilog and xschem views, their cases, and the planted faults |
+| `signoff/` | the sign-off configurations (the whole macro's rows in `biasgen.toml`, the top cell's layout in `macro.toml` and each drawn cell), the locked limits and the pending list |
 | `crossings/` | the configuration of the one-off runs at the crossings of the ranges |
 | `doc/` | the datasheet, design notes, the design review table and the plots |

@@ -146,8 +146,8 @@ These rules go with the macro:
   pins, the MIM capacitors included, so a router keeps off. TopMetal2 is not drawn in the macro, and
   the LEF leaves it free, so a top level that runs TopMetal2 over the macro must block it there
   itself.
-- Run each line to its receivers as a plain wire, with no other net beside it for long runs. The
-  rated load (eight unit receivers and 4 pF on every line) covers the wiring.
+- Run each line to its receivers as a plain wire. The rated load (eight unit receivers and 4 pF on
+  every line) includes up to 4 pF of that wiring.
 - A receiver copies a line's gate voltage against its own rail, so keep its ground at the macro's
   vss and its supply at the macro's vdd (see below).
 
