@@ -159,11 +159,14 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V and through 100 wakes at 1 % duty, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`) |
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
-CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone with an
-empty HOME, and nothing else running, it took 20 min 42 s on an 8-core design machine (about 107 min of
-CPU time), of which the whole macro's `signoff run`, with every cell extracted and its five planted
-faults, took most. 153 tests passed, every configuration ended `SIGNOFF PASS`, and the pending list
-held only the top cell and the macro's views.
+CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone of
+commit efac953 with an empty HOME it took 13 min 31 s on an 8-core design machine, with about 50
+min of CPU time (`/usr/bin/time`), of which the whole macro's `signoff run` with its five planted
+faults took most. 201 tests passed, every configuration ended `SIGNOFF PASS`, and the pending list
+was empty. The function, reference and class-AB benches bound their time step at 20 ns and simulate
+2 us enabled windows, which took them from about 41, 17 and 17 s of CPU a run to 7, 5 and 3 s with
+the same figures to six digits. With the CPU time above, a 2-core machine would need about 25
+minutes.
 
 ## Layout of the repository
 
