@@ -9,11 +9,11 @@ their terminals; in the schematic the leaf instances' vpm and nshift pins are mo
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError  # noqa: E402
+from model_bench import environment, run_ngspice  # noqa: E402
 
 OPEN_NAME = "biasgen_open"
 BREAKS = (
@@ -116,13 +116,6 @@ def deck(root, header, opened, style, parameters):
     return f"{title}\n.include {header}\n.include {opened}\n{rest}"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     header = environment("SIGNOFF_HEADER")
@@ -141,13 +134,7 @@ def main():
     path = os.path.join(folder, "loop.sp")
     with open(path, "w") as stream:
         stream.write(deck(root, header, opened, style, parameters))
-    log = os.path.join(folder, "loop.log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    with open(log) as stream:
-        output = stream.read()
-    if result.returncode != 0 or re.search(r"^Error", output, re.MULTILINE):
-        raise MeasureError(f"ngspice failed on {path} (see {log})")
+    output = run_ngspice(path, folder)
     print(f"# loops opened in the {style} netlist")
     for line in output.splitlines():
         if re.match(r"^[a-z_]+ = -?[0-9.]+(e[-+]?[0-9]+)?$", line.strip()):

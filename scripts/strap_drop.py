@@ -16,6 +16,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layout_rules import LayoutError, check_netlist  # noqa: E402
+
 GRID = 0.5
 STRAP = (126, 0)
 LABELS = (126, 25)
@@ -56,16 +59,6 @@ def kit_resistances(path):
     if missing:
         fail(f"no high-end resistance for {', '.join(missing)} in {path}")
     return sheet, cut
-
-
-def check_netlist(path, cell_name):
-    """The simulated netlist must hold this layout's own cell, or the figure belongs to another circuit."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        fail(f"cannot read the netlist: {error}")
-    if not re.search(rf"^\.subckt\s+{re.escape(cell_name)}\s", text, re.MULTILINE | re.IGNORECASE):
-        fail(f"{path} holds no subcircuit {cell_name}")
 
 
 def region(layout, cell, layer):
@@ -259,7 +252,10 @@ def main():
     if cell is None:
         fail(f"no cell {arguments.cell} in {arguments.gds}")
     if arguments.netlist:
-        check_netlist(arguments.netlist, arguments.cell)
+        try:
+            check_netlist(arguments.netlist, arguments.cell)
+        except LayoutError as error:
+            fail(str(error))
 
     found = straps(layout, cell)
     for name in ("vdd", "vss"):
