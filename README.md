@@ -165,7 +165,8 @@ min of CPU time (`/usr/bin/time`), of which the whole macro's `signoff run` with
 faults took most. 201 tests passed, every configuration ended `SIGNOFF PASS`, and the pending list
 was empty. The function, reference and class-AB benches bound their time step at 20 ns and simulate
 2 us enabled windows, which took them from about 41, 17 and 17 s of CPU a run to 7, 5 and 3 s with
-the same figures to six digits. With the CPU time above, a 2-core machine would need about 25
+the same figures to six digits (ngspice rerun alone on copies of the run folders of `signoff sim
+signoff/biasgen.toml` at tt, all cells extracted, before the top cell was drawn). With the CPU time above, a 2-core machine would need about 25
 minutes.
 
 ## Layout of the repository

@@ -802,6 +802,16 @@ vss strap first ran round the macro's edge with a 2.5 um bar along casgen, 0.38 
 middle leg between bmr and abgen and a 16.5 um bar over casgen's upper edge and the channel bring it
 to 77 uV (`python3 scripts/strap_drop.py build/layout/biasgen.gds`).
 
+The LEF was meant to obstruct TopMetal2 too, which the macro does not draw. An obstruction painted
+over the whole top cell (Magic's `obsm7`) did not reach the LEF, because `lef write -hide` writes
+obstructions only for the layers that the cell draws. The painted obstruction was taken out again,
+and the datasheet asks a top level that runs TopMetal2 over the macro to block it there.
+
+The xschem symbol's test found that the kit's xschemrc stops with a Tcl error when the caller's
+environment sets PDK to another kit, as this machine's does, because it then sources that kit's
+files. The netlists still came out, since the library path is set before that line. The Makefile's
+netlist rule and the test now run xschem with PDK=ihp-sg13g2.
+
 ## Loop gain scattered by the sparse solver
 
 With every cell extracted, the loop bench printed a reference loop gain of 4.18 at fast_hot against
