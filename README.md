@@ -160,7 +160,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone of
-commit efac953 with an empty HOME it took 13 min 31 s on an 8-core design machine, with about 50
+commit 0829c25 with an empty HOME it took 12 min 53 s on an 8-core design machine, with about 49
 min of CPU time (`/usr/bin/time`), of which the whole macro's `signoff run` with its five planted
 faults took most. 201 tests passed, every configuration ended `SIGNOFF PASS`, and the pending list
 was empty. The function, reference and class-AB benches bound their time step at 20 ns and simulate
