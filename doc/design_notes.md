@@ -861,3 +861,44 @@ enable corners are breakpoints, so ngspice still steps through each edge in abou
 at tt, slow_cold and fast_hot, for three slow_cold mismatch samples and at the six crossings agree
 with the 1 ns runs to within one unit in the last of the six digits that measure.py prints (`signoff
 sim` of the function, reference, supply and classab benches, all cells extracted).
+
+## Standby mode
+
+A second static input, stby, keeps the reference running while the lines are parked at their off
+rails, so that a duty-cycled amplifier can wake without waiting for the reference to start. The
+pin comes after iref. This is the plan as it went to review, before any cell changed.
+
+| en | stby | Mode |
+|---|---|---|
+| low | either | power-down, as before |
+| high | high | standby: reference, start-up sense and the vbnl loop live; line drivers cut; vbn, vcn and vabn at vss, vbp, vcp and vabp at vdd; iref off |
+| high | low | running |
+
+pdctl keeps en's buffer (on, off), which still gates the reference, the start-up cell and the
+clamps of vpg, vng and ntop. A NOR of off and stby gives the line enable lon, and an inverter gives
+loff. Both gates use minimum-length kit devices, with the NOR's pull-up stacked as the enable
+buffer's is. Every line driver, line clamp and slew assist moves from on/off to lon/loff: the vcn
+diode leg and its assist, the vbn buffer, the two P legs and their assists, the whole of abgen and
+the monitor copy (a PMOS switch on loff between bmr's copy and the iref pin).
+
+In standby the vbnl loop is held at its running point with one leg current. The stack's PMOS copy
+stays on. An NMOS switch on lon sits between ntop and the stack's cascode drain, and two series NMOS
+switches (gates on and loff) join the loop follower's drain to ntop. The follower is then a diode
+from ntop to vbnl, and its unit load carries the copy's current, so ntop and vbnl sit where the
+running loop puts them. A quarter-size leg (a quarter PMOS copy into a quarter of the vcn diode)
+gives an inner vcnl that runs in both modes and biases the stack's cascode and the P feeds'
+cascodes. The vcn line keeps its own diode leg, cut in standby. abgen's feed cascode reads the vcn
+line, because the class-AB leg fed from vcnl (24 mV above vcn at tt) settled into a 1 us relaxation
+cycle of its vabp assist.
+
+Releasing stby closes the stack switch and opens the diode switches together, so the loop takes
+over from where it stood, and only the line drivers and assists have to start. The estimate for the
+standby current at tt is 20 uA for the reference and start-up, 10 uA for the held loop and 2.5 uA
+for vcnl, 33 uA in all. A first schematic trial at tt, with ideal lon and loff, gave 33.1 uA in
+standby, a wake of 186 ns (the class-AB stage last), the sink within 2 % in 157 ns, and the source
+peaking at 1.40 times its final value 20 ns after the release, because the vbp assist fired at once
+on the live vbnl.
+
+Mode changes: stby toggled with en low leaves lon low. en raised with stby high starts the reference
+and the held loop with the lines parked. en lowered in standby powers down. stby released while the
+reference is still starting is a wake from power-down whose lines start a little later.
