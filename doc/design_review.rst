@@ -412,3 +412,75 @@ say otherwise.
        it.
      - ``make crossings`` on the whole macro extracted
 
+
+Review of the standby mode's plan
+---------------------------------
+
+Before any cell changed, a reviewer who had no part in the plan read it with the specification and
+the standby rows, and ran the plan's trial netlist and variants of it (schematic, no wire loads,
+ideal or transistor line enables, 12 ngspice runs at tt, slow_cold and fast_hot). The plan under
+review held the vbnl loop live in standby; it is the first plan in the design notes' section on the
+standby mode. Mismatch, extraction, the rated load at tt and slow_cold at 1.32 V were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - With stby low, the ordinary enable wake broke the peak rows: sink, source and stage peaked at
+       1.69, 1.29 and 1.33 at tt and 1.84, 1.34 and 1.28 at fast_hot. vcnl, fed 2.5 uA into three
+       unit gates, reached only 0.23 V of its 0.42 V in 100 ns, so the stack's cascode stayed off,
+       ntop wound up to 0.564 V and vbn overshot by 35 mV. Releasing stby 40 ns after en gave the
+       same.
+     - hurts a user
+     - The built mode has no vcnl. casgen and abgen are unchanged and take the line enable on the
+       pins that took en's buffer.
+     - wake_sink_peak, wake_source_peak and wake_stage_peak at the three corners with stby low; the
+       standby bench's release 50 ns after en (standby peak rows and standby_early_release)
+   * - J2
+     - The wake from standby stayed over 150 ns at every corner: 186 ns at tt, 252 ns at slow_cold
+       (vabp slewing 0.84 V) and 211 ns at fast_hot (vbnl kicked from 0.187 to 0.233 V on release),
+       and 162 and 167 ns at tt and fast_hot with J1's fix.
+     - hurts a user
+     - Not met. Three attempts are recorded in the design notes, and the rows stay in the pending
+       list with the built design's figures.
+     - standby_wake_time and standby_wake_time_target at the three corners
+   * - J3
+     - The vcp and vbp assists read the live vbnl, so both fired at full strength on release. The
+       source peaked at 1.40 at tt and 1.96 at fast_hot, and 1.57 at fast_hot at the rated load.
+     - hurts a user
+     - vbnl is clamped in standby and restarts from vss on every release, so the assists behave as
+       after an enable.
+     - standby_source_peak and standby_rated_load_source_peak at the three corners
+   * - J4
+     - At fast_hot the unit sink carried 132 nA with vbn and vcn at vss, 1.04 % of its 12.7 uA, for
+       as long as standby lasted. This is the off leakage of the receiver's own 40u/4u pair, and no
+       park below vss exists.
+     - minor
+     - The row is kept as written. The datasheet gives the receiver's off current.
+     - standby_entry at fast_hot
+   * - J5
+     - 200 ns after stby rose the class-AB test stage still carried 14.5 uA at tt, and it never
+       turned off, because its gates keep their charge under the bench's holding loop once the
+       feeds and the floating pair are cut.
+     - minor for the macro, hurts a user if not stated
+     - standby_entry judges the delivered currents (sink, source and monitor). The datasheet says
+       that the amplifier's own first stage must turn its class-AB output off in standby.
+     - standby_entry; the datasheet's standby section
+   * - J6
+     - The monitor copy's drain sat at vdd in standby and dumped into the iref pin when loff fell:
+       103 uA for about 0.3 ns at tt, 10.3 times the final current.
+     - minor
+     - The monitor's switch sits between bmr's copy and the pin as planned. The standby bench
+       prints the monitor's peak, and the datasheet gives it.
+     - iref_peak printed by the standby bench
+
+Checked with no failing case: standby current at tt (33.1 uA, 33.0 uA with the NOR), power-down at
+fast_hot with stby low and high (57.9 and 52.3 nA, schematic), stby toggled with en low (1.7 to 1.8
+nA, lines unmoved), en raised with stby high (lines within 3 mV of their rails), en lowered in
+standby (3.6 nA within 1 us), and the rated-load wake from standby at fast_hot (319 ns).

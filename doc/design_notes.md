@@ -866,39 +866,51 @@ sim` of the function, reference, supply and classab benches, all cells extracted
 
 A second static input, stby, keeps the reference running while the lines are parked at their off
 rails, so that a duty-cycled amplifier can wake without waiting for the reference to start. The
-pin comes after iref. This is the plan as it went to review, before any cell changed.
+pin comes after iref.
 
 | en | stby | Mode |
 |---|---|---|
 | low | either | power-down, as before |
-| high | high | standby: reference, start-up sense and the vbnl loop live; line drivers cut; vbn, vcn and vabn at vss, vbp, vcp and vabp at vdd; iref off |
+| high | high | standby: reference and start-up live, every line driver cut, vbn, vcn and vabn at vss, vbp, vcp and vabp at vdd, iref off |
 | high | low | running |
 
-pdctl keeps en's buffer (on, off), which still gates the reference, the start-up cell and the
-clamps of vpg, vng and ntop. A NOR of off and stby gives the line enable lon, and an inverter gives
-loff. Both gates use minimum-length kit devices, with the NOR's pull-up stacked as the enable
-buffer's is. Every line driver, line clamp and slew assist moves from on/off to lon/loff: the vcn
-diode leg and its assist, the vbn buffer, the two P legs and their assists, the whole of abgen and
-the monitor copy (a PMOS switch on loff between bmr's copy and the iref pin).
+### The plan that went to review
 
-In standby the vbnl loop is held at its running point with one leg current. The stack's PMOS copy
-stays on. An NMOS switch on lon sits between ntop and the stack's cascode drain, and two series NMOS
-switches (gates on and loff) join the loop follower's drain to ntop. The follower is then a diode
-from ntop to vbnl, and its unit load carries the copy's current, so ntop and vbnl sit where the
-running loop puts them. A quarter-size leg (a quarter PMOS copy into a quarter of the vcn diode)
-gives an inner vcnl that runs in both modes and biases the stack's cascode and the P feeds'
-cascodes. The vcn line keeps its own diode leg, cut in standby. abgen's feed cascode reads the vcn
-line, because the class-AB leg fed from vcnl (24 mV above vcn at tt) settled into a 1 us relaxation
-cycle of its vabp assist.
-
-Releasing stby closes the stack switch and opens the diode switches together, so the loop takes
-over from where it stood, and only the line drivers and assists have to start. The estimate for the
-standby current at tt is 20 uA for the reference and start-up, 10 uA for the held loop and 2.5 uA
-for vcnl, 33 uA in all. A first schematic trial at tt, with ideal lon and loff, gave 33.1 uA in
-standby, a wake of 186 ns (the class-AB stage last), the sink within 2 % in 157 ns, and the source
-peaking at 1.40 times its final value 20 ns after the release, because the vbp assist fired at once
+The first plan held the vbnl loop live in standby with one leg current. The stack's PMOS copy
+stayed on, an NMOS switch on lon sat between ntop and the stack, and two series NMOS switches (gates
+on and loff) joined the loop follower's drain to ntop, so that the follower became a diode from ntop
+to vbnl with its unit load carrying the copy's current. A quarter-size leg gave an inner vcnl that
+ran in both modes for the stack's cascode and the P feeds' cascodes, while the vcn line kept its own
+diode leg, cut in standby. pdctl's NOR of off and stby gave the line enable lon and an inverter
+loff, and every line driver, line clamp and slew assist moved to them. The estimate was 33 uA in
+standby at tt. A schematic trial at tt with ideal lon and loff gave 33.1 uA, a wake from standby of
+186 ns with the class-AB stage last, and a source peak of 1.40, because the vbp assist fired at once
 on the live vbnl.
 
-Mode changes: stby toggled with en low leaves lon low. en raised with stby high starts the reference
-and the held loop with the lines parked. en lowered in standby powers down. stby released while the
-reference is still starting is a wake from power-down whose lines start a little later.
+The review of this plan (findings J1 to J6 in the design review) showed that vcnl broke the
+ordinary wake's peak rows, that the wake from standby stayed over 150 ns at every corner (162, 167
+and 252 ns at tt, fast_hot and slow_cold even with vcnl taken off the P feeds) and that the live
+vbnl fired the P-side assists at full strength on every release (source peak 1.37 at fast_hot).
+
+### The plan as built
+
+Standby cuts the whole generator and keeps only the reference and the start-up cell running. casgen
+and abgen take lon and loff on the pins where they took on and off, so neither cell changes, and
+every one of their inner nodes starts each wake from the state that power-down leaves. pdctl keeps
+en's buffer (on, off) for the reference, the start-up cell and the clamps of vpg and vng, and adds
+the NOR of off and stby (lon) and its inverter (loff). The line clamps, the ntop clamp and the vcn
+assist move to lon and loff, and a PMOS switch on loff between bmr's monitor copy and the iref pin
+turns the monitor off.
+
+| Attempt at the wake from standby | tt | slow_cold | fast_hot | Peaks |
+|---|---|---|---|---|
+| Held vbnl loop, vcnl on the stack and P feeds (reviewed plan, schematic) | 186 ns | 252 ns | 211 ns | source 1.40 at tt, 1.96 at fast_hot |
+| Held vbnl loop, vcnl on the stack only (review's J1 fix, schematic) | 162 ns | not run | 167 ns | source 1.37 at fast_hot |
+| Reference only (as built, schematic with ideal lon) | 187 ns | 302 ns | not run | sink 1.033, source 1.029 at tt |
+
+Holding a line's diode leg live costs its 10 uA, and the reference alone draws about 20.5 uA, so
+the 40 uA limit leaves room for one leg at most. The wake from standby is then set by the legs that
+restart, the slowest being vabp, which swings about 0.8 V on 5 pF of diodes and stage gates at
+slow_cold. The attempts point to a generator in which every line is driven by a buffer from an
+inner node kept live at a fraction of the leg current, which is a new design. The standby wake rows
+therefore stay open in the pending list with this design's figures.
