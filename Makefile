@@ -2,7 +2,7 @@
 
 CELLS := bmr startup casgen abgen pdctl
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
-BENCHES := reference loop startup function wake powerdown supply compliance classab offset model
+BENCHES := reference loop startup function wake powerdown supply compliance classab offset standby model
 CROSSING_BENCHES := reference loop startup function wake powerdown compliance classab
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -117,7 +117,7 @@ loads: netlists layouts views model
 
 # records of the Verilog-A model from the cards of a sign-off run, once, outside CI
 RUN ?= build/signoff/biasgen
-MODEL_RECORDS := temperature supply duty
+MODEL_RECORDS := temperature supply duty standby
 
 .PHONY: records $(MODEL_RECORDS:%=records-%) plots
 

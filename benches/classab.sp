@@ -6,6 +6,7 @@
 
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vstby stby_src 0 0
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 * biasgen with its loads and meters, shared by the whole-macro benches
 
-* enable through a source impedance
+* enable and standby through a source impedance, each deck driving en_src and stby_src
 ren en_src en 1k
-xdut vdd 0 en vbn vcn vbp vcp vabn vabp iref biasgen
+rstby stby_src stby 1k
+xdut vdd 0 en vbn vcn vbp vcp vabn vabp iref stby biasgen
 
 * loads on their own supply
 vddl vddl 0 {vdd}

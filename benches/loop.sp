@@ -6,7 +6,8 @@
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en vbn vcn vbp vcp vabn vabp iref vpg vpm ntop nshift biasgen_open
+vstby stby 0 0
+xdut vdd 0 en vbn vcn vbp vcp vabn vabp iref stby vpg vpm ntop nshift biasgen_open
 xcap_vbn vbn 0 line_cap
 xcap_vcn vcn 0 line_cap
 xcap_vbp vbp 0 line_cap

@@ -6,6 +6,7 @@
 
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vstby stby_src 0 0
 
 * Both offsets hold 0 until 2 us, then -0.5 mV and +0.5 mV for 1 us each. A positive offset
 * puts the receiver's rail above the macro's, so the sink's current falls and the source's rises.

@@ -4,8 +4,11 @@
 .include $ROOT/benches/loads/classab_stage.sp
 .include $ROOT/benches/harness.sp
 
+.param stby_high=0
+
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd} 4.5u {vdd} 4.502u 0)
+vstby stby_src 0 {stby_high*vdd}
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@
 .param ramp=100n
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en_src vdd 0
+vstby stby_src 0 0
 
 * step bound after the ramp
 * The tick's edges are breakpoints from the end of the ramp on, so the slow ramp itself

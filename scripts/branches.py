@@ -39,7 +39,7 @@ def deck(paths, instances):
     lines += [f".include {os.path.join(ROOT, *path)}" for path in (
         ("spice", "biasgen.sp"), ("benches", "loads", "loads.sp"), ("benches", "loads", "classab_stage.sp"),
         ("benches", "harness.sp"))]
-    lines += ["vdd vdd 0 {vdd}", "ven en_src 0 0", ".control", "set num_threads=1", "tran 10n 20u"]
+    lines += ["vdd vdd 0 {vdd}", "ven en_src 0 0", "vstby stby_src 0 0", ".control", "set num_threads=1", "tran 10n 20u"]
     lines += [f"print @{path}[ids]" for path in paths]
     lines += ["print -i(vdd)[length(time)-1]", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -25,6 +25,10 @@ HIGH_FRACTION = 0.99
 OFFSETS = {"sink": "ground_offset", "source": "supply_offset"}
 PLATEAU_TOLERANCE_V = 1e-6
 OFFSET_STEP_MIN_V = 0.1e-3
+# In standby the delivered currents must stay under this share of their running values.
+STANDBY_FRACTION = 0.01
+# A toggle of stby with en low may not raise the supply current above the power-down level by more than this.
+TOGGLE_LIMIT_UA = 0.5
 
 
 class MeasureError(Exception):
@@ -65,7 +69,7 @@ DECK_NAMES = {
     "vdd": "v(vdd)", "en": "v(en)",
     "vbn": "v(vbn)", "vcn": "v(vcn)", "vbp": "v(vbp)", "vcp": "v(vcp)",
     "vabn": "v(vabn)", "vabp": "v(vabp)", "gn": "v(gn)", "gp": "v(gp)",
-    "drive": "v(drive)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
+    "drive": "v(drive)", "stby": "v(stby)", "i_sink": "i(vsink)", "i_source": "i(vsrc)", "i_iref": "i(vmon)", "i_stage": "i(vstage)",
     "i_receiver_sink": "i(vreceiver_sink)", "i_receiver_source": "i(vreceiver_source)",
 }
 
@@ -455,6 +459,92 @@ def bench_offset(folder):
     return figures
 
 
+def check_parked(columns, time, start, stop, vdd, what):
+    """Raise unless every line sits at its off rail and the delivered currents are off over [start, stop]."""
+    mask = window(time, start, stop)
+    for line in ("vbn", "vcn", "vabn"):
+        worst = np.max(np.abs(column(columns, line)[mask]))
+        if worst > OFF_RAIL_V:
+            raise CircuitFailure(f"{line} is {worst * 1e3:.1f} mV from vss {what}")
+    for line in ("vbp", "vcp", "vabp"):
+        worst = np.max(np.abs(vdd - column(columns, line)[mask]))
+        if worst > OFF_RAIL_V:
+            raise CircuitFailure(f"{line} is {worst * 1e3:.1f} mV from vdd {what}")
+    currents = delivered(columns)
+    for name in ("sink", "source", "iref"):
+        worst = np.max(np.abs(currents[name][mask]))
+        if worst > STANDBY_FRACTION * NOMINAL_UA[name]:
+            raise CircuitFailure(f"{name} carries {worst:.3g} uA {what}")
+
+
+def off_time(time, values, start, stop, limit):
+    """Time from start after which values stay under limit up to stop."""
+    outside = np.nonzero((time >= start) & (time <= stop) & (np.abs(values) > limit))[0]
+    if len(outside) == 0:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= len(time) or time[index + 1] > stop:
+        raise CircuitFailure("never falls under its standby limit within the window")
+    return float(time[index + 1] - start)
+
+
+def bench_standby(folder):
+    """Standby entered with en, a wake, a return to standby, power-down, stby toggled with en low, and a
+    release of stby while the reference is still starting."""
+    columns = read_bench(os.path.join(folder, "waves.txt"))
+    time = column(columns, "time")
+    vdd = float(np.median(column(columns, "vdd")))
+    stby = column(columns, "stby")
+    en_rises, en_falls = enable_edges(time, column(columns, "en"), vdd)
+    stby_rises, stby_falls = enable_edges(time, stby, vdd)
+    if len(en_rises) != 2 or len(en_falls) != 1 or len(stby_falls) != 3 or len(stby_rises) != 2:
+        raise MeasureError(f"en rises {len(en_rises)} and falls {len(en_falls)}, stby rises {len(stby_rises)} "
+                           f"and falls {len(stby_falls)}; expected 2, 1, 2 and 3")
+    entered, woken, returned, toggled, released = en_rises[0], stby_falls[0], stby_rises[0], stby_falls[1], stby_falls[2]
+    if not entered < woken < returned < en_falls[0] < toggled < stby_rises[1] < en_rises[1] < released:
+        raise MeasureError("stby and en edges are not in the bench's order")
+    currents = delivered(columns)
+    figures = []
+
+    # standby from power-down, lines parked while the reference starts
+    before_wake = edge_start(time, stby, woken, vdd)
+    # The supply current is a mean, as in power-down, because the class-AB test stage's gates wander
+    # under the bench's holding loop once the lines are parked and couple into the clamps.
+    check_parked(columns, time, entered, before_wake, vdd, "in standby")
+    begin = before_wake - (before_wake - entered) / 5
+    figures.append(("idd_ua", mean_over(time, column(columns, "i_vdd"), begin, before_wake) * 1e6))
+
+    # wake from standby
+    stop = edge_start(time, vdd - stby, returned, vdd)
+    times, finals = wake_times(time, currents, woken, stop)
+    figures += [(f"t_{name}_ns", value * 1e9) for name, value in times.items()]
+    figures.append(("t_wake_ns", max(times.values()) * 1e9))
+    inside = (time >= woken) & (time <= stop)
+    peaks = {name: float(np.max(currents[name][inside])) / finals[name] for name in currents}
+
+    # back to standby
+    down = edge_start(time, column(columns, "en"), en_falls[0], vdd)
+    entry = [off_time(time, currents[name], returned, down, STANDBY_FRACTION * finals[name])
+             for name in ("sink", "source", "iref")]
+    figures.append(("t_entry_ns", max(entry) * 1e9))
+
+    # power-down from standby, then stby toggled with en low
+    powerdown_floor = np.mean(column(columns, "i_vdd")[window(time, toggled - 0.1e-6, toggled)]) * 1e6
+    check_parked(columns, time, en_falls[0] + 0.1e-6, en_rises[1], vdd, "in power-down")
+    toggle = mean_over(time, column(columns, "i_vdd"), toggled, en_rises[1]) * 1e6 - powerdown_floor
+    if toggle > TOGGLE_LIMIT_UA:
+        raise CircuitFailure(f"stby toggled with en low draws {toggle:.3g} uA")
+
+    # stby released while the reference starts
+    times, finals = wake_times(time, currents, released, time[-1])
+    figures.append(("t_early_wake_ns", max(times.values()) * 1e9))
+    inside = time >= released
+    for name in currents:
+        peaks[name] = max(peaks[name], float(np.max(currents[name][inside])) / finals[name])
+    figures += [(f"{name}_peak", value) for name, value in peaks.items()]
+    return figures
+
+
 BENCHES = {
     "reference": bench_reference,
     "supply": bench_supply,
@@ -465,6 +555,7 @@ BENCHES = {
     "compliance": bench_compliance,
     "classab": bench_classab,
     "offset": bench_offset,
+    "standby": bench_standby,
 }
 
 

@@ -19,10 +19,15 @@ CHECK_TEMPS_C = (-40.0, -10.0, 20.0, 50.0, 70.0, 85.0)
 FIT_SUPPLIES_V = (1.14, 1.32)
 OUTPUTS = ("iref", "sink", "source")
 WAVES = "v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)"
-MODEL_WAVES = "v(vdd) v(en) i(vsink) i(vsrc) i(vmon) i(vdd)"
+MODEL_WAVES = "v(vdd) v(en) v(stby) i(vsink) i(vsrc) i(vmon) i(vdd)"
+STANDBY_WAVES = "v(vdd) v(en) v(stby) i(vsink) i(vsrc) i(vmon) i(vstage) i(vdd)"
 SETTLED_FRACTION = measure.SETTLE_TOLERANCE
 STEADY_STOP_S = 2.5e-6
 WAKE_STOP_S = 3e-6
+# en rises with stby high, and stby falls once the reference has long settled
+STANDBY_EN = "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})"
+STANDBY_STBY = "vstby stby_src 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0)"
+STANDBY_STOP_S = 3e-6
 
 
 # Fit
@@ -52,6 +57,31 @@ def lag_time_constant(wake_s):
     if wake_s <= 0:
         raise CircuitFailure("the wake time is not positive")
     return wake_s / math.log(1 / SETTLED_FRACTION)
+
+
+def product_settle(tau, tau_line):
+    """Time at which the product of two first-order lags from zero comes within the settling band."""
+    def short(time):
+        return (1 - math.exp(-time / tau)) * (1 - math.exp(-time / tau_line)) < 1 - SETTLED_FRACTION
+
+    low, high = 0.0, 100 * max(tau, tau_line)
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if short(middle) else (low, middle)
+    return high
+
+
+def reference_time_constant(wake_s, tau_line):
+    """The reference's lag that, with the lines' lag, puts the wake from power-down at wake_s."""
+    line_wake = tau_line * math.log(1 / SETTLED_FRACTION)
+    if wake_s <= line_wake:
+        raise CircuitFailure(f"the wake from power-down ({wake_s * 1e9:.1f} ns) is not longer than the wake "
+                             f"from standby ({line_wake * 1e9:.1f} ns)")
+    low, high = 0.0, wake_s
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if product_settle(middle, tau_line) < wake_s else (low, middle)
+    return high
 
 
 def worst_error_pct(model, transistor):
@@ -97,8 +127,26 @@ def transistor_deck(root, header, netlist, vdd, points, wake_point):
         "",
         "vdd vdd 0 {vdd}",
         "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "vstby stby_src 0 0",
     ]
     return "\n".join(lines + control(points + [wake_point], WAVES, alter_supply=True))
+
+
+def standby_deck(root, header, netlist, vdd, point):
+    """The transistors entering standby with en and woken by stby."""
+    lines = [
+        "* biasgen woken from standby, for the model fit",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/benches/loads/loads.sp",
+        f".include {root}/benches/loads/classab_stage.sp",
+        f".include {root}/benches/harness.sp",
+        "",
+        "vdd vdd 0 {vdd}",
+        STANDBY_EN,
+        STANDBY_STBY,
+    ]
+    return "\n".join(lines + control([point], STANDBY_WAVES, alter_supply=True))
 
 
 def model_card(parameters, name="biasgen_fit"):
@@ -106,17 +154,20 @@ def model_card(parameters, name="biasgen_fit"):
     return f".model {name} biasgen {values}\n"
 
 
-def model_deck(card, vdd, points, wake_point):
+def model_deck(card, vdd, points, wake_point, title="over temperature and its wake transient",
+               enable="ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})", standby="vstby stby_src 0 0"):
     """The model with its pins held as the harness holds the macro's outputs. The compiled model
     comes from the sign-off run's own spiceinit."""
     lines = [
-        "* biasgen model over temperature and its wake transient",
+        f"* biasgen model {title}",
         f".include {card}",
-        "nbias vdd 0 en iref sink source biasgen_fit",
+        "nbias vdd 0 en iref sink source stby biasgen_fit",
         f".param vdd={vdd:g}",
         "vdd vdd 0 {vdd}",
         "ren en_src en 1k",
-        "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        enable,
+        "rstby stby_src stby 1k",
+        standby,
         "vmon iref mon_hold 0",
         "vmonhold mon_hold 0 {vdd/2}",
         "vsink sink_hold sink 0",
@@ -124,7 +175,8 @@ def model_deck(card, vdd, points, wake_point):
         "vsrc source src_hold 0",
         "vsrchold src_hold 0 {vdd/2}",
     ]
-    return "\n".join(lines + control(points + [wake_point], MODEL_WAVES, alter_supply=False))
+    return "\n".join(lines + control(points + ([wake_point] if wake_point else []), MODEL_WAVES,
+                                      alter_supply=False))
 
 
 def run_ngspice(deck_path, folder):
@@ -174,6 +226,23 @@ def wake_seconds(path):
     return max(times.values())
 
 
+def standby_wake(path):
+    """Time from stby's fall until every modelled output is within its band, and the supply current in
+    standby against the final monitor current."""
+    columns, time, rise = one_wake(path)
+    vdd = float(np.median(measure.column(columns, "vdd")))
+    _, falls = measure.enable_edges(time, measure.column(columns, "stby"), vdd)
+    if len(falls) != 1 or falls[0] <= rise:
+        raise MeasureError(f"{path}: expected one stby fall after en's rise")
+    currents = delivered(columns)
+    times, finals = measure.wake_times(time, currents, falls[0], time[-1])
+    # a mean over the last fifth before the release, as the standby bench reads it
+    before = measure.edge_start(time, measure.column(columns, "stby"), falls[0], vdd)
+    begin = before - (before - rise) / 5
+    supply = measure.mean_over(time, measure.column(columns, "i_vdd"), begin, before) * 1e6
+    return max(times.values()), supply / finals["iref"]
+
+
 def write_csv(path, rows, vdd):
     with open(path, "w") as stream:
         stream.write("temp_c,vdd,iref_ua,sink_ua,source_ua\n")
@@ -209,6 +278,11 @@ def bench(root):
     with open(deck, "w") as stream:
         stream.write(transistor_deck(root, header, netlist, vnom, points, wake_point))
     run_ngspice(deck, folder)
+    standby_point = ("standby", tnom, vnom, "0.5n", STANDBY_STOP_S)
+    deck = os.path.join(folder, "standby.sp")
+    with open(deck, "w") as stream:
+        stream.write(standby_deck(root, header, netlist, vnom, standby_point))
+    run_ngspice(deck, folder)
 
     steady = {name: steady_currents(os.path.join(folder, f"{name}.txt")) for name, *_ in points}
 
@@ -218,12 +292,16 @@ def bench(root):
     supplies = [steady[f"supply_{index}"]["iref"] for index in range(len(FIT_SUPPLIES_V))]
     c = fit_supply(FIT_SUPPLIES_V, supplies, i0)
     wake = wake_seconds(os.path.join(folder, "wake.txt"))
+    standby, standby_ratio = standby_wake(os.path.join(folder, "standby.txt"))
+    tau_line = lag_time_constant(standby)
     parameters = {
         "i0": i0 * 1e-6, "tnom": tnom, "vnom": vnom, "a": a, "b": b, "c": c,
         "sink_ratio": float(np.mean([point["sink"] / point["iref"] for point in fit])),
         "source_ratio": float(np.mean([point["source"] / point["iref"] for point in fit])),
-        "tau": lag_time_constant(wake),
+        "tau": reference_time_constant(wake, tau_line),
+        "tau_line": tau_line,
         "supply_ratio": float(np.mean([point["supply"] / point["iref"] for point in fit])),
+        "standby_ratio": standby_ratio,
     }
     card = os.path.join(folder, "model.spice")
     with open(card, "w") as stream:
@@ -241,6 +319,12 @@ def bench(root):
     modelled = [dict(steady_currents(os.path.join(folder, f"{name}.txt")), temp_c=temp_c)
                 for name, temp_c, *_ in model_points]
     model_wake = wake_seconds(os.path.join(folder, "model_wake.txt"))
+    deck = os.path.join(folder, "model_standby.sp")
+    with open(deck, "w") as stream:
+        stream.write(model_deck(card, vnom, [("model_standby",) + standby_point[1:]], None,
+                                "woken from standby", STANDBY_EN, STANDBY_STBY))
+    run_ngspice(deck, folder)
+    model_standby, _ = standby_wake(os.path.join(folder, "model_standby.txt"))
 
     checks = [dict(steady[f"check_{index}"], temp_c=temp_c) for index, temp_c in enumerate(CHECK_TEMPS_C)]
     write_csv(os.path.join(folder, "transistor.csv"), checks, vnom)
@@ -259,8 +343,13 @@ def bench(root):
         ("source_ratio", parameters["source_ratio"]),
         ("supply_ratio", parameters["supply_ratio"]),
         ("tau_ns", parameters["tau"] * 1e9),
+        ("tau_line_ns", tau_line * 1e9),
+        ("standby_ratio", standby_ratio),
         ("t_wake_ns", wake * 1e9),
         ("model_t_wake_ns", model_wake * 1e9),
+        ("t_standby_wake_ns", standby * 1e9),
+        ("model_t_standby_wake_ns", model_standby * 1e9),
+        ("standby_wake_error_pct", abs(model_standby / standby - 1) * 100),
         ("drift_ppm_per_k", drift_ppm_per_k(CHECK_TEMPS_C, [t["iref"] for t in checks])),
     ]
     return figures

@@ -26,6 +26,7 @@ LIMITS = os.path.join(ROOT, "signoff", "biasgen.limits.toml")
 CORNERS = ("slow_cold", "tt", "fast_hot")
 COLOURS = {"slow_cold": "tab:blue", "tt": "black", "fast_hot": "tab:red"}
 TEMPERATURE_COLUMNS = ("temp_c", "vdd", "iref_ua", "sink_ua", "source_ua")
+BURST_COLUMNS = ("period_us", "powerdown_ua", "standby_ua")
 WAKE_CURRENTS = (("sink", "sink", "-"), ("source", "source", "--"), ("monitor", "iref", ":"))
 WAKE_WINDOW_NS = (-50.0, 600.0)
 
@@ -390,7 +391,81 @@ def plot_load(records, path):
     finish(figure, note, path)
 
 
-PLOTS = ("reference_temperature", "compliance", "wake", "powerdown", "load")
+def plot_standby(runs, path):
+    """The wake from standby at each corner, from stby's fall, with the stage that the datasheet names."""
+    figure, (axis,) = new_figure()
+    folders = []
+    currents = WAKE_CURRENTS + (("class-AB stage", "stage", "-."),)
+    for corner in CORNERS:
+        folder = bench_folder(runs, "standby", corner)
+        file = os.path.join(folder, "waves.txt")
+        columns = read_waves(file, ["time", "stby"] + [f"i_{key}" for _, key, _ in currents])
+        time = columns["time"]
+        try:
+            rises, falls = measure.enable_edges(time, columns["stby"], supply_of(columns, file))
+        except measure.MeasureError as error:
+            raise PlotError(f"{file}: stby: {error}") from None
+        if not falls or not rises or rises[0] < falls[0]:
+            raise PlotError(f"{file}: expected stby to fall and then rise")
+        release, stop = falls[0], rises[0]
+        shown = (time - release) * 1e9
+        window = (shown >= WAKE_WINDOW_NS[0]) & (shown <= WAKE_WINDOW_NS[1])
+        tail = (time >= stop - (stop - release) / 5) & (time <= stop)
+        for name, key, style in currents:
+            current = columns[f"i_{key}"] * 1e6
+            final = float(np.mean(current[tail]))
+            if final < measure.LIVE_FRACTION * measure.NOMINAL_UA[key]:
+                raise PlotError(f"{file}: final {name} current is {final:.3g} uA")
+            axis.plot(shown[window], current[window] / final, color=COLOURS[corner], linestyle=style, linewidth=1.0)
+        folders.append(folder)
+
+    tolerance = measure.SETTLE_TOLERANCE
+    axis.axhspan(1 - tolerance, 1 + tolerance, color="0.85", linewidth=0)
+    axis.axvline(0, color="0.5", linewidth=0.8)
+    axis.set_xlim(*WAKE_WINDOW_NS)
+    axis.set_ylim(-0.05, 1.3)
+    axis.set_xlabel("time from stby falling (ns)")
+    axis.set_ylabel("delivered current / final value")
+    axis.set_title("wake from standby, en high throughout", fontsize=9)
+    axis.grid(True, color="0.9")
+    styles = [Line2D([], [], color="0.4", linestyle=style, label=name) for name, _, style in currents]
+    styles.append(Patch(color="0.85", label=f"within {tolerance:.0%} of final"))
+    corner_legend(axis, styles, loc="lower right", ncol=2)
+    finish(figure, describe_run(runs, folders), path)
+
+
+def read_burst(path):
+    try:
+        columns = measure.read_columns(path, separator=",")
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    if sorted(columns) != sorted(BURST_COLUMNS):
+        raise PlotError(f"{path}: header {','.join(columns)}, expected {','.join(BURST_COLUMNS)}")
+    return columns
+
+
+def plot_burst(records, path):
+    figure, (axis,) = new_figure()
+    for corner in CORNERS:
+        columns = read_burst(os.path.join(records, f"burst_{corner}.csv"))
+        axis.plot(columns["period_us"], columns["powerdown_ua"], color=COLOURS[corner], linestyle="-", marker="o",
+                  markersize=2.5, linewidth=1.0)
+        axis.plot(columns["period_us"], columns["standby_ua"], color=COLOURS[corner], linestyle="--", marker="o",
+                  markersize=2.5, linewidth=1.0)
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlabel("period T of a 3 us burst (us)")
+    axis.set_ylabel("mean supply current (uA)")
+    axis.grid(True, color="0.9", which="both")
+    styles = [Line2D([], [], color="0.4", linestyle="-", label="power-down between bursts"),
+              Line2D([], [], color="0.4", linestyle="--", label="standby between bursts")]
+    corner_legend(axis, styles, loc="lower left")
+    note = (f"Verilog-A model with the cards of the sign-off run, {os.path.normpath(records)}/burst_CORNER.csv "
+            "from scripts/records.py standby. Power-down leakage is not in the model.")
+    finish(figure, note, path)
+
+
+PLOTS = ("reference_temperature", "compliance", "wake", "powerdown", "load", "standby", "burst")
 
 
 def make(which, runs, records, out):
@@ -403,6 +478,10 @@ def make(which, runs, records, out):
         plot_wake(runs, path)
     elif which == "load":
         plot_load(records, path)
+    elif which == "standby":
+        plot_standby(runs, path)
+    elif which == "burst":
+        plot_burst(records, path)
     else:
         plot_powerdown(runs, path)
     return path
@@ -420,8 +499,8 @@ def main(arguments=None):
     if unknown:
         parser.error(f"no plot {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
     chosen = options.which or PLOTS
-    # the load plot reads only its record
-    if any(which != "load" for which in chosen) and not os.path.isdir(options.runs):
+    # the load and burst plots read only their records
+    if any(which not in ("load", "burst") for which in chosen) and not os.path.isdir(options.runs):
         print(f"plots.py: {options.runs}: no such run folder", file=sys.stderr)
         return 1
 

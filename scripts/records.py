@@ -12,17 +12,18 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import CircuitFailure, MeasureError  # noqa: E402
-from model_bench import drift_ppm_per_k, run_ngspice  # noqa: E402
+from model_bench import drift_ppm_per_k, product_settle, run_ngspice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "model", "biasgen.osdi")
 CORNERS = ("tt", "slow_cold", "fast_hot")
-RECORDS = ("temperature", "supply", "duty")
+RECORDS = ("temperature", "supply", "duty", "standby")
 OUTPUTS = ("iref", "sink", "source")
 CSV_HEADER = "temp_c,vdd,iref_ua,sink_ua,source_ua"
-VECTORS = "v(vdd) v(en) i(vmon) i(vsink) i(vsrc) i(vdd)"
+VECTORS = "v(vdd) v(en) v(stby) i(vmon) i(vsink) i(vsrc) i(vdd)"
 
-CARD_KEYS = ("i0", "tnom", "vnom", "a", "b", "c", "sink_ratio", "source_ratio", "tau", "supply_ratio")
+CARD_KEYS = ("i0", "tnom", "vnom", "a", "b", "c", "sink_ratio", "source_ratio", "tau", "tau_line", "supply_ratio",
+             "standby_ratio")
 CARD_OPTIONAL = ("ioff", "vsat", "ven")
 
 TEMPERATURE_C = (-40.0, 85.0, 1.0)
@@ -41,6 +42,11 @@ EDGE_S = 2e-9
 DUTY_MAX_STEP_S = 100e-9
 DUTY_RELTOL = 1e-6
 LAG_AGREEMENT = 0.01
+
+# A burst of 3 us every period, with the macro in power-down or in standby between bursts
+BURST_S = 3e-6
+BURST_PERIODS_S = (4e-6, 6e-6, 10e-6, 20e-6, 40e-6, 100e-6, 200e-6, 400e-6, 1e-3)
+BURST_MAX_STEP_S = 50e-9
 
 # limits of the specification rows that these records can miss
 OUTPUT_RANGE_UA = (7.0, 14.0)
@@ -86,7 +92,7 @@ def read_card(path):
     missing = [name for name in CARD_KEYS if name not in parameters]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)}")
-    for name in ("i0", "tau", "vnom"):
+    for name in ("i0", "tau", "tau_line", "vnom"):
         if parameters[name] <= 0:
             raise RecordError(f"{path}: {name} is not positive")
     parameters.setdefault("ioff", 0.0)
@@ -111,16 +117,18 @@ def card_currents(card, temp_c, supply):
 
 # Decks
 
-def deck(title, card, vdd, enable, analysis):
+def deck(title, card, vdd, enable, analysis, standby="vstby stby_src 0 0"):
     """The model alone, its outputs held at vdd/2 by ideal sources that stand for the user's bench."""
     lines = [
         f"* {title}",
         f".include {os.path.abspath(card)}",
-        "nbias vdd 0 en iref sink source biasgen_fit",
+        "nbias vdd 0 en iref sink source stby biasgen_fit",
         f".param vdd={vdd:g}",
         "vdd vdd 0 {vdd}",
         "ren en_src en 1k",
         enable,
+        "rstby stby_src stby 1k",
+        standby,
         "vmon iref mon_hold 0",
         "emonhold mon_hold 0 vdd 0 0.5",
         "vsink sink_hold sink 0",
@@ -284,12 +292,12 @@ def measure_wakes(time, en, currents, vdd):
     return wakes
 
 
-def lag_seconds(tau):
-    """Time a first-order lag takes to come within the settling band."""
-    return tau * math.log(1 / measure.SETTLE_TOLERANCE)
+def lag_seconds(card):
+    """Time that the model's two lags take to come within the settling band from power-down."""
+    return product_settle(card["tau"], card["tau_line"])
 
 
-def duty_summary(wakes, tau):
+def duty_summary(wakes, lag_s):
     worst = max(wakes, key=lambda wake: wake["wake_s"])
     first = wakes[0]["wake_s"]
     return {
@@ -297,15 +305,15 @@ def duty_summary(wakes, tau):
         "worst_ns": worst["wake_s"] * 1e9,
         "worst_wake": worst["wake"],
         "share": min(wake["share"] for wake in wakes),
-        "lag_ns": lag_seconds(tau) * 1e9,
-        "lag_pct": (first / lag_seconds(tau) - 1) * 100,
+        "lag_ns": lag_s * 1e9,
+        "lag_pct": (first / lag_s - 1) * 100,
     }
 
 
 def check_lag(summary):
     if abs(summary["lag_pct"]) > LAG_AGREEMENT * 100:
         raise MeasureError(f"first wake {summary['first_ns']:.2f} ns is {summary['lag_pct']:+.2f} % from "
-                           f"tau ln 50 = {summary['lag_ns']:.2f} ns, so the transient step is too coarse")
+                           f"the lags' own {summary['lag_ns']:.2f} ns, so the transient step is too coarse")
 
 
 def record_duty(card, folder, out, corner):
@@ -322,7 +330,7 @@ def record_duty(card, folder, out, corner):
     wakes = measure_wakes(time, measure.column(columns, "en"), currents, card["vnom"])
     if len(wakes) != DUTY_WAKES:
         raise MeasureError(f"{len(wakes)} wakes in the duty run, expected {DUTY_WAKES}")
-    summary = duty_summary(wakes, card["tau"])
+    summary = duty_summary(wakes, lag_seconds(card))
     check_lag(summary)
 
     # vdd pin less the monitor and source currents, which it also carries
@@ -338,6 +346,65 @@ def record_duty(card, folder, out, corner):
             stream.write(f"{wake['wake']},{wake['rise_s'] * 1e6:.6f},{wake['on_s'] * 1e6:.6f},"
                          f"{wake['wake_s'] * 1e9:.3f},{wake['share']:.6f},{finals}\n")
     return summary
+
+
+# Bursts with power-down or standby between them
+
+def burst_sources(mode, period):
+    """en and stby for one period that starts with a burst; the operating point is the state between bursts."""
+    if mode == "powerdown":
+        return (f"ven en_src 0 pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {BURST_S - EDGE_S:g} {period:g})",
+                "vstby stby_src 0 0")
+    if mode == "standby":
+        return ("ven en_src 0 {vdd}",
+                f"vstby stby_src 0 pulse({{vdd}} 0 0 {EDGE_S:g} {EDGE_S:g} {BURST_S - EDGE_S:g} {period:g})")
+    raise RecordError(f"no mode {mode}")
+
+
+def record_standby(card, folder, out, corner):
+    rows = []
+    for period in BURST_PERIODS_S:
+        row = {"period_us": period * 1e6}
+        for mode in ("powerdown", "standby"):
+            enable, standby = burst_sources(mode, period)
+            analysis = [f"option temp={card['tnom']:g} reltol={DUTY_RELTOL:g}",
+                        f"tran 1n {period:g} 0 {BURST_MAX_STEP_S:g}", f"wrdata WAVES {VECTORS}"]
+            text = deck(f"biasgen model, a {BURST_S * 1e6:g} us burst every {period * 1e6:g} us with {mode} between, "
+                        f"at {corner}", card["path"], card["vnom"], enable, analysis, standby)
+            columns = simulate(folder, f"burst_{mode}_{corner}", text)
+            time = measure.column(columns, "time")
+            supply = (columns["i_vdd"] - measure.column(columns, "i(vsrc)")) * 1e6
+            row[mode] = window_mean(time, supply, 0.0, period)
+        rows.append(row)
+    with open(os.path.join(out, f"burst_{corner}.csv"), "w") as stream:
+        stream.write("period_us,powerdown_ua,standby_ua\n")
+        for row in rows:
+            stream.write(f"{row['period_us']:g},{row['powerdown']:.6g},{row['standby']:.6g}\n")
+    return {"rows": rows, "misses": []}
+
+
+def standby_section(summaries, cards):
+    lines = [
+        "## Bursts with power-down or standby between them",
+        "",
+        f"The macro runs for a burst of {BURST_S * 1e6:g} us every period T, and sits in power-down (en low) or in "
+        "standby (en high, stby high) in between, with 2 ns edges through 1 kOhm as in the harness, at each corner's "
+        "own temperature and supply. The supply current is the mean over one period at the model's vdd pin, with the "
+        "monitor, sink and source currents taken out, and the run starts from the state between bursts. The model's "
+        "power-down leakage is its ioff, which the cards set to 0, so the power-down column holds no leakage. The "
+        "powerdown_current row judges that on its own. The figures are in burst_CORNER.csv.",
+        "",
+        "| T (us) | " + " | ".join(f"{corner} power-down (uA) | {corner} standby (uA)" for corner in summaries) + " |",
+        "|---|" + "---|---|" * len(summaries),
+    ]
+    periods = [row["period_us"] for row in next(iter(summaries.values()))["rows"]]
+    for index, period in enumerate(periods):
+        cells = []
+        for summary in summaries.values():
+            row = summary["rows"][index]
+            cells += [f"{row['powerdown']:.3f}", f"{row['standby']:.3f}"]
+        lines.append(f"| {period:g} | " + " | ".join(cells) + " |")
+    return lines
 
 
 # Report
@@ -417,24 +484,28 @@ def duty_section(summaries, cards):
         f"source currents taken out. {leakage} The transistors' power-down current is judged on its own by the "
         "powerdown_current row.",
         "",
-        "The lag is first order, so the first wake must come within "
-        f"{LAG_AGREEMENT * 100:g} % of tau ln 50. The script stops with an error if it does not, because a step too long "
-        "for the lag shows there first.",
+        "A wake from power-down is the product of the reference's lag (tau) and the lines' lag (tau_line), so the "
+        f"first wake must come within {LAG_AGREEMENT * 100:g} % of the time at which that product settles. The script "
+        "stops with an error if it does not, because a step too long for the lags shows there first.",
         "",
-        f"| Corner | tau (ns) | tau ln 50 (ns) | First wake (ns) | First against tau ln 50 (%) | Worst wake (ns) "
+        f"| Corner | tau (ns) | tau_line (ns) | Lags settle (ns) | First wake (ns) | First against the lags (%) "
+        "| Worst wake (ns) "
         f"| Worst is wake | Charge share (%) | Mean supply (uA) | Wakes within {WAKE_LIMIT_NS:g} ns |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, summary in summaries.items():
-        lines.append(f"| {corner} | {cards[corner]['tau'] * 1e9:.2f} | {summary['lag_ns']:.1f} "
+        lines.append(f"| {corner} | {cards[corner]['tau'] * 1e9:.2f} | {cards[corner]['tau_line'] * 1e9:.2f} "
+                     f"| {summary['lag_ns']:.1f} "
                      f"| {summary['first_ns']:.1f} | {summary['lag_pct']:+.3f} | {summary['worst_ns']:.1f} "
                      f"| {summary['worst_wake']} | {summary['share'] * 100:.2f} | {summary['supply_ua']:.4f} "
                      f"| {verdict(summary['misses'])} |")
     return lines + [""] + misses_paragraph(summaries, f"the {WAKE_LIMIT_NS:g} ns of the wake_time row")
 
 
-SECTIONS = {"temperature": temperature_section, "supply": supply_section, "duty": duty_section}
-RUNNERS = {"temperature": record_temperature, "supply": record_supply, "duty": record_duty}
+SECTIONS = {"temperature": temperature_section, "supply": supply_section, "duty": duty_section,
+            "standby": standby_section}
+RUNNERS = {"temperature": record_temperature, "supply": record_supply, "duty": record_duty,
+           "standby": record_standby}
 
 
 def write_report(out, record, lines, run):
@@ -466,8 +537,12 @@ def describe(record, corner, summary, seconds):
     elif record == "supply":
         text = (f"iref {summary['change_pct']:+.2f} % from {SPEC_SUPPLY_V[0]:g} to {SPEC_SUPPLY_V[1]:g} V, "
                 f"{summary['extrapolated_pct']:+.2f} % at {LOW_SUPPLY_V:g} V")
+    elif record == "standby":
+        first, last = summary["rows"][0], summary["rows"][-1]
+        text = (f"T {first['period_us']:g} us: power-down {first['powerdown']:.2f} uA, standby {first['standby']:.2f} uA; "
+                f"T {last['period_us']:g} us: power-down {last['powerdown']:.3f} uA, standby {last['standby']:.2f} uA")
     else:
-        text = (f"first wake {summary['first_ns']:.1f} ns ({summary['lag_pct']:+.3f} % from tau ln 50), "
+        text = (f"first wake {summary['first_ns']:.1f} ns ({summary['lag_pct']:+.3f} % from the lags), "
                 f"worst {summary['worst_ns']:.1f} ns, charge share {summary['share'] * 100:.2f} %, "
                 f"supply {summary['supply_ua']:.4f} uA")
     misses = "".join(f"; MISS {miss}" for miss in summary["misses"])

@@ -1,11 +1,13 @@
 * biasgen top level
 
-.subckt biasgen vdd vss en vbn vcn vbp vcp vabn vabp iref
-xpower vdd vss en on off vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
-xreference vdd vss on off vpg vpg vng iref bmr
+.subckt biasgen vdd vss en vbn vcn vbp vcp vabn vabp iref stby
+xpower vdd vss en stby on off lon loff vpg vng vbn vcn vbp vcp vabn vabp ntop irefc iref pdctl
+xreference vdd vss on off vpg vpg vng irefc bmr
 xstart vdd vss on off vpg vng startup
-xcascode vdd vss on off vpg vbn vcn vbp vcp ntop ntop vbnl casgen
+* In standby the whole generator is cut and only the reference runs, so casgen and abgen take the
+* line enable where the reference takes en's.
+xcascode vdd vss lon loff vpg vbn vcn vbp vcp ntop ntop vbnl casgen
 * abgen reads the inner vbnl, so that no load on the distributed vbn enters its assist or feed
-xclassab vdd vss on off vpg vbnl vcn vabn vabp abgen
+xclassab vdd vss lon loff vpg vbnl vcn vabn vabp abgen
 
 .ends biasgen

@@ -454,3 +454,77 @@ def test_offset_bad_input_fails(tmp_path, monkeypatch, capsys, fault):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["offset"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# Standby
+
+STANDBY_EN = ((0.5e-6, 3.4e-6), (4.2e-6, 6e-6))
+STANDBY_STBY_LOW = ((1.5e-6, 3.0e-6), (3.6e-6, 3.8e-6), (4.25e-6, 6e-6))
+
+
+def standby_waves(time, tau=40e-9, standby_ua=21.0, left_on=0.0, vdd=1.2):
+    """The standby bench's sequence on a macro whose currents follow a lag once both en is high and
+    stby low; left_on keeps that share of every delivered current in standby."""
+    def level(spans):
+        return np.any([(time >= start) & (time < stop) for start, stop in spans], axis=0)
+
+    en, low = level(STANDBY_EN), level(STANDBY_STBY_LOW)
+    running = en & low
+    columns = {"time": time, "vdd": np.full_like(time, vdd), "en": np.where(en, vdd, 0.0),
+               "stby": np.where(low, 0.0, vdd)}
+    starts = np.zeros_like(time)
+    for start in (1.5e-6, 4.25e-6):
+        starts = np.where(time >= start, start, starts)
+    for name, nominal in measure.NOMINAL_UA.items():
+        awake = nominal * 1e-6 * (1 - np.exp(-(time - starts) / tau))
+        columns[f"i_{name}"] = np.where(running, awake, np.where(en, left_on * nominal * 1e-6, 0.0))
+    for line, final in (("vbn", 0.3), ("vcn", 0.5), ("vabn", 0.6)):
+        columns[line] = np.where(running, final, 0.0)
+    for line, final in (("vbp", 0.3), ("vcp", 0.5), ("vabp", 0.6)):
+        columns[line] = vdd - np.where(running, final, 0.0)
+    columns["i_vdd"] = np.where(running, 114e-6, np.where(en, standby_ua * 1e-6, 40e-9))
+    return columns
+
+
+def run_standby(tmp_path, monkeypatch, capsys, columns):
+    write_waves(os.path.join(tmp_path, "waves.txt"), columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = measure.main(["standby"])
+    captured = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in captured.out.splitlines())
+
+
+def test_standby_figures(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 5.75e-6, 23001)
+    status, printed = run_standby(tmp_path, monkeypatch, capsys, standby_waves(time))
+    assert status == 0
+    assert float(printed["idd_ua"]) == pytest.approx(21.0, rel=1e-3)
+    assert float(printed["t_wake_ns"]) == pytest.approx(40 * math.log(50), rel=0.02)
+    assert float(printed["t_early_wake_ns"]) == pytest.approx(40 * math.log(50), rel=0.02)
+    assert float(printed["t_entry_ns"]) < 1
+    assert float(printed["sink_peak"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_standby_driver_left_on_prints_nothing(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 5.75e-6, 23001)
+    status, printed = run_standby(tmp_path, monkeypatch, capsys, standby_waves(time, left_on=0.05))
+    assert status == 0
+    assert printed == {}
+
+
+def test_standby_that_never_wakes_prints_nothing(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 5.75e-6, 23001)
+    columns = standby_waves(time)
+    for name in measure.NOMINAL_UA:
+        columns[f"i_{name}"] = np.zeros_like(time)
+    status, printed = run_standby(tmp_path, monkeypatch, capsys, columns)
+    assert status == 0
+    assert printed == {}
+
+
+def test_standby_without_its_input_cannot_be_measured(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 5.75e-6, 23001)
+    columns = standby_waves(time)
+    del columns["stby"]
+    status, printed = run_standby(tmp_path, monkeypatch, capsys, columns)
+    assert status == 1

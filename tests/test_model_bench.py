@@ -101,6 +101,27 @@ def test_lag_time_constant_from_wake():
     assert model_bench.lag_time_constant(100e-9 * math.log(50)) == pytest.approx(100e-9)
 
 
+def test_product_of_a_lag_and_a_step_is_the_lag():
+    assert model_bench.product_settle(1e-15, 100e-9) == pytest.approx(100e-9 * math.log(50), rel=1e-6)
+
+
+def test_product_of_two_equal_lags():
+    # (1 - x)^2 = 0.98 with x = exp(-t / tau)
+    expected = -100e-9 * math.log(1 - math.sqrt(0.98))
+    assert model_bench.product_settle(100e-9, 100e-9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_reference_lag_reproduces_the_wake():
+    tau_line = model_bench.lag_time_constant(190e-9)
+    tau = model_bench.reference_time_constant(260e-9, tau_line)
+    assert model_bench.product_settle(tau, tau_line) == pytest.approx(260e-9, rel=1e-6)
+
+
+def test_wake_from_power_down_must_outlast_the_one_from_standby():
+    with pytest.raises(model_bench.CircuitFailure):
+        model_bench.reference_time_constant(150e-9, model_bench.lag_time_constant(190e-9))
+
+
 # Run files
 
 def model_waves(path, tau, final_ua=10.0, vdd=1.2):

@@ -157,3 +157,29 @@ def test_garbled_load_record_is_refused(tmp_path, change):
     path.write_text(change(path.read_text()))
     with pytest.raises(plots.PlotError, match="load.csv"):
         plots.read_load(str(path))
+
+
+def burst_record(records):
+    records.mkdir(parents=True)
+    for corner in plots.CORNERS:
+        lines = ["period_us,powerdown_ua,standby_ua\n"]
+        for period in (4, 10, 100, 1000):
+            lines.append(f"{period},{114 * 3 / period:g},{21 + 93 * 3 / period:g}\n")
+        (records / f"burst_{corner}.csv").write_text("".join(lines))
+    return records
+
+
+def test_burst_plot_from_a_small_record(tmp_path):
+    records = burst_record(tmp_path / "records")
+    out = tmp_path / "out"
+    assert plots.main(["--runs", str(tmp_path / "no_run"), "--records", str(records), "--out", str(out), "burst"]) == 0
+    with Image.open(out / "plot_burst.png") as image:
+        assert "burst_CORNER.csv" in image.text["Comment"]
+
+
+def test_burst_record_with_a_missing_column_is_refused(tmp_path):
+    records = burst_record(tmp_path / "records")
+    path = records / "burst_tt.csv"
+    path.write_text(path.read_text().replace(",standby_ua", ""))
+    with pytest.raises(plots.PlotError, match="burst_tt.csv"):
+        plots.read_burst(str(path))

@@ -12,7 +12,7 @@ from records import RecordError  # noqa: E402
 
 CARD = ("* biasgen model fitted at tt, written by scripts/model_bench.py\n"
         ".model biasgen_fit biasgen i0=1.0121204e-05 tnom=27 vnom=1.2 a=0.00017739795 b=1.9357837e-06 "
-        "c=0.23545647 sink_ratio=1.0046738 source_ratio=1.0048971 tau=6.2341298e-08 supply_ratio=9.087895\n")
+        "c=0.23545647 sink_ratio=1.0046738 source_ratio=1.0048971 tau=6.2341298e-08 tau_line=4.78e-08 supply_ratio=9.087895 standby_ratio=2.05\n")
 
 
 def write(path, text):
@@ -30,6 +30,8 @@ def test_card_reader_reads_a_good_card(tmp_path):
     assert card["tau"] == pytest.approx(62.341298e-9)
     assert card["supply_ratio"] == pytest.approx(9.087895)
     assert card["ioff"] == 0
+    assert card["tau_line"] == pytest.approx(47.8e-9)
+    assert records.lag_seconds(card) > card["tau_line"] * math.log(50)
 
 
 def test_card_reader_refuses_a_missing_file(tmp_path):
@@ -153,7 +155,7 @@ def test_no_wake_fails():
                                              (50 * math.log(50) * 2, True)])
 def test_lag_check(first_ns, fails):
     wakes = [{"wake": 1, "wake_s": first_ns * 1e-9, "share": 0.9}]
-    summary = records.duty_summary(wakes, 50e-9)
+    summary = records.duty_summary(wakes, 50e-9 * math.log(50))
     if fails:
         with pytest.raises(MeasureError, match="too coarse"):
             records.check_lag(summary)

@@ -16,7 +16,7 @@ SYMBOL = os.path.join(ROOT, "xschem", "biasgen.sym")
 XSCHEMRC = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
 
 SUPPLIES = ("vdd", "vss")
-DIRECTIONS = {"vdd": "inout", "vss": "inout", "en": "in"}
+DIRECTIONS = {"vdd": "inout", "vss": "inout", "en": "in", "stby": "in"}
 VERILOG_DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
 
 

@@ -13,6 +13,7 @@ module biasgen (
     output vcp,
     output vabn,
     output vabp,
-    output iref
+    output iref,
+    input  stby
 );
 endmodule

@@ -15,6 +15,7 @@ L 4 -120 90 -120 -90 {}
 L 4 0 -110 0 -90 {}
 L 4 0 90 0 110 {}
 L 4 -140 0 -120 0 {}
+L 4 -140 40 -120 40 {}
 L 4 120 -60 140 -60 {}
 L 4 120 -40 140 -40 {}
 L 4 120 -20 140 -20 {}
@@ -32,9 +33,11 @@ B 5 137.5 -2.5 142.5 2.5 {name=vcp dir=out}
 B 5 137.5 17.5 142.5 22.5 {name=vabn dir=out}
 B 5 137.5 37.5 142.5 42.5 {name=vabp dir=out}
 B 5 137.5 57.5 142.5 62.5 {name=iref dir=out}
+B 5 -142.5 37.5 -137.5 42.5 {name=stby dir=in}
 T {vdd} -10 -85 0 0 0.2 0.2 {}
 T {vss} -10 72 0 0 0.2 0.2 {}
 T {en} -115 -7 0 0 0.2 0.2 {}
+T {stby} -115 33 0 0 0.2 0.2 {}
 T {vbn} 115 -67 0 1 0.2 0.2 {}
 T {vcn} 115 -47 0 1 0.2 0.2 {}
 T {vbp} 115 -27 0 1 0.2 0.2 {}

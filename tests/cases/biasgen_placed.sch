@@ -15,3 +15,4 @@ C {opin.sym} 140 0 0 0 {name=p7 lab=chip_vcp}
 C {opin.sym} 140 20 0 0 {name=p8 lab=chip_vabn}
 C {opin.sym} 140 40 0 0 {name=p9 lab=chip_vabp}
 C {opin.sym} 140 60 0 0 {name=p10 lab=chip_iref}
+C {ipin.sym} -140 40 0 0 {name=p11 lab=chip_stby}

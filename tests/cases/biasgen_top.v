@@ -12,7 +12,8 @@ module biasgen_top (
     output source_cascode,
     output classab_n,
     output classab_p,
-    output monitor
+    output monitor,
+    input  standby
 );
 
     biasgen bias (
@@ -27,7 +28,8 @@ module biasgen_top (
         .vcp(source_cascode),
         .vabn(classab_n),
         .vabp(classab_p),
-        .iref(monitor)
+        .iref(monitor),
+        .stby(standby)
     );
 
 endmodule

@@ -10,7 +10,8 @@ module biasgen_top_powered (
     output source_cascode,
     output classab_n,
     output classab_p,
-    output monitor
+    output monitor,
+    input  standby
 );
 
     biasgen bias (
@@ -23,7 +24,8 @@ module biasgen_top_powered (
         .vcp(source_cascode),
         .vabn(classab_n),
         .vabp(classab_p),
-        .iref(monitor)
+        .iref(monitor),
+        .stby(standby)
     );
 
 endmodule
