@@ -37,53 +37,49 @@ load pdctl_parts
 # The small devices stand in columns, NMOS below the channel and PMOS above it. Neighbouring
 # rings overlap exactly, so the pitch is the boundary of a 0.13 um finger. The poly contacts
 # of the short devices are moved off the gate, as in startup and casgen.
+# In a column the NMOS gate's track lies below the PMOS gate's, so that their Metal2 gate
+# wires never meet, and the NMOS row leaves column 5 empty to keep the assist pairs in line.
 set pitch 1.53
 set nudge {gate_to_polycont 0.42}
-set yp 5.6
+set yp 7.16
 proc column {index} {
     expr {$index * $::pitch}
 }
 
-# Enable buffer
-place M2 sg13_lv_nmos [column 0] 0 0.13 1 1 {*}$nudge
-place M4 sg13_lv_nmos [column 1] 0 0.13 1 1 {*}$nudge
-place M1 sg13_lv_pmos [column 0] $yp 0.13 2 1 {*}$nudge
-place M3 sg13_lv_pmos [column 1] $yp 0.13 2 1 {*}$nudge
-place M13 sg13_lv_pmos [column 2] $yp 0.13 2 1 {*}$nudge
-
-# Clamps, NMOS to vss from column 2 and PMOS to vdd from column 3, each over its line's port
-set nclamps {M5 vng M6 vbn M8 vabn M20 ntop M7 vcn}
-set pclamps {M10 vbp M11 vcp M12 vabp M9 vpg}
-set index 2
-foreach {name line} $nclamps {
-    place $name sg13_lv_nmos [column $index] 0 0.13 1 1 {*}$nudge
-    set clamp($line) $name
-    incr index
+set nrow {M2 M4 M5 M25 M24 {} M27 M6 M8 M20 M7 M16 M19}
+set prow {M1 M3 M13 M21 M22 M23 M26 M10 M11 M12 M9 M14 M18}
+foreach name $nrow index [lsearch -all $nrow *] {
+    if {$name ne ""} {
+        place $name sg13_lv_nmos [column $index] 0 0.13 1 1 {*}$nudge
+    }
 }
-set index 3
-foreach {name line} $pclamps {
-    place $name sg13_lv_pmos [column $index] $yp 0.13 1 1 {*}$nudge
-    set clamp($line) $name
-    incr index
+array set pwidth {M1 2 M3 2 M13 2 M21 2 M22 2 M23 2 M26 2 M18 2}
+foreach name $prow index [lsearch -all $prow *] {
+    set w [expr {[info exists pwidth($name)] ? $pwidth($name) : 1}]
+    place $name sg13_lv_pmos [column $index] $yp 0.13 $w 1 {*}$nudge
 }
 
-# vcn slew assist, the long sense and threshold devices beside the rows
-# They keep 1 um from the other rows' wells, and the threshold device's top meets the PMOS row's.
-set assist [expr {max(2 + [llength $nclamps] / 2, 3 + [llength $pclamps] / 2)}]
-place M16 sg13_lv_nmos [column $assist] 0 0.13 1 1 {*}$nudge
-place M19 sg13_lv_nmos [column [expr {$assist + 1}]] 0 0.13 1 1 {*}$nudge
-place M14 sg13_lv_pmos [column $assist] $yp 0.13 1 1 {*}$nudge
-place M18 sg13_lv_pmos [column [expr {$assist + 1}]] $yp 0.13 2 1 {*}$nudge
+# vcn assist's long sense and threshold devices beside the rows
+# They keep 1 um from the other rows' wells. The threshold device sits 1.56 um below the PMOS
+# row's top, because at that height its lower gate pads would cross the channel, and a rail
+# joins its upper ring to the row's.
+set ythreshold 1.0
 place M17 sg13_lv_nmos [expr {[right M19] + 1.0}] 0 4 6 1
-place M15 sg13_lv_pmos [expr {[right M17] + 1.0}] [expr {$yp + 3.58 - 8.18}] 1 14 2
+place M15 sg13_lv_pmos [expr {[right M17] + 1.0}] $ythreshold 1 14 2
+
+# Monitor switch above the buffer, 0.6 um clear of the PMOS row so that the two rings' contacts
+# never overlap
+set ym [expr {$yp + 3.58 + 0.6}]
+place M28 sg13_lv_pmos 0 $ym 0.13 16 8 {*}$nudge
 
 select top cell
 flatten -nolabels pdctl
 load pdctl
 
 # Channel tracks, bottom up
+# The tracks that run on to M17 and M15 stay below the sense device's upper gate pad.
 set y 2.9
-foreach net {boost vcn off boost_source on vpg} {
+foreach net {boost vcn boost_source vpg loff off lon on stby} {
     set channel($net) $y
     set reach($net) {}
     set y [expr {$y + 0.52}]
@@ -93,22 +89,26 @@ foreach net {boost vcn off boost_source on vpg} {
 set xleft -0.46
 set ybottom -0.18
 set ytop [expr {$yp + 4.04}]
+set ytower [expr {$ym + 3.58 + 0.46}]
 
 # Wells and rails
-# One well over the PMOS row, so an empty column leaves no gap in it
+# One well over the PMOS row and the monitor switch, so an empty column leaves no gap in it
 rect nwell $xleft [expr {$yp - 0.46}] [expr {[right M18] + 0.46}] $ytop
+rect nwell $xleft $ytop [expr {[right M28] + 0.46}] $ytower
 rect metal1 -0.08 -0.08 [expr {[left M17] + 0.08}] 0.08
 rect metal1 -0.08 [expr {$yp - 0.08}] [expr {[right M18] + 0.08}] [expr {$yp + 0.08}]
-rect metal1 [expr {[right M18] - 0.08}] [expr {$yp + 3.5}] [expr {[left M15] + 0.08}] [expr {$yp + 3.66}]
+set y [expr {$ythreshold + 8.18}]
+rect metal1 [expr {[right M18] - 0.08}] [expr {$y - 0.08}] [expr {[left M15] + 0.08}] [expr {$y + 0.08}]
+rect metal1 -0.08 [expr {$yp + 3.58}] 0.08 $ym
 
 # Sources and spare gate pads
-foreach name {M1 M2 M3 M4 M14 M16 M17 M18} {
+foreach name {M1 M2 M3 M4 M14 M16 M17 M18 M21 M24 M25 M26 M27} {
     sourcetie $name
 }
-foreach name {M2 M4 M16 M19} {
+foreach name {M2 M4 M24 M25 M27 M16 M19} {
     stub $name bottom
 }
-foreach name {M1 M3 M13 M14 M18} {
+foreach name {M1 M3 M13 M21 M22 M23 M26 M14 M18} {
     stub $name top
 }
 
@@ -124,7 +124,7 @@ stack M2 1
 stack M1 1
 riser [sd M2 1] [middle M2] [middle M1]
 tap off via3 [sd M2 1]
-foreach name {M3 M4 M13} {
+foreach name {M3 M4 M13 M24 M22 M23} {
     gateto $name off
 }
 
@@ -134,24 +134,49 @@ rect metal2 [expr {[sd M3 1] - 0.1}] [expr {$y - 0.1}] [expr {[sd M13 0] + 0.1}]
 stripeto M4 1 on
 stripeto M13 1 on
 
+# lon, NOR of off and stby with the stacked pull-up
+foreach name {M25 M21} {
+    gateto $name stby
+}
+foreach {upper lower} {M21 M22 M22 M23} {
+    set y [middle $upper]
+    rect metal2 [expr {[sd $upper 1] - 0.1}] [expr {$y - 0.1}] [expr {[sd $lower 0] + 0.1}] [expr {$y + 0.1}]
+}
+foreach name {M25 M24 M23} {
+    stripeto $name 1 lon
+}
+
+# loff
+foreach name {M27 M26} {
+    gateto $name lon
+}
+stack M27 1
+stack M26 1
+riser [sd M27 1] [middle M27] [middle M26]
+tap loff via3 [sd M27 1]
+
 # Clamps with their lines at the bottom and top edges
-foreach {name line} $nclamps {
+set nclamps {M5 vng off M6 vbn loff M8 vabn loff M20 ntop loff M7 vcn loff}
+set pclamps {M10 vbp lon M11 vcp lon M12 vabp lon M9 vpg on}
+foreach {name line enable} $nclamps {
     sourcetie $name
     stub $name bottom
-    gateto $name off
+    gateto $name $enable
     set x [sd $name 1]
     rect metal3 [expr {$x - 0.1}] $ybottom [expr {$x + 0.1}] [lindex [stripe $name] 1]
     cut via2 $x [middle $name]
     set $line [list $x [expr {$ybottom + 0.1}]]
+    set clamp($line) $name
 }
-foreach {name line} $pclamps {
+foreach {name line enable} $pclamps {
     sourcetie $name
     stub $name top
-    gateto $name on
+    gateto $name $enable
     set x [sd $name 1]
     rect metal3 [expr {$x - 0.1}] [lindex [stripe $name] 0] [expr {$x + 0.1}] $ytop
     cut via2 $x [middle $name]
     set $line [list $x [expr {$ytop - 0.1}]]
+    set clamp($line) $name
 }
 
 # vcn and vpg into the channel
@@ -163,7 +188,7 @@ foreach line {vcn vpg} {
 
 # Slew assist
 foreach name {M16 M14 M18} {
-    gateto $name off
+    gateto $name loff
 }
 gateto M19 boost
 stripeto M16 1 boost
@@ -193,12 +218,49 @@ cut via2 [gate M15 1] $y
 riser [gate M15 0] $y $channel(vpg)
 tap vpg via3 [gate M15 0]
 
-# Tracks, with on and off carried to the left edge
+# Monitor switch
+# The generator's gate pads stand 0.08 um apart at this pitch, so each row of pads is filled
+# into one bar on Metal1 and Metal2. loff comes up over the buffer on Metal4 to the lower row.
+# irefc takes the even stripes through a Metal4 bar at mid-height, iref the odd ones through
+# Metal3 to a bar at the top edge.
+set gates [gates M28]
+foreach side {bottom top} {
+    set y [$side M28]
+    rect metal1 [expr {[lindex $gates 0] - 0.215}] [expr {$y - 0.105}] [expr {[lindex $gates end] + 0.215}] [expr {$y + 0.105}]
+    rect metal2 [expr {[lindex $gates 0] - 0.1}] [expr {$y - 0.1}] [expr {[lindex $gates end] + 0.1}] [expr {$y + 0.1}]
+}
+set x [gate M28 2]
+set y [bottom M28]
+cut via2 $x $y
+rect metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]
+riser $x $y $channel(loff)
+tap loff via3 $x
+
+lassign [stripe M28] y1 y2
+set ymiddle [middle M28]
+foreach k {0 2 4 6 8} {
+    stack M28 $k
+    cut via3 [sd M28 $k] $ymiddle
+}
+hwire metal4 $ymiddle [sd M28 0] [sd M28 8]
+set x [sd M28 0]
+rect metal3 [expr {$x - 0.1}] $y2 [expr {$x + 0.1}] $ytower
+set irefc [list $x [expr {$ytower - 0.1}]]
+
+foreach k {1 3 5 7} {
+    set x [sd M28 $k]
+    rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $ytower
+    cut via2 $x $ymiddle
+}
+rect metal3 [expr {[sd M28 1] - 0.1}] [expr {$ytower - 0.2}] [expr {[sd M28 7] + 0.1}] $ytower
+set iref [list [sd M28 3] [expr {$ytower - 0.1}]]
+
+# Tracks, with the enables and stby carried to the left edge
 foreach net [array names channel] {
     set xs $reach($net)
     hwire metal3 $channel($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
-foreach net {on off} {
+foreach net {on off lon loff stby} {
     set y $channel($net)
     rect metal3 $xleft [expr {$y - 0.1}] [tcl::mathfunc::min {*}$reach($net)] [expr {$y + 0.1}]
     set $net [list $xleft $y]
@@ -217,8 +279,9 @@ proc pin {name layer x y} {
     label $name center $layer
     port make
 }
-foreach {name layer} {vdd metal1 vss metal1 en metal2 on metal3 off metal3 vpg metal3 vng metal3 vbn metal3
-        vcn metal3 vbp metal3 vcp metal3 vabn metal3 vabp metal3 ntop metal3} {
+foreach {name layer} {vdd metal1 vss metal1 en metal2 stby metal3 on metal3 off metal3 lon metal3 loff metal3
+        vpg metal3 vng metal3 vbn metal3 vcn metal3 vbp metal3 vcp metal3 vabn metal3 vabp metal3 ntop metal3
+        irefc metal3 iref metal3} {
     pin $name $layer {*}[set $name]
 }
 

@@ -914,3 +914,79 @@ restart, the slowest being vabp, which swings about 0.8 V on 5 pF of diodes and 
 slow_cold. The attempts point to a generator in which every line is driven by a buffer from an
 inner node kept live at a fraction of the leg current, which is a new design. The standby wake rows
 therefore stay open in the pending list with this design's figures.
+
+## pdctl with the line enable
+
+pdctl now makes two enables. en's buffer (on, off) is unchanged and still drives bmr, startup and
+the vpg and vng clamps. The line enable lon is the NOR of off and stby, and loff its inverse. They
+drive the cuts of casgen and abgen, the clamps of vbn, vcn, vabn, vbp, vcp, vabp and ntop, the three
+cuts of the vcn assist (M14, M16, M18) and a new PMOS switch M28 between bmr's monitor copy (irefc)
+and the iref pin. The pins are `vdd vss en stby on off lon loff vpg vng vbn vcn vbp vcp vabn vabp
+ntop irefc iref`.
+
+| Device | Type | W/L (um) | Gate | Use |
+|---|---|---|---|---|
+| M21 | PMOS | 2/0.13 | stby | NOR pull-up from vdd |
+| M22, M23 | PMOS | 2/0.13 each | off | NOR pull-up, stacked below M21 |
+| M24 | NMOS | 1/0.13 | off | NOR pull-down |
+| M25 | NMOS | 1/0.13 | stby | NOR pull-down |
+| M26, M27 | PMOS, NMOS | 2/0.13, 1/0.13 | lon | loff inverter |
+| M28 | PMOS | 16/0.13, eight fingers | loff | monitor switch |
+
+With en low, off holds lon low while stby may sit either way, so the off side of the NOR's pull-up
+is a stacked pair, as in the second inverter of en's buffer. Alone, a 2 um device would leak about
+7 nA at fast_hot. The stacked pull-up leaks 2.2 nA with stby low and 1.2 nA with stby high, and the
+loff inverter's NMOS 2.1 nA (a deck of the line enable alone at ff, 85 C, 1.32 V). Into 0.3 pF at
+slow_cold the three 2 um PMOS raise lon in 4.1 ns (10 to 90 %), 3.0 ns after en, and loff falls
+5.2 ns after en. Two-finger 4 um pull-ups halve the rise, but cost 2 nA and break the row pitch.
+The real load is smaller, and in the macro lon and loff settle within about 1 ns of en or stby at
+tt.
+
+The layout keeps the two rows and the channel. The line enable takes columns 3 to 6 between the
+buffer and the clamps, the channel has nine tracks instead of six, so the PMOS row moved up 1.56 um,
+and M28 stands above the buffer, next to bmr's monitor pin. The cell's bounding box is 31.99 by
+15.56 um (global x up to 47.53 um at its present place, clear of bmr's vdd tap at 48 um).
+
+The figures below come from a copy of the top level with the new ports (bmr's iref pin on irefc,
+casgen and abgen on lon and loff, stby appended to biasgen's pins) and a harness that drives stby
+through 1 kOhm. The copy is not committed.
+
+| Figure | Corner | Before | Now | Run |
+|---|---|---|---|---|
+| power-down current, stby low | fast_hot | 44.6 nA | 49.2 nA | powerdown bench, pdctl extracted |
+| power-down current, stby high | fast_hot | | 48.1 nA | powerdown bench with stby raised after en falls, pdctl extracted |
+| wake from en, stby low | tt | 227.2 ns | 227.3 ns | wake bench, schematic |
+| wake from en, stby low | slow_cold | 284.0 ns | 284.0 ns | wake bench, pdctl extracted (before: schematic) |
+| lines from their rails in standby | tt | | under 1 uV | standby deck, schematic |
+| monitor current in standby | tt, fast_hot | | 0.4 nA, 36 nA | standby deck, schematic |
+| supply current in standby | tt | | 20.4 uA | standby deck, schematic |
+| wake from standby | tt | | 188 ns, sink and source peaks 1.037 and 1.033 | standby deck, schematic |
+
+When stby falls, irefc has been pulled to vdd by the idle monitor copy, and M28 dumps that charge
+into the pin. The monitor peaks at 6.5 times its final current at tt for about 0.2 ns.
+
+### Monitor switch
+
+M28's source follows the pin, so its gate drive is only the pin voltage, and at slow_cold the
+threshold with the body at vdd is close to vdd/2. With the pin held at vdd/2 the switch drops
+70, 48 and 32 mV at 8, 16 and 32 um, and the monitor reads 0.68, 0.47 and 0.30 % under a plain
+wire (8.187 uA) (reference bench at slow_cold, schematic, M28 edited in the run folder). At
+vdd - 0.25 V the 16 um switch drops 2.1 mV, and at 0.25 V about 0.34 V, which the monitor copy
+still absorbs in saturation. A drop of a few mV at vdd/2 would take well over 100 um, so M28 is
+16 um, as eight 2 um fingers. A single finger wider than 10 um is outside the model's range, and
+there a sweep gave a drop that rose with the width. A cut in the monitor copy's source, where bmr
+already has MS5 on off, would see the full supply on its gate if it were moved to loff, and would
+replace M28. That needs a pin on bmr.
+
+### Failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| M1.b at 14 places on M28 | with the poly contacts moved off the gate, the generator's gate pads stand 0.08 um apart when fingers share a diffusion | each row of pads is filled into one Metal1 bar, since all eight gates are loff |
+| M4.c1 at both ends of the irefc bar | the Metal4 bar ended flush with its last Via3 | the bar runs 0.15 um past the end cuts |
+| the planted clamp_gates_at_vdd fault no longer applied | its context was the old clamp loop and schematic | the patch was rewritten for the new files, with the same slip (vbp and vcp clamp gates at vdd instead of lon) |
+
+`signoff run signoff/pdctl.toml` passes DRC, LVS, extraction and the layout rules (largest distance to
+a substrate tie 2.56 um, no wide-metal spacing errors). Its power-down row cannot run until
+spice/biasgen.sp gives pdctl its new pins, because ngspice stops at the old instance with "too
+few nodes". The same configuration with its deck on the copied top level signs off, at 49.2 nA.
