@@ -939,13 +939,14 @@ is a stacked pair, as in the second inverter of en's buffer. Alone, a 2 um devic
 loff inverter's NMOS 2.1 nA (a deck of the line enable alone at ff, 85 C, 1.32 V). Into 0.3 pF at
 slow_cold the three 2 um PMOS raise lon in 4.1 ns (10 to 90 %), 3.0 ns after en, and loff falls
 5.2 ns after en. Two-finger 4 um pull-ups halve the rise, but cost 2 nA and break the row pitch.
-The real load is smaller, and in the macro lon and loff settle within about 1 ns of en or stby at
-tt.
+The real load is smaller, and in the macro lon and loff cross half the supply within about 1 ns
+of en or stby at tt.
 
 The layout keeps the two rows and the channel. The line enable takes columns 3 to 6 between the
 buffer and the clamps, the channel has nine tracks instead of six, so the PMOS row moved up 1.56 um,
 and M28 stands above the buffer, next to bmr's monitor pin. The cell's bounding box is 31.99 by
-15.56 um (global x up to 47.53 um at its present place, clear of bmr's vdd tap at 48 um).
+15.56 um. At its present place it reaches x = 47.53 um, clear of the top cell's vdd tap for bmr
+at 48 um, and M28's top stays 0.9 um below bmr's vpg line.
 
 The figures below come from a copy of the top level with the new ports (bmr's iref pin on irefc,
 casgen and abgen on lon and loff, stby appended to biasgen's pins) and a harness that drives stby
@@ -960,10 +961,11 @@ through 1 kOhm. The copy is not committed.
 | lines from their rails in standby | tt | | under 1 uV | standby deck, schematic |
 | monitor current in standby | tt, fast_hot | | 0.4 nA, 36 nA | standby deck, schematic |
 | supply current in standby | tt | | 20.4 uA | standby deck, schematic |
-| wake from standby | tt | | 188 ns, sink and source peaks 1.037 and 1.033 | standby deck, schematic |
+| wake from standby | tt, slow_cold | | 188 ns, 299 ns, sink and source peaks at most 1.037 | standby deck, schematic |
 
 When stby falls, irefc has been pulled to vdd by the idle monitor copy, and M28 dumps that charge
-into the pin. The monitor peaks at 6.5 times its final current at tt for about 0.2 ns.
+into the pin. The monitor peaks at 6.3 times its final current at tt for about 0.2 ns (standby
+deck, schematic).
 
 ### Monitor switch
 
@@ -971,9 +973,9 @@ M28's source follows the pin, so its gate drive is only the pin voltage, and at 
 threshold with the body at vdd is close to vdd/2. With the pin held at vdd/2 the switch drops
 70, 48 and 32 mV at 8, 16 and 32 um, and the monitor reads 0.68, 0.47 and 0.30 % under a plain
 wire (8.187 uA) (reference bench at slow_cold, schematic, M28 edited in the run folder). At
-vdd - 0.25 V the 16 um switch drops 2.1 mV, and at 0.25 V about 0.34 V, which the monitor copy
-still absorbs in saturation. A drop of a few mV at vdd/2 would take well over 100 um, so M28 is
-16 um, as eight 2 um fingers. A single finger wider than 10 um is outside the model's range, and
+vdd - 0.25 V the 16 um switch drops 2.1 mV. At 0.25 V it drops 0.34 V, so the copy's drain still
+sits near 0.6 V and the monitor reads 8.17 uA, against 8.15 uA at vdd/2 and 8.38 uA with a wire.
+A drop of a few mV at vdd/2 would take well over 100 um, so M28 is 16 um, as eight 2 um fingers. A single finger wider than 10 um is outside the model's range, and
 there a sweep gave a drop that rose with the width. A cut in the monitor copy's source, where bmr
 already has MS5 on off, would see the full supply on its gate if it were moved to loff, and would
 replace M28. That needs a pin on bmr.
