@@ -67,11 +67,6 @@ set ythreshold 1.0
 place M17 sg13_lv_nmos [expr {[right M19] + 1.0}] 0 4 6 1
 place M15 sg13_lv_pmos [expr {[right M17] + 1.0}] $ythreshold 1 14 2
 
-# Monitor switch above the buffer, 0.6 um clear of the PMOS row so that the two rings' contacts
-# never overlap
-set ym [expr {$yp + 3.58 + 0.6}]
-place M28 sg13_lv_pmos 0 $ym 0.13 16 8 {*}$nudge
-
 select top cell
 flatten -nolabels pdctl
 load pdctl
@@ -89,17 +84,14 @@ foreach net {boost vcn boost_source vpg loff off lon on stby} {
 set xleft -0.46
 set ybottom -0.18
 set ytop [expr {$yp + 4.04}]
-set ytower [expr {$ym + 3.58 + 0.46}]
 
 # Wells and rails
-# One well over the PMOS row and the monitor switch, so an empty column leaves no gap in it
+# One well over the PMOS row, so an empty column leaves no gap in it
 rect nwell $xleft [expr {$yp - 0.46}] [expr {[right M18] + 0.46}] $ytop
-rect nwell $xleft $ytop [expr {[right M28] + 0.46}] $ytower
 rect metal1 -0.08 -0.08 [expr {[left M17] + 0.08}] 0.08
 rect metal1 -0.08 [expr {$yp - 0.08}] [expr {[right M18] + 0.08}] [expr {$yp + 0.08}]
 set y [expr {$ythreshold + 8.18}]
 rect metal1 [expr {[right M18] - 0.08}] [expr {$y - 0.08}] [expr {[left M15] + 0.08}] [expr {$y + 0.08}]
-rect metal1 -0.08 [expr {$yp + 3.58}] 0.08 $ym
 
 # Sources and spare gate pads
 foreach name {M1 M2 M3 M4 M14 M16 M17 M18 M21 M24 M25 M26 M27} {
@@ -218,43 +210,6 @@ cut via2 [gate M15 1] $y
 riser [gate M15 0] $y $channel(vpg)
 tap vpg via3 [gate M15 0]
 
-# Monitor switch
-# The generator's gate pads stand 0.08 um apart at this pitch, so each row of pads is filled
-# into one bar on Metal1 and Metal2. loff comes up over the buffer on Metal4 to the lower row.
-# irefc takes the even stripes through a Metal4 bar at mid-height, iref the odd ones through
-# Metal3 to a bar at the top edge.
-set gates [gates M28]
-foreach side {bottom top} {
-    set y [$side M28]
-    rect metal1 [expr {[lindex $gates 0] - 0.215}] [expr {$y - 0.105}] [expr {[lindex $gates end] + 0.215}] [expr {$y + 0.105}]
-    rect metal2 [expr {[lindex $gates 0] - 0.1}] [expr {$y - 0.1}] [expr {[lindex $gates end] + 0.1}] [expr {$y + 0.1}]
-}
-set x [gate M28 2]
-set y [bottom M28]
-cut via2 $x $y
-rect metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]
-riser $x $y $channel(loff)
-tap loff via3 $x
-
-lassign [stripe M28] y1 y2
-set ymiddle [middle M28]
-foreach k {0 2 4 6 8} {
-    stack M28 $k
-    cut via3 [sd M28 $k] $ymiddle
-}
-hwire metal4 $ymiddle [sd M28 0] [sd M28 8]
-set x [sd M28 0]
-rect metal3 [expr {$x - 0.1}] $y2 [expr {$x + 0.1}] $ytower
-set irefc [list $x [expr {$ytower - 0.1}]]
-
-foreach k {1 3 5 7} {
-    set x [sd M28 $k]
-    rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $ytower
-    cut via2 $x $ymiddle
-}
-rect metal3 [expr {[sd M28 1] - 0.1}] [expr {$ytower - 0.2}] [expr {[sd M28 7] + 0.1}] $ytower
-set iref [list [sd M28 3] [expr {$ytower - 0.1}]]
-
 # Tracks, with the enables and stby carried to the left edge
 foreach net [array names channel] {
     set xs $reach($net)
@@ -280,8 +235,7 @@ proc pin {name layer x y} {
     port make
 }
 foreach {name layer} {vdd metal1 vss metal1 en metal2 stby metal3 on metal3 off metal3 lon metal3 loff metal3
-        vpg metal3 vng metal3 vbn metal3 vcn metal3 vbp metal3 vcp metal3 vabn metal3 vabp metal3 ntop metal3
-        irefc metal3 iref metal3} {
+        vpg metal3 vng metal3 vbn metal3 vcn metal3 vbp metal3 vcp metal3 vabn metal3 vabp metal3 ntop metal3} {
     pin $name $layer {*}[set $name]
 }
 

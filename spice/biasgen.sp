@@ -1,8 +1,9 @@
 * biasgen top level
 
 .subckt biasgen vdd vss en vbn vcn vbp vcp vabn vabp iref stby
-xpower vdd vss en stby on off lon loff vpg vng vbn vcn vbp vcp vabn vabp ntop irefc iref pdctl
-xreference vdd vss on off vpg vpg vng irefc bmr
+xpower vdd vss en stby on off lon loff vpg vng vbn vcn vbp vcp vabn vabp ntop pdctl
+* the monitor copy's cut takes loff, so iref is off in standby as well
+xreference vdd vss on off loff vpg vpg vng iref bmr
 xstart vdd vss on off vpg vng startup
 * In standby the whole generator is cut and only the reference runs, so casgen and abgen take the
 * line enable where the reference takes en's.

@@ -22,8 +22,6 @@ C {iopin.sym} -500 -340 0 0 {name=p14 lab=vcp}
 C {iopin.sym} -500 -320 0 0 {name=p15 lab=vabn}
 C {iopin.sym} -500 -300 0 0 {name=p16 lab=vabp}
 C {iopin.sym} -500 -280 0 0 {name=p17 lab=ntop}
-C {iopin.sym} -500 -260 0 0 {name=p18 lab=irefc}
-C {iopin.sym} -500 -240 0 0 {name=p19 lab=iref}
 T {Every device of the buffers and the clamps is of minimum length. They carry no current once
 settled, so only their leakage with en low counts against the power-down budget.} -500 -960 0 0 0.25 0.25 {}
 T {on and off follow en alone and drive bmr, startup and the vpg and vng clamps. lon and loff
@@ -162,52 +160,44 @@ C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=ntop}
 C {lab_pin.sym} 1180 560 0 0 {name=l82 lab=loff}
 C {lab_pin.sym} 1220 590 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1220 560 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 720 0 0 {name=M28 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {monitor switch, eight 2 um fingers. Its source sits near the pin,
-so with the pin at vdd/2 at slow_cold it drops 48 mV and the
-monitor reads 0.5 % low (2 mV at vdd - 0.25 V).} 1340 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 690 0 1 {name=l85 lab=irefc}
-C {lab_pin.sym} 1180 720 0 0 {name=l86 lab=loff}
-C {lab_pin.sym} 1220 750 0 1 {name=l87 lab=iref}
-C {lab_pin.sym} 1220 720 0 1 {name=l88 lab=vdd}
 T {vcn carries about 10 pF of cascode gates and its undersized diode gets one unit current, so
 it slews for over 100 ns and holds vbn and the delivered currents back. The assist pulls vcn up
 until a copy of that diode carries 0.7 of a vpg copy, and the line's own current then holds it
 off. It follows the reference as that comes up, and sits off with boost near vss once settled.} 2000 -960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cut} 2140 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -430 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 1980 -400 0 0 {name=l90 lab=loff}
-C {lab_pin.sym} 2020 -370 0 1 {name=l91 lab=boost_source}
-C {lab_pin.sym} 2020 -400 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 2020 -430 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1980 -400 0 0 {name=l86 lab=loff}
+C {lab_pin.sym} 2020 -370 0 1 {name=l87 lab=boost_source}
+C {lab_pin.sym} 2020 -400 0 1 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M15 l=1u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {threshold, 0.7 of the PMOS unit} 2140 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -310 0 1 {name=l93 lab=boost_source}
-C {lab_pin.sym} 1980 -280 0 0 {name=l94 lab=vpg}
-C {lab_pin.sym} 2020 -250 0 1 {name=l95 lab=boost}
-C {lab_pin.sym} 2020 -280 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 2020 -310 0 1 {name=l89 lab=boost_source}
+C {lab_pin.sym} 1980 -280 0 0 {name=l90 lab=vpg}
+C {lab_pin.sym} 2020 -250 0 1 {name=l91 lab=boost}
+C {lab_pin.sym} 2020 -280 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds boost low with loff high, so the pull-up and
 its cut are off in series} 2140 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -190 0 1 {name=l97 lab=boost}
-C {lab_pin.sym} 1980 -160 0 0 {name=l98 lab=loff}
-C {lab_pin.sym} 2020 -130 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 2020 -160 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 2020 -190 0 1 {name=l93 lab=boost}
+C {lab_pin.sym} 1980 -160 0 0 {name=l94 lab=loff}
+C {lab_pin.sym} 2020 -130 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2020 -160 0 1 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -40 0 0 {name=M17 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sense, a copy of the vcn diode in casgen} 2140 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -70 0 1 {name=l101 lab=boost}
-C {lab_pin.sym} 1980 -40 0 0 {name=l102 lab=vcn}
-C {lab_pin.sym} 2020 -10 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 2020 -40 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 2020 -70 0 1 {name=l97 lab=boost}
+C {lab_pin.sym} 1980 -40 0 0 {name=l98 lab=vcn}
+C {lab_pin.sym} 2020 -10 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 2020 -40 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cut of the pull-up} 2940 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -430 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 2780 -400 0 0 {name=l106 lab=loff}
-C {lab_pin.sym} 2820 -370 0 1 {name=l107 lab=boost_drain}
-C {lab_pin.sym} 2820 -400 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 2820 -430 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 2780 -400 0 0 {name=l102 lab=loff}
+C {lab_pin.sym} 2820 -370 0 1 {name=l103 lab=boost_drain}
+C {lab_pin.sym} 2820 -400 0 1 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -280 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pull-up, an NMOS follower from boost onto vcn} 2940 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -310 0 1 {name=l109 lab=boost_drain}
-C {lab_pin.sym} 2780 -280 0 0 {name=l110 lab=boost}
-C {lab_pin.sym} 2820 -250 0 1 {name=l111 lab=vcn}
-C {lab_pin.sym} 2820 -280 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 2820 -310 0 1 {name=l105 lab=boost_drain}
+C {lab_pin.sym} 2780 -280 0 0 {name=l106 lab=boost}
+C {lab_pin.sym} 2820 -250 0 1 {name=l107 lab=vcn}
+C {lab_pin.sym} 2820 -280 0 1 {name=l108 lab=vss}

@@ -18,7 +18,7 @@ def mos(kind, name, x, y, w, nets, note):
 sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("ipin", "stby"), ("iopin", "on"),
              ("iopin", "off"), ("iopin", "lon"), ("iopin", "loff"), ("iopin", "vpg"), ("iopin", "vng"),
              ("iopin", "vbn"), ("iopin", "vcn"), ("iopin", "vbp"), ("iopin", "vcp"), ("iopin", "vabn"),
-             ("iopin", "vabp"), ("iopin", "ntop"), ("iopin", "irefc"), ("iopin", "iref")])
+             ("iopin", "vabp"), ("iopin", "ntop")])
 
 sheet.text("Every device of the buffers and the clamps is of minimum length. They carry no current once\n"
            "settled, so only their leakage with en low counts against the power-down budget.", -500, -960, 0.25)
@@ -69,12 +69,6 @@ for index, (net, gate) in enumerate([("vpg", "on"), ("vbp", "lon"), ("vcp", "lon
 # 0.4 V, and the next enable drove vbn far past its final value.
 mos("nmos", "M20", 1200, 560, "1u", dict(d="ntop", g="loff", s="vss", b="vss"),
     "clamp of the follower's gate to vss, empties the loop capacitors")
-
-# monitor switch
-sheet.mos("pmos", "M28", 1200, 720, "16u", "0.13u", dict(s="irefc", g="loff", d="iref", b="vdd"),
-          "monitor switch, eight 2 um fingers. Its source sits near the pin,\n"
-          "so with the pin at vdd/2 at slow_cold it drops 48 mV and the\n"
-          "monitor reads 0.5 % low (2 mV at vdd - 0.25 V).", 8)
 
 # vcn slew assist
 sheet.text("vcn carries about 10 pF of cascode gates and its undersized diode gets one unit current, so\n"
