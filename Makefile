@@ -72,7 +72,8 @@ sim: netlists layouts views model
 		signoff sim signoff/biasgen.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; \
 	done
 
-pytest:
+# the view tests read the LEF that make views writes
+pytest: views
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layouts views model

@@ -93,7 +93,7 @@ proc edgetap {ly x1 x2} {
 # Channel: one Metal4 track a net, Metal5 drops onto it
 array set track {
     vcn 43.0 vbn 44.2 vcp 45.4 vbp 46.6 vabn 47.8 vabp 49.0
-    ntop 50.2 vbnl 51.4 on 52.6 off 53.8 vpg 55.0 vng 56.2
+    ntop 50.2 vbnl 51.4 on 52.6 off 53.8 vpg 55.0 vng 56.2 lon 57.4 loff 58.6
 }
 
 proc drop {net x y} {
@@ -110,10 +110,10 @@ proc pindrop {cell net lx ly {layer metal3}} {
 }
 
 # casgen pins, from below
-pindrop casgen off 24.3 14.05
+pindrop casgen loff 24.3 14.05
 pindrop casgen vbp 33.0 17.02
 pindrop casgen vcp 35.0 15.22
-pindrop casgen on 39.1 11.55
+pindrop casgen lon 39.1 11.55
 pindrop casgen vbnl 43.5 10.81
 pindrop casgen vcn 70.0 0.37
 pindrop casgen ntop 85.0 6.8
@@ -121,14 +121,22 @@ pindrop casgen vbn 120.5 15.6
 # nshift, the loop follower's gate, joins ntop on its track
 pindrop casgen ntop 130.0 11.55
 
+# pdctl's pins end in bare 0.2 um stubs, so each via onto one gets a Metal3 pad for its endcaps
+proc pdctlpad {lx ly} {
+    lassign [at pdctl $lx $ly] x y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 # pdctl's lower pins, from above
-foreach {net lx} {vng 4.08 vbn 5.61 vabn 7.14 ntop 8.67 vcn 10.2} {
-    pindrop pdctl $net $lx 0.3
+foreach {net lx} {vng 4.08 vbn 11.73 vabn 13.26 ntop 14.79 vcn 16.32} {
+    pdctlpad $lx -0.08
+    pindrop pdctl $net $lx -0.08
 }
 
 # pdctl's upper pins reach down past its lower ones, half a pitch aside
-foreach {net lx} {vbp 5.61 vcp 7.14 vabp 8.67} {
-    lassign [at pdctl $lx 9.0] x y
+foreach {net lx} {vbp 11.73 vcp 13.26 vabp 14.79} {
+    pdctlpad $lx 11.1
+    lassign [at pdctl $lx 11.1] x y
     stack metal3 $x $y
     hwire metal5 $y $x [expr {$x + 0.765}]
     drop $net [expr {$x + 0.765}] $y
@@ -142,8 +150,8 @@ set vng [pindrop startup vng 8.8 4.5 metal2]
 
 # abgen pins
 pindrop abgen vpg 7.24 2.81
-pindrop abgen on 30.0 10.0
-pindrop abgen off 28.0 9.4
+pindrop abgen lon 30.0 10.0
+pindrop abgen loff 28.0 9.4
 pindrop abgen vcn 45.0 0.37
 pindrop abgen vbnl 50.0 10.81
 pindrop abgen vabn 20.0 2.3
@@ -159,8 +167,9 @@ stack metal3 $x2 $y2
 vwire metal5 $x $y $y2
 cut via4 $x $track(vpg)
 lappend reach(vpg) $x
-lassign [at pdctl 10.2 9.0] x y
-lassign [at bmr 16.2 53.2] x2 y2
+pdctlpad 16.32 11.1
+lassign [at pdctl 16.32 11.1] x y
+lassign [at bmr 22.32 53.2] x2 y2
 cut via3 $x $y
 vwire metal4 $x $y $y2
 cut via3 $x $y2
@@ -192,17 +201,29 @@ vwire metal4 8.8 $y $y2
 cut via3 8.8 $y2
 hwire metal3 $y2 8.8 $x2
 
-lassign [at pdctl -0.36 4.98] x y
+lassign [at pdctl -0.36 6.54] x y
 hwire metal3 $y 6.5 $x
 cut via3 6.5 $y
-lassign [at pdctl -0.36 3.94] x y
+lassign [at pdctl -0.36 5.50] x y
 hwire metal3 $y 7.5 $x
 cut via3 7.5 $y
+
+# The line enables come down on Metal4 beside them to their own tracks.
+foreach {net lx ly} {lon 8.8 6.02 loff 9.8 4.98} {
+    lassign [at pdctl -0.36 $ly] x y
+    hwire metal3 $y $lx $x
+    cut via3 $lx $y
+    vwire metal4 $lx $y $track($net)
+    lappend reach($net) $lx
+}
 
 # Pins at the left edge
 lassign [at pdctl -0.36 3.42] x y
 hwire metal2 $y 0.15 $x
 set pin(en) [list metal2 0 [expr {$y - 0.1}] 0.5 [expr {$y + 0.1}]]
+lassign [at pdctl -0.36 7.06] x y
+hwire metal3 $y 0.15 $x
+set pin(stby) [list metal3 0 [expr {$y - 0.1}] 0.5 [expr {$y + 0.1}]]
 lassign [at bmr 0.15 50.0] x y
 hwire metal3 $y 0.15 $x
 set pin(iref) [list metal3 0 [expr {$y - 0.1}] 0.5 [expr {$y + 0.1}]]
@@ -231,8 +252,11 @@ foreach {a b} {2.75 6.95 9.8 16.45 17.55 20.3 21.4 22.45} {
     celltap casgen metal3 $a $b 23.42
 }
 
-# pdctl: its vdd ring reaches the cell's left edge
-edgetap 6.2 1.0 4.0
+# pdctl: its vdd ring reaches the cell's left edge. The tap stands above the ring's lead, clear of
+# stby's Metal3 run to the edge.
+lassign [at pdctl 0.05 7.76] x y
+rect metal1 1.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+padtap metal1 1.0 [expr {$y - 0.3}] 4.0 [expr {$y + 0.7}]
 
 # bmr: the PMOS ring comes out into the empty strip on Metal1
 lassign [at bmr 38.0 56.16] x1 y1
@@ -286,7 +310,7 @@ foreach {name lx ly} {xcascode_vbp_assist 4.0 29.16 xcascode_vcp_assist 15.0 29.
 }
 
 # Ports in the subcircuit's order
-foreach name {vdd vss en vbn vcn vbp vcp vabn vabp iref} {
+foreach name {vdd vss en vbn vcn vbp vcp vabn vabp iref stby} {
     lassign $pin($name) layer x1 y1 x2 y2
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name center $layer
@@ -295,6 +319,7 @@ foreach name {vdd vss en vbn vcn vbp vcp vabn vabp iref} {
 port vdd use power
 port vss use ground
 port en class input
+port stby class input
 foreach name {vbn vcn vbp vcp vabn vabp iref} {
     port $name class output
 }

@@ -148,3 +148,41 @@ def test_swapped_pins_are_caught(tmp_path):
 
     pins = subcircuit_pins()
     assert misplaced(netlist(tmp_path, library), pins) == [pins[0], pins[-1]]
+
+
+# LEF, built by make views
+
+LEF = os.path.join(ROOT, "build", "lef", "biasgen.lef")
+LEF_DIRECTIONS = {"in": "INPUT", "out": "OUTPUT"}
+LEF_USES = {"vdd": "POWER", "vss": "GROUND"}
+
+
+def lef_pins(text):
+    """(name, direction or None, use or None, layers) of each PIN block, in file order."""
+    pins = []
+    for name, body in re.findall(r"^\s*PIN\s+(\w+)\s*\n(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        direction = re.search(r"DIRECTION\s+(\w+)\s*;", body)
+        use = re.search(r"USE\s+(\w+)\s*;", body)
+        layers = re.findall(r"LAYER\s+(\w+)\s*;", body)
+        pins.append((name, direction and direction.group(1), use and use.group(1), layers))
+    return pins
+
+
+def expected_lef_pin(pin):
+    if pin in LEF_USES:
+        return pin, None, LEF_USES[pin]
+    return pin, LEF_DIRECTIONS[direction(pin)], None
+
+
+def test_lef_pins_follow_the_subcircuit():
+    assert os.path.isfile(LEF), f"{LEF} is missing, run make views"
+    with open(LEF) as handle:
+        pins = lef_pins(handle.read())
+    assert [pin[:3] for pin in pins] == [expected_lef_pin(pin) for pin in subcircuit_pins()]
+    assert all(layers for *_, layers in pins), "a pin without a shape"
+
+
+def test_lef_reader_sees_a_missing_pin():
+    text = "MACRO biasgen\n  PIN en\n    DIRECTION INPUT ;\n    PORT\n      LAYER Metal2 ;\n    END\n  END en\nEND biasgen\n"
+    assert lef_pins(text) == [("en", "INPUT", None, ["Metal2"])]
+    assert [pin[:3] for pin in lef_pins(text)] != [expected_lef_pin(pin) for pin in subcircuit_pins()]
