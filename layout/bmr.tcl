@@ -251,12 +251,17 @@ hwire metal2 0 [expr {$px(M4B) + 1.2}] $yvpm
 vwire metal3 $xright $yp(vpg) $yvpg
 cut via2 $xright $yvpg
 
-# Cut switch gates on off
+# Cut switch gates, MS3 and MS4 on off, MS5 on loff
+# MS5's stub rises past the off wire to its own line 0.75 um higher, because the switches' Metal2
+# stripes leave no way out below the gate pads.
 set yoff [expr {$ytop + 5.75}]
-foreach name {MS3 MS4 MS5} {
+set yloff [expr {$yoff + 0.75}]
+foreach name {MS3 MS4} {
     rect metal2 [expr {$sx($name) + 0.665}] [expr {$ytop + 4.9}] [expr {$sx($name) + 0.865}] [expr {$yoff + 0.15}]
 }
-hwire metal2 0 [expr {$sx(MS5) + 0.765}] $yoff
+rect metal2 [expr {$sx(MS5) + 0.665}] [expr {$ytop + 4.9}] [expr {$sx(MS5) + 0.865}] [expr {$yloff + 0.15}]
+hwire metal2 0 [expr {$sx(MS4) + 0.765}] $yoff
+hwire metal2 0 [expr {$sx(MS5) + 0.765}] $yloff
 
 # Metal4 risers for vpg and vng, vng within the drain line of M4A and M4B
 set xvng 35.0
@@ -268,6 +273,8 @@ foreach y [concat $ystrips $yp(vng)] {
 }
 
 # Flat copy with the ports
+# The top cell reaches every pin at these local coordinates, so moving one means changing
+# layout/biasgen.tcl as well.
 flatten -nolabels bmr
 load bmr
 proc pin {name layer x1 y1 x2 y2} {
@@ -279,6 +286,7 @@ pin vdd metal1 [expr {$px(DP1) + 1.05}] [expr {$ytop + 10.95}] [expr {$px(DP1) +
 pin vss metal1 [expr {[gate DN0 0] - 0.14}] 0 [expr {[gate DN0 0] + 0.14}] 0.4
 pin on metal2 0 [expr {$yon - 0.15}] 0.3 [expr {$yon + 0.15}]
 pin off metal2 0 [expr {$yoff - 0.15}] 0.3 [expr {$yoff + 0.15}]
+pin loff metal2 0 [expr {$yloff - 0.15}] 0.3 [expr {$yloff + 0.15}]
 pin vpg metal3 [expr {$xvpg - 0.15}] [expr {$yp(vpg) - 0.15}] [expr {$xvpg + 0.15}] [expr {$yp(vpg) + 0.15}]
 pin vpm metal2 0 [expr {$yvpm - 0.15}] 0.3 [expr {$yvpm + 0.15}]
 pin vng metal3 [expr {$xvng + 1.0}] [expr {$nheight - 0.15}] [expr {$xvng + 1.3}] [expr {$nheight + 0.15}]

@@ -9,16 +9,18 @@ C {iopin.sym} -500 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -560 0 0 {name=p3 lab=on}
 C {ipin.sym} -500 -540 0 0 {name=p4 lab=off}
-C {iopin.sym} -500 -520 0 0 {name=p5 lab=vpg}
-C {ipin.sym} -500 -500 0 0 {name=p6 lab=vpm}
-C {iopin.sym} -500 -480 0 0 {name=p7 lab=vng}
-C {iopin.sym} -500 -460 0 0 {name=p8 lab=iref}
+C {ipin.sym} -500 -520 0 0 {name=p5 lab=loff}
+C {iopin.sym} -500 -500 0 0 {name=p6 lab=vpg}
+C {ipin.sym} -500 -480 0 0 {name=p7 lab=vpm}
+C {iopin.sym} -500 -460 0 0 {name=p8 lab=vng}
+C {iopin.sym} -500 -440 0 0 {name=p9 lab=iref}
 T {Beta-multiplier reference of about 10 uA. M1 is one NMOS unit and M2 is a row of identical
 units, so the layout can place M1 in the middle of the row. The pair runs in moderate inversion,
 so V(R1) comes out well above UT ln K (the loop bench prints it).
 The drain of M4 follows vdd, so part of the rise at fast_hot comes from the supply.
 In power-down pdctl clamps vpg to vdd and vng to vss, and the cuts open every path across
-the supply. M1 and M2 get no source switch, and R1 none in series, to keep the ratio exact.} -500 -960 0 0 0.25 0.25 {}
+the supply. MS5 takes the line enable loff instead of off, so iref is cut in standby too.
+M1 and M2 get no source switch, and R1 none in series, to keep the ratio exact.} -500 -960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cut, 4u/0.13u like every cut on a vpg copy, so the drops match} 140 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -32,9 +34,9 @@ C {lab_pin.sym} 780 -400 0 0 {name=l6 lab=off}
 C {lab_pin.sym} 820 -370 0 1 {name=l7 lab=s4}
 C {lab_pin.sym} 820 -400 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MS5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cut, as MS3} 1740 -410 0 0 0.2 0.2 {}
+T {cut, as MS3, gate on loff} 1740 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -430 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 1580 -400 0 0 {name=l10 lab=off}
+C {lab_pin.sym} 1580 -400 0 0 {name=l10 lab=loff}
 C {lab_pin.sym} 1620 -370 0 1 {name=l11 lab=s5}
 C {lab_pin.sym} 1620 -400 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M3 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -21,26 +21,27 @@ args = parser.parse_args()
 sheet = Schematic("bmr_sch.py")
 
 
-def cut_p(name, x, y, d, note):
-    sheet.pmos(name, x, y, "vdd", "off", d, PSWITCH_W, "0.13u", note)
+def cut_p(name, x, y, gate, d, note):
+    sheet.pmos(name, x, y, "vdd", gate, d, PSWITCH_W, "0.13u", note)
 
 
 # ports
-sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "on"), ("ipin", "off"), ("iopin", "vpg"),
-             ("ipin", "vpm"), ("iopin", "vng"), ("iopin", "iref")])
+sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "on"), ("ipin", "off"), ("ipin", "loff"),
+             ("iopin", "vpg"), ("ipin", "vpm"), ("iopin", "vng"), ("iopin", "iref")])
 
 sheet.text("Beta-multiplier reference of about 10 uA. M1 is one NMOS unit and M2 is a row of identical\n"
            "units, so the layout can place M1 in the middle of the row. The pair runs in moderate inversion,\n"
            "so V(R1) comes out well above UT ln K (the loop bench prints it).\n"
            "The drain of M4 follows vdd, so part of the rise at fast_hot comes from the supply.\n"
            "In power-down pdctl clamps vpg to vdd and vng to vss, and the cuts open every path across\n"
-           "the supply. M1 and M2 get no source switch, and R1 none in series, to keep the ratio exact.",
+           "the supply. MS5 takes the line enable loff instead of off, so iref is cut in standby too.\n"
+           "M1 and M2 get no source switch, and R1 none in series, to keep the ratio exact.",
            -500, -960, 0.25)
 
 # pmos mirror cuts
-cut_p("MS3", 0, -400, "s3", "cut, 4u/0.13u like every cut on a vpg copy, so the drops match")
-cut_p("MS4", 800, -400, "s4", "cut, as MS3")
-cut_p("MS5", 1600, -400, "s5", "cut, as MS3")
+cut_p("MS3", 0, -400, "off", "s3", "cut, 4u/0.13u like every cut on a vpg copy, so the drops match")
+cut_p("MS4", 800, -400, "off", "s4", "cut, as MS3")
+cut_p("MS5", 1600, -400, "loff", "s5", "cut, as MS3, gate on loff")
 
 # pmos mirror and monitor
 sheet.unit_p("M3", 0, -280, "s3", "vpg", "vpg", "PMOS unit, mirror diode")
