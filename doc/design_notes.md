@@ -992,3 +992,50 @@ replace M28. That needs a pin on bmr.
 a substrate tie 2.56 um, no wide-metal spacing errors). Its power-down row cannot run until
 spice/biasgen.sp gives pdctl its new pins, because ngspice stops at the old instance with "too
 few nodes". The same configuration with its deck on the copied top level signs off, at 49.2 nA.
+
+## bmr's monitor cut on the line enable
+
+The monitor copy's source cut MS5 now takes loff, so iref carries no current in standby while the
+reference keeps running. MS3 and MS4 stay on off, so the diode and the M4 side are cut only in
+power-down. This replaces pdctl's monitor switch M28, and bmr gains a pin.
+
+| Pin | Direction | Layer | x (um) | y (um) |
+|---|---|---|---|---|
+| vdd | inout | Metal1 | 44.35 to 44.65 | 55.95 to 56.05 |
+| vss | inout | Metal1 | 5.06 to 5.34 | 0 to 0.4 |
+| on | input | Metal2 | 0 to 0.3 | 3.6 to 3.9 |
+| off | input | Metal2 | 0 to 0.3 | 50.6 to 50.9 |
+| loff | input | Metal2 | 0 to 0.3 | 51.35 to 51.65 |
+| vpg | inout | Metal3 | 1.33 to 1.63 | 53.05 to 53.35 |
+| vpm | input | Metal2 | 0 to 0.3 | 44.1 to 44.4 |
+| vng | inout | Metal3 | 36.0 to 36.3 | 11.03 to 11.33 |
+| iref | inout | Metal3 | 0 to 0.3 | 49.85 to 50.15 |
+
+The coordinates are the cell's own. In the layout the off line now stops at MS4, and MS5's gate stub
+rises past it to a Metal2 line of its own 0.75 um higher, which runs to the left edge. The switches'
+Metal2 stripes fill the row below the gate pads, so the line cannot leave downwards. Nothing else
+moved: an XOR of the GDS before and after the change shows only the two Metal2 lines and the new pin
+shape. In the top cell, where bmr is flipped at y = 129.34 um, loff lands at (10.15, 77.84) um,
+0.75 um below off.
+
+| Figure | Corner | Value | Run |
+|---|---|---|---|
+| reference current | tt, slow_cold, fast_hot | 9.99, 8.19 and 12.61 uA, as before | `signoff run signoff/bmr.toml`, bmr extracted |
+| monitor current, loff low | tt, slow_cold, fast_hot | 9.99, 8.19 and 12.61 uA | deck of bmr and startup from their schematics, ideal on, off and loff, iref held at vdd/2 |
+| monitor current, loff high, reference running | tt, slow_cold, fast_hot | 0.12 nA, 0.08 pA and 6.2 nA | same deck |
+| monitor current in standby | tt, fast_hot | 0.71 and 6.2 nA | standby bench, schematic |
+| monitor peak and settling after stby falls | tt, fast_hot | 1.011 of final in 105 ns, 1.000 in 85 ns | standby bench, schematic |
+| MS5 in power-down | fast_hot | 1.63 nA, of 51.3 nA in all | `make branches` |
+
+The release from standby is cleaner than with M28. No node between the copy and the pin is left to
+charge up in standby, so the 6.3-fold spike on iref is gone, and the monitor settles well inside the
+lines' wake (about 190 ns at tt).
+
+### Failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the standby bench's check that iref is off fails at en's rising edge, with -10.2 uA at tt and -15.9 uA at fast_hot, over the 0.1 uA limit for 1.6 and 6.9 ns | when en rises, the start-up cell pulls vpg down by 0.3 V within 0.5 ns, and M5's gate-drain capacitance couples that edge into the pin (2.7 fC at tt). M5 carries under 5 nA through the edge at tt, so a cut in its source cannot stop it. M28 used to hold the pin apart from M5's drain | not fixed in bmr, because a switch in M5's drain would change the device placement. A drain switch, or a slower release of vpg, would remove it |
+
+In the same runs the sink check fails at fast_hot on the harness's unit sink, which leaks 0.13 uA
+with its gates at vss in power-down as well, so that failure does not come from bmr.
