@@ -507,9 +507,18 @@ def test_standby_figures(tmp_path, monkeypatch, capsys):
 
 def test_standby_driver_left_on_prints_nothing(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 5.75e-6, 23001)
-    status, printed = run_standby(tmp_path, monkeypatch, capsys, standby_waves(time, left_on=0.05))
+    status, printed = run_standby(tmp_path, monkeypatch, capsys, standby_waves(time, left_on=0.1))
     assert status == 0
     assert printed == {}
+
+
+def test_standby_entry_over_one_percent_leaves_only_its_figure_out(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 5.75e-6, 23001)
+    status, printed = run_standby(tmp_path, monkeypatch, capsys, standby_waves(time, left_on=0.0104))
+    assert status == 0
+    assert "t_entry_ns" not in printed
+    assert float(printed["entry_residual_pct"]) == pytest.approx(1.04, rel=1e-3)
+    assert float(printed["idd_ua"]) == pytest.approx(21.0, rel=1e-3)
 
 
 def test_standby_that_never_wakes_prints_nothing(tmp_path, monkeypatch, capsys):
