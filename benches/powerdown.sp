@@ -8,7 +8,8 @@
 
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd} 4.5u {vdd} 4.502u 0)
-vstby stby_src 0 {stby_high*vdd}
+* stby_high raises stby once en is low, so that the enabled spell still shows the macro live
+vstby stby_src 0 pwl(0 0 4.6u 0 4.602u {stby_high*vdd})
 
 .control
 set num_threads=1
