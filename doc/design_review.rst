@@ -448,7 +448,7 @@ standby mode. Mismatch, extraction, the rated load at tt and slow_cold at 1.32 V
        and 162 and 167 ns at tt and fast_hot with J1's fix.
      - hurts a user
      - Not met. Three attempts are recorded in the design notes, and the rows stay in the pending
-       list with the built design's figures.
+       list with the built design's figures: 194, 295 and 151 ns (whole macro extracted).
      - standby_wake_time and standby_wake_time_target at the three corners
    * - J3
      - The vcp and vbp assists read the live vbnl, so both fired at full strength on release. The
@@ -462,7 +462,8 @@ standby mode. Mismatch, extraction, the rated load at tt and slow_cold at 1.32 V
        as long as standby lasted. This is the off leakage of the receiver's own 40u/4u pair, and no
        park below vss exists.
      - minor
-     - The row is kept as written. The datasheet gives the receiver's off current.
+     - The row is kept as written and stands open at fast_hot in the pending list (1.03 %, whole
+       macro extracted). The datasheet gives the receiver's off current.
      - standby_entry at fast_hot
    * - J5
      - 200 ns after stby rose the class-AB test stage still carried 14.5 uA at tt, and it never
@@ -476,8 +477,11 @@ standby mode. Mismatch, extraction, the rated load at tt and slow_cold at 1.32 V
      - The monitor copy's drain sat at vdd in standby and dumped into the iref pin when loff fell:
        103 uA for about 0.3 ns at tt, 10.3 times the final current.
      - minor
-     - The monitor's switch sits between bmr's copy and the pin as planned. The standby bench
-       prints the monitor's peak, and the datasheet gives it.
+     - The switch was dropped. bmr's monitor cut takes loff, so the copy is cut at its source in
+       standby and its drain stays at the pin. On release the monitor peaks at 1.43 times its final
+       current at tt (whole macro extracted). En rising into standby still couples the start-up kick
+       through the copy's gate-drain capacitance, about 10 uA for under 2 ns at tt (schematic),
+       which the datasheet gives.
      - iref_peak printed by the standby bench
 
 Checked with no failing case: standby current at tt (33.1 uA, 33.0 uA with the NOR), power-down at

@@ -4,11 +4,13 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 254 to 292 ns over the corners (`signoff run signoff/biasgen.toml`,
-whole macro extracted, see the results below).
+clamping every line to its off rail, and wakes it again in 253 to 293 ns over the corners. A second
+static input, stby, parks the lines while the reference keeps running (standby, 20.6 uA at tt), and
+the macro wakes from there in 151 to 295 ns (`signoff run signoff/biasgen.toml`, whole macro
+extracted, see the results below).
 
 ```
-            en ──► pdctl ──► clamps on every line, cuts in every branch
+      en, stby ──► pdctl ──► clamps on every line, cuts in every branch
                                         │
   ┌──────────┐ vpg ┌─────────── PMOS copies of vpg ────────────────┐
   │ bmr      ├────►│ casgen: N leg ──► vcn, vbnl ──► buffer ──► vbn│
@@ -21,7 +23,7 @@ whole macro extracted, see the results below).
 ## Ports
 
 The subcircuit `biasgen` (in `spice/biasgen.sp`) has its pins in this order:
-`vdd vss en vbn vcn vbp vcp vabn vabp iref`.
+`vdd vss en vbn vcn vbp vcp vabn vabp iref stby`.
 
 | Port | Kind | Function |
 |---|---|---|
@@ -32,8 +34,11 @@ The subcircuit `biasgen` (in `spice/biasgen.sp`) has its pins in this order:
 | vabn | output | class-AB NMOS floating-source gate |
 | vabp | output | class-AB PMOS floating-source gate |
 | iref | output | unit PMOS copy of the reference current, left open when unused |
+| stby | input | high with en high holds the macro in standby (static, 1.2 V CMOS, tied low when unused) |
 
-With en low, vbn, vcn and vabn sit at vss, vbp, vcp and vabp at vdd, and iref carries no current.
+With en low, vbn, vcn and vabn sit at vss, vbp, vcp and vabp at vdd, and iref carries no current,
+whatever stby is. With en and stby high the lines and iref are the same, and only the reference and
+its start-up cell run. With en high and stby low the macro runs.
 
 A user mirrors the lines with the macro's unit devices, and the delivered current is that of one unit:
 
@@ -61,43 +66,56 @@ and plus three sigma.
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | reference_current (uA) | 7 to 14 | 9.99 | 8.19 | 12.61 | whole macro extracted | met |
-| reference_mismatch (uA) | 7 to 14 | 9.36 to 10.48 | 7.56 to 8.68 | 11.93 to 13.14 | whole macro extracted | met |
+| reference_mismatch (uA) | 7 to 14 | 9.62 to 10.35 | 7.83 to 8.55 | 12.20 to 13.02 | whole macro extracted | met |
 | reference_loop_gain | at most 0.8 | 0.371 | 0.377 | 0.371 | whole macro extracted | met |
 | shift_loop_phase_margin (degrees) | at least 45 | 53.2 | 55.1 | 50.3 | whole macro extracted | met |
 | rated_load_phase_margin (degrees, four receivers and 4 pF) | at least 45 | 52.9 | 54.8 | 50.1 | whole macro extracted | met |
-| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 505 | 530 | 453 | whole macro extracted | met |
+| startup (ns, 100 ns ramp; the 100 us ramp settles before its end) | at most 1000 | 505 | 530 | 452 | whole macro extracted | met |
 | function_typical, function (uA, sink and source, two enable cycles) | 7 to 14 | 10.07, 10.08 | 8.12, 8.11 | 12.83, 12.86 | whole macro extracted | met |
-| function sink over mismatch (uA) | 7 to 14 | | 7.45 to 8.67 | 12.11 to 13.44 | whole macro extracted | met |
-| function source over mismatch (uA) | 7 to 14 | | 7.49 to 8.68 | 12.16 to 13.53 | whole macro extracted | met |
-| wake_time (ns, slower of two wakes) | at most 1000 | 256 | 292 | 254 | whole macro extracted | met |
-| wake_time_target (ns, stretch) | at most 300 | 256 | 292 | 254 | whole macro extracted | met |
+| function sink over mismatch (uA) | 7 to 14 | | 7.65 to 8.60 | 12.34 to 13.33 | whole macro extracted | met |
+| function source over mismatch (uA) | 7 to 14 | | 7.67 to 8.51 | 12.35 to 13.33 | whole macro extracted | met |
+| wake_time (ns, slower of two wakes) | at most 1000 | 256 | 293 | 253 | whole macro extracted | met |
+| wake_time_target (ns, stretch) | at most 300 | 256 | 293 | 253 | whole macro extracted | met |
 | wake_sink_peak, wake_source_peak (peak over final, larger of two wakes) | at most 1.10 | 1.000, 1.000 | 1.008, 1.008 | 1.000, 1.000 | whole macro extracted | met |
-| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.107 | 1.000 | whole macro extracted | met |
+| wake_stage_peak (class-AB stage over its quiescent current) | at most 1.20 | 1.000 | 1.110 | 1.000 | whole macro extracted | met |
 | wake_sink_peak_high_supply, wake_source_peak_high_supply (at 1.32 V) | at most 1.10 | | 1.022, 1.022 | | whole macro extracted | met |
-| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.091 | | whole macro extracted | met |
-| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 471 | 670 | 372 | whole macro extracted | met |
-| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.023, 1.001 | 1.039, 1.008 | 1.000, 1.000 | whole macro extracted | met |
+| wake_stage_peak_high_supply (at 1.32 V) | at most 1.20 | | 1.095 | | whole macro extracted | met |
+| rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 472 | 670 | 371 | whole macro extracted | met |
+| rated_load_sink_peak, rated_load_source_peak | at most 1.10 | 1.023, 1.001 | 1.041, 1.008 | 1.000, 1.000 | whole macro extracted | met |
 | rated_load_stage_peak | at most 1.20 | 1.000 | 1.009 | 1.000 | whole macro extracted | met |
-| powerdown_current (nA) | at most 100 | | | 44.1 | whole macro extracted | met |
+| powerdown_current (nA) | at most 100 | | | 48.7 | whole macro extracted | met |
 | supply_current (uA) | at most 200 | 114.1 | | | whole macro extracted | met |
 | sink_compliance (%) | at most 2 | 0.70 | 0.64 | 1.20 | whole macro extracted | met |
 | source_compliance (%) | at most 2 | 0.58 | 0.34 | 1.39 | whole macro extracted | met |
 | sink and source compliance over mismatch (%, worst of 20 samples) | at most 2 | 0.74, 0.61 | | | whole macro extracted | met |
 | sink_output_resistance (MOhm at 0.6 V) | at least 5 | 6.91 | 8.29 | 6.15 | whole macro extracted | met |
 | classab_quiescent | 0.7 to 1.4 | 0.990 | 0.862 | 1.092 | whole macro extracted | met |
-| classab_quiescent_mismatch | 0.7 to 1.4 | 0.936 to 1.054 | 0.801 to 0.931 | 1.045 to 1.149 | whole macro extracted | met |
+| classab_quiescent_mismatch | 0.7 to 1.4 | 0.918 to 1.067 | 0.781 to 0.948 | 1.028 to 1.161 | whole macro extracted | met |
 | classab_quiescent_low_supply (at 1.08 V, stretch) | 0.7 to 1.4 | 0.935 | 0.826 | 1.009 | whole macro extracted | met |
 | model_agreement (%) | at most 3 | 0.12 | 0.11 | 0.14 | model against the whole macro extracted | met |
 | model_i0 (uA) | 7 to 14 | 9.99 | 8.18 | 12.62 | model fitted to the whole macro extracted | met |
 | receiver_ground_offset, receiver_supply_offset (%/mV, at tt only) | -2.5 to -1.0, 1.0 to 2.5 | -1.83, +1.41 | | | whole macro extracted | met |
+| standby_current (uA, at tt only; aim 25) | at most 40 | 20.57 | | | whole macro extracted | met |
+| standby_wake_time (ns, from stby falling; stretch 100) | at most 150 | 194 | 295 | 151 | whole macro extracted | missed, pending |
+| standby_sink_peak, standby_source_peak (either release of stby) | at most 1.10 | 1.034, 1.030 | 1.008, 1.010 | 1.097, 1.077 | whole macro extracted | met |
+| standby_stage_peak | at most 1.20 | 1.043 | 1.114 | 1.071 | whole macro extracted | met |
+| standby_rated_load_wake_time (ns, four receivers and 4 pF) | at most 1000 | 432 | 676 | 321 | whole macro extracted | met |
+| standby_rated_load sink, source, stage peaks | at most 1.10, 1.10, 1.20 | 1.075, 1.004, 1.000 | 1.052, 1.008, 1.009 | 1.085, 1.022, 1.000 | whole macro extracted | met |
+| standby_entry (ns, every delivered current under 1 % of running) | at most 200 | 26 | 20 | the sink stays at 1.03 % | whole macro extracted | missed at fast_hot, pending |
+| standby_early_release (ns, stby released 50 ns after en) | at most 1000 | 180 | 243 | 220 | whole macro extracted | met |
+| powerdown_current_standby_high (nA) | at most 100 | | | 47.6 | whole macro extracted | met |
+| model_standby_wake (%) | at most 10 | 0.02 | 0.02 | 0.03 | model fitted to the whole macro extracted | met |
 
-The run ends `SIGNOFF PASS`. The rated-load rows put four unit receivers (a unit sink, a unit
+The run ends `SIGNOFF OPEN`: every row of the specification is met, and three standby rows of the
+project's own stand in `signoff/pending` (the wake from standby and its 100 ns stretch, and the
+entry at fast_hot, where a unit sink's own off leakage is 1.03 % of its current). The datasheet's
+"Modes" section gives the standby figures and when standby pays. The rated-load rows put four unit receivers (a unit sink, a unit
 source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V run slow_cold with
 the supply at the top of its range, where the start-up kick is strongest. `make loads` found that
 eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
 every corner (whole macro extracted), and the datasheet rates that. The monitor pin, a plain copy of
 vpg, peaks at up to 2.6 times its final current at slow_cold during a wake. The run's fault check
-plants five slips in copies of the project, and each is caught, as is the layout slip of bmr's own
+plants six slips in copies of the project, and each is caught, as is the layout slip of bmr's own
 configuration (see the datasheet).
 
 The top cell has its own configuration, `signoff/macro.toml`, whose run passes DRC, LVS, extraction
@@ -117,7 +135,7 @@ beside wide metal (`scripts/layout_rules.py`).
 | startup | 258 | startup (ns) | 504 | 539 | 455 | 2.56 | `signoff run signoff/startup.toml` |
 | casgen | 7769 | sink_output_resistance (MOhm) | 6.91 | 8.29 | 6.15 | 5.45 | `signoff run signoff/casgen.toml` |
 | abgen | 2242 | classab_quiescent | 0.990 | 0.862 | 1.092 | 5.45 | `signoff run signoff/abgen.toml` |
-| pdctl | 254 | powerdown_current (nA) | | | 44.6 | 2.56 | `signoff run signoff/pdctl.toml` |
+| pdctl | 364 | powerdown_current (nA) | | | 49.2 | 2.56 | `signoff run signoff/pdctl.toml` |
 
 ## Views
 
@@ -127,13 +145,14 @@ datasheet has its floorplan, the pin table and the rules for placing it.
 | View | File | Built by | For | Checked by |
 |---|---|---|---|---|
 | GDS | `build/layout/biasgen.gds` | `make views` (never committed) | the layout, the five drawn cells as subcells | DRC, LVS and extraction in `signoff run signoff/macro.toml` |
-| LEF | `build/lef/biasgen.lef` | `make views`, written by Magic in the same run as the GDS | an OpenROAD or LibreLane top level: CLASS BLOCK, each pin on its own metal at the edge, vdd USE POWER, vss USE GROUND, obstructions over all other metal | the LEF check of `signoff run signoff/macro.toml` |
+| LEF | `build/lef/biasgen.lef` | `make views`, written by Magic in the same run as the GDS | an OpenROAD or LibreLane top level: CLASS BLOCK, each pin on its own metal at the edge, vdd USE POWER, vss USE GROUND, obstructions over all other metal | the LEF check of `signoff run signoff/macro.toml`, and `tests/test_views.py`: the pins must follow the subcircuit's order, en and stby INPUT, the lines and iref OUTPUT, vdd and vss POWER and GROUND |
 | Verilog | `verilog/biasgen.v` | hand-written | a blackbox for synthesis and place and route, with vdd and vss only under `USE_POWER_PINS` | `tests/test_views.py`: Icarus compiles a small top level with and without the define and must refuse the supplies without it, and the ports must follow the subcircuit's order and directions |
 | Symbol | `xschem/biasgen.sym` | hand-written | placing the macro in an xschem schematic, with the subcircuit's pins and directions | `tests/test_views.py`: xschem netlists a schematic that places the symbol, and the instance line must carry the nets in the subcircuit's order, while a copy with two pins swapped must be caught |
 | SPICE | `spice/biasgen.sp` and `build/xschem/*.spice`, joined into `build/spice/biasgen.spice` | `make views` | simulation and LVS | LVS of the top cell |
 
-Both hand-written views keep the pins in the order of the `biasgen` subcircuit, and
-`tests/test_views.py` reads that line, so a pin added later fails the test until both views follow.
+Both hand-written views and the LEF keep the pins in the order of the `biasgen` subcircuit, and
+`tests/test_views.py` reads that line, so a pin added later (stby was) fails the test until every
+view follows.
 The symbol includes `spice/biasgen.sp` in the netlist, so place it with the project's `xschem/`
 folder on xschem's library path.
 
@@ -156,7 +175,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make crossings` | each block's shortest bench at the crossings of the ranges on the whole macro extracted, once, outside CI (`CROSSING_FLAGS=--schematic` for the schematics) |
 | `make pictures` | the layout plots in `doc/` from the drawn cells, and the floorplan of the top cell |
 | `make loads` | the wake into 1, 2, 4 and 8 unit receivers with 1, 2, 4 and 8 pF on every line at the three corners, into `build/records/load.md` and `load.csv` (`LOAD_WORKERS`, at most 6; `LOAD_FLAGS=--schematic` for the schematics), once, outside CI |
-| `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V and through 100 wakes at 1 % duty, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`) |
+| `make records` | the model over temperature in 1 C steps, over supply from 1.08 to 1.32 V, through 100 wakes at 1 % duty, and through a 3 us burst every 4 us to 1 ms with power-down or standby between, from the cards of the last sign-off run, into `build/records/records.md` (also `records-temperature`, `records-supply`, `records-duty`, `records-standby`) |
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone of

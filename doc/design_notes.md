@@ -906,7 +906,9 @@ turns the monitor off.
 |---|---|---|---|---|
 | Held vbnl loop, vcnl on the stack and P feeds (reviewed plan, schematic) | 186 ns | 252 ns | 211 ns | source 1.40 at tt, 1.96 at fast_hot |
 | Held vbnl loop, vcnl on the stack only (review's J1 fix, schematic) | 162 ns | not run | 167 ns | source 1.37 at fast_hot |
-| Reference only (as built, schematic with ideal lon) | 187 ns | 302 ns | not run | sink 1.033, source 1.029 at tt |
+| Reference only (schematic with ideal lon, first trial) | 187 ns | 302 ns | not run | sink 1.033, source 1.029 at tt |
+| Reference only (as built, whole macro extracted, `signoff run signoff/biasgen.toml`) | 194 ns | 295 ns | 151 ns | sink 1.097 at fast_hot |
+| As built with the vcn assist's threshold at 0.85 of a unit instead of 0.7 (M15 widened in copies of the extracted run folders) | 195 ns | 294 ns | 151 ns | sink 1.093 at fast_hot |
 
 Holding a line's diode leg live costs its 10 uA, and the reference alone draws about 20.5 uA, so
 the 40 uA limit leaves room for one leg at most. The wake from standby is then set by the legs that
@@ -914,6 +916,16 @@ restart, the slowest being vabp, which swings about 0.8 V on 5 pF of diodes and 
 slow_cold. The attempts point to a generator in which every line is driven by a buffer from an
 inner node kept live at a fraction of the leg current, which is a new design. The standby wake rows
 therefore stay open in the pending list with this design's figures.
+
+At slow_cold the wake from standby (295 ns) is no shorter than the one from power-down (293 ns).
+Without the reference's start the generator starts at once, but the start-up kick, which after
+power-down drives vpg about 75 mV below its final value for some 40 ns and every PMOS copy harder with
+it, is missing, and at that corner the generator's own restart (vabp slewing 0.84 V behind a
+pull-down limited by the vabn leg, and the vbnl loop's slow final creep) sets the wake either way
+(schematic runs of both wakes at slow_cold, 282 and 302 ns). At fast_hot the wake from standby
+overshoots: vcn is still 20 to 35 mV low 40 to 110 ns after the release, so the stack's cascode is
+underdriven while the vbnl loop comes up at full current, and vbn runs 8 mV past its final value
+(sink peak 1.097 against 1.10). The stronger vcn assist in the table did not move either figure.
 
 ## pdctl with the line enable
 
