@@ -266,22 +266,9 @@ def bench_function(folder):
 
 
 def check_off(columns, time, start, stop, vdd):
-    """Raise unless every line sits at its off rail and the delivered currents are off."""
-    begin = stop - (stop - start) / 5
-    mask = window(time, begin, stop)
-    for line in ("vbn", "vcn", "vabn"):
-        worst = np.max(np.abs(column(columns, line)[mask]))
-        if worst > OFF_RAIL_V:
-            raise CircuitFailure(f"{line} is {worst * 1e3:.1f} mV from vss in power-down")
-    for line in ("vbp", "vcp", "vabp"):
-        worst = np.max(np.abs(vdd - column(columns, line)[mask]))
-        if worst > OFF_RAIL_V:
-            raise CircuitFailure(f"{line} is {worst * 1e3:.1f} mV from vdd in power-down")
-    currents = delivered(columns)
-    for name in ("sink", "source", "iref"):
-        worst = np.max(np.abs(currents[name][mask]))
-        if worst > OFF_CURRENT_FRACTION * NOMINAL_UA[name]:
-            raise CircuitFailure(f"{name} still carries {worst:.3g} uA in power-down")
+    """Raise unless every line sits at its off rail and the delivered currents are off over the last
+    fifth of [start, stop]."""
+    check_parked(columns, time, stop - (stop - start) / 5, stop, vdd, "in power-down")
 
 
 def bench_powerdown(folder):

@@ -115,10 +115,9 @@ def control(points, vectors, alter_supply):
     return lines + [".endc", ".end", ""]
 
 
-def transistor_deck(root, header, netlist, vdd, points, wake_point):
-    """One deck for every transistor point: steady runs, then one wake transient."""
-    lines = [
-        "* biasgen over temperature and supply, for the model fit",
+def transistor_lines(title, root, header, netlist, sources):
+    return [
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/benches/loads/loads.sp",
@@ -126,26 +125,20 @@ def transistor_deck(root, header, netlist, vdd, points, wake_point):
         f".include {root}/benches/harness.sp",
         "",
         "vdd vdd 0 {vdd}",
-        "ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
-        "vstby stby_src 0 0",
-    ]
+    ] + sources
+
+
+def transistor_deck(root, header, netlist, vdd, points, wake_point):
+    """One deck for every transistor point: steady runs, then one wake transient."""
+    lines = transistor_lines("biasgen over temperature and supply, for the model fit", root, header, netlist,
+                             ["ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})", "vstby stby_src 0 0"])
     return "\n".join(lines + control(points + [wake_point], WAVES, alter_supply=True))
 
 
 def standby_deck(root, header, netlist, vdd, point):
     """The transistors entering standby with en and woken by stby."""
-    lines = [
-        "* biasgen woken from standby, for the model fit",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/benches/loads/loads.sp",
-        f".include {root}/benches/loads/classab_stage.sp",
-        f".include {root}/benches/harness.sp",
-        "",
-        "vdd vdd 0 {vdd}",
-        STANDBY_EN,
-        STANDBY_STBY,
-    ]
+    lines = transistor_lines("biasgen woken from standby, for the model fit", root, header, netlist,
+                             [STANDBY_EN, STANDBY_STBY])
     return "\n".join(lines + control([point], STANDBY_WAVES, alter_supply=True))
 
 

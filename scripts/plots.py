@@ -48,14 +48,20 @@ class PlotError(Exception):
 
 # Inputs
 
-def read_temperature(path):
-    """Read a temperature CSV (temp_c, vdd, iref_ua, sink_ua, source_ua) into arrays sorted by temperature."""
+def read_table(path, names):
+    """Read a record's CSV and check that its header holds exactly the named columns."""
     try:
         columns = measure.read_columns(path, separator=",")
     except measure.MeasureError as error:
         raise PlotError(str(error)) from None
-    if sorted(columns) != sorted(TEMPERATURE_COLUMNS):
-        raise PlotError(f"{path}: header {','.join(columns)}, expected {','.join(TEMPERATURE_COLUMNS)}")
+    if sorted(columns) != sorted(names):
+        raise PlotError(f"{path}: header {','.join(columns)}, expected {','.join(names)}")
+    return columns
+
+
+def read_temperature(path):
+    """Read a temperature CSV (temp_c, vdd, iref_ua, sink_ua, source_ua) into arrays sorted by temperature."""
+    columns = read_table(path, TEMPERATURE_COLUMNS)
     order = np.argsort(columns["temp_c"], kind="stable")
     return {name: values[order] for name, values in columns.items()}
 
@@ -295,6 +301,20 @@ def enable_run(folder, names):
     return file, columns, rises, falls
 
 
+def plot_settling(axis, file, columns, start, stop, currents, corner):
+    """Each current from start on over its final value, the mean over the last fifth of [start, stop]."""
+    time = columns["time"]
+    shown = (time - start) * 1e9
+    window = (shown >= WAKE_WINDOW_NS[0]) & (shown <= WAKE_WINDOW_NS[1])
+    tail = (time >= stop - (stop - start) / 5) & (time <= stop)
+    for name, key, style in currents:
+        current = columns[f"i_{key}"] * 1e6
+        final = float(np.mean(current[tail]))
+        if final < measure.LIVE_FRACTION * measure.NOMINAL_UA[key]:
+            raise PlotError(f"{file}: final {name} current is {final:.3g} uA")
+        axis.plot(shown[window], current[window] / final, color=COLOURS[corner], linestyle=style, linewidth=1.0)
+
+
 def plot_wake(runs, path):
     figure, axes = new_figure(panels=2)
     folders = []
@@ -307,16 +327,7 @@ def plot_wake(runs, path):
 
         for axis, rise in zip(axes, rises):
             stop = min([fall for fall in falls if fall > rise] + [time[-1]])
-            shown = (time - rise) * 1e9
-            window = (shown >= WAKE_WINDOW_NS[0]) & (shown <= WAKE_WINDOW_NS[1])
-            tail = (time >= stop - (stop - rise) / 5) & (time <= stop)
-            for name, key, style in WAKE_CURRENTS:
-                current = columns[f"i_{key}"] * 1e6
-                final = float(np.mean(current[tail]))
-                if final < measure.LIVE_FRACTION * measure.NOMINAL_UA[key]:
-                    raise PlotError(f"{file}: final {name} current is {final:.3g} uA")
-                axis.plot(shown[window], current[window] / final, color=COLOURS[corner], linestyle=style,
-                          linewidth=1.0)
+            plot_settling(axis, file, columns, rise, stop, WAKE_CURRENTS, corner)
         folders.append(folder)
 
     tolerance = measure.SETTLE_TOLERANCE
@@ -407,16 +418,7 @@ def plot_standby(runs, path):
             raise PlotError(f"{file}: stby: {error}") from None
         if not falls or not rises or rises[0] < falls[0]:
             raise PlotError(f"{file}: expected stby to fall and then rise")
-        release, stop = falls[0], rises[0]
-        shown = (time - release) * 1e9
-        window = (shown >= WAKE_WINDOW_NS[0]) & (shown <= WAKE_WINDOW_NS[1])
-        tail = (time >= stop - (stop - release) / 5) & (time <= stop)
-        for name, key, style in currents:
-            current = columns[f"i_{key}"] * 1e6
-            final = float(np.mean(current[tail]))
-            if final < measure.LIVE_FRACTION * measure.NOMINAL_UA[key]:
-                raise PlotError(f"{file}: final {name} current is {final:.3g} uA")
-            axis.plot(shown[window], current[window] / final, color=COLOURS[corner], linestyle=style, linewidth=1.0)
+        plot_settling(axis, file, columns, falls[0], rises[0], currents, corner)
         folders.append(folder)
 
     tolerance = measure.SETTLE_TOLERANCE
@@ -435,13 +437,7 @@ def plot_standby(runs, path):
 
 
 def read_burst(path):
-    try:
-        columns = measure.read_columns(path, separator=",")
-    except measure.MeasureError as error:
-        raise PlotError(str(error)) from None
-    if sorted(columns) != sorted(BURST_COLUMNS):
-        raise PlotError(f"{path}: header {','.join(columns)}, expected {','.join(BURST_COLUMNS)}")
-    return columns
+    return read_table(path, BURST_COLUMNS)
 
 
 def plot_burst(records, path):
