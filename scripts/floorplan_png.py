@@ -71,12 +71,15 @@ def draw(gds, png, cell_name="biasgen"):
             axes.add_patch(Rectangle((x, y), width, height, facecolor=colour, edgecolor="none"))
 
     # pins at the edge, with the labels of a crowded edge spread apart on leader lines
+    # Inner labels, which name nets for the benches' probes, are not pins and are left out.
     pins = []
     for layer, metal in PIN_TEXTS.items():
         for shape in top.shapes(layout.layer(*layer)).each():
             if shape.is_text():
                 point = shape.text.trans.disp
-                pins.append((shape.text_string, metal, point.x * dbu, point.y * dbu))
+                x, y = point.x * dbu, point.y * dbu
+                if min(x - outline.left, outline.right - x, y - outline.bottom, outline.top - y) < 5:
+                    pins.append((shape.text_string, metal, x, y))
     right = sorted((pin for pin in pins if pin[2] > outline.right - 1), key=lambda pin: pin[3])
     spread = 6.0
     middle = sum(pin[3] for pin in right) / len(right) if right else 0
