@@ -929,6 +929,12 @@ underdriven while the vbnl loop comes up at full current, and vbn runs 8 mV past
 
 ## pdctl with the line enable
 
+This section describes pdctl as first redrawn, with a monitor switch M28. The switch was then taken
+out again, because bmr's own monitor cut moved to loff (next section), and the cell lost M28 and its
+irefc and iref pins. It now measures 31.99 by 11.38 um (364 um2), and with the whole macro extracted
+power-down takes 48.7 nA at fast_hot with stby low and 47.6 nA with stby high (`signoff run
+signoff/biasgen.toml`), 49.2 nA with pdctl alone extracted (`signoff run signoff/pdctl.toml`).
+
 pdctl now makes two enables. en's buffer (on, off) is unchanged and still drives bmr, startup and
 the vpg and vng clamps. The line enable lon is the NOR of off and stby, and loff its inverse. They
 drive the cuts of casgen and abgen, the clamps of vbn, vcn, vabn, vbp, vcp, vabp and ntop, the three
