@@ -103,6 +103,7 @@ and plus three sigma.
 | standby_rated_load sink, source, stage peaks | at most 1.10, 1.10, 1.20 | 1.075, 1.004, 1.000 | 1.052, 1.008, 1.009 | 1.085, 1.022, 1.000 | whole macro extracted | met |
 | standby_entry (ns, every delivered current under 1 % of running) | at most 200 | 26 | 20 | the sink stays at 1.03 % | whole macro extracted | missed at fast_hot, pending |
 | standby_early_release (ns, stby released 50 ns after en) | at most 1000 | 180 | 243 | 220 | whole macro extracted | met |
+| standby peaks at 1.32 V (sink, source, stage) | at most 1.10, 1.10, 1.20 | | 1.021, 1.021, 1.124 | | whole macro extracted | met |
 | powerdown_current_standby_high (nA) | at most 100 | | | 47.6 | whole macro extracted | met |
 | model_standby_wake (%) | at most 10 | 0.02 | 0.02 | 0.03 | model fitted to the whole macro extracted | met |
 

@@ -90,7 +90,7 @@ These rules go with them:
   class-AB stage within 20 % of their final values (see the load curve, `make loads` on the whole
   macro extracted). With 8 pF on every line the wake at slow_cold takes 1.25 to 1.38 us for one to
   eight receivers. No output overshoots beyond its limit anywhere in the sweep: the sink peaks at
-  up to 1.060, the source at 1.034 and the class-AB stage at 1.107 (one receiver and 1 pF at
+  up to 1.060, the source at 1.034 and the class-AB stage at 1.110 (one receiver and 1 pF at
   slow_cold), so a heavier wiring load costs wake time, not overshoot.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
   V. During a wake it overshoots to about 2.6 times its final value at slow_cold (1.37 times at tt),
@@ -302,6 +302,8 @@ The margin is the distance from the worst figure to its limit.
 | standby_rated_load_stage_peak | at most 1.20 | 1.000 | 1.009 | 1.000 | 0.191 | whole macro extracted |
 | standby_entry (ns, currents under 1 % of running) | at most 200 | 26 | 20 | no figure: the sink stays at 1.03 % | missed at fast_hot, pending | whole macro extracted |
 | standby_early_release (ns, stby released 50 ns after en) | at most 1000 | 180 | 243 | 220 | 757 ns | whole macro extracted |
+| standby_sink_peak_high_supply, standby_source_peak_high_supply (slow_cold at 1.32 V) | at most 1.10 | | 1.021, 1.021 | | 0.079 | whole macro extracted |
+| standby_stage_peak_high_supply (slow_cold at 1.32 V) | at most 1.20 | | 1.124 | | 0.076 | whole macro extracted |
 | powerdown_current_standby_high (nA) | at most 100 | | | 47.6 | 52.4 nA | whole macro extracted |
 | model_standby_wake (%) | at most 10 | 0.02 | 0.02 | 0.03 | 9.97 % | model fitted to the whole macro extracted |
 
