@@ -407,9 +407,9 @@ say otherwise.
      - At ff, 85 C, 1.14 V with worst-case rsil the wake was 320 ns extracted, and the documents
        quoted 310 ns from the schematic.
      - minor (stretch row only)
-     - The wake at ff, 85 C, 1.14 V with worst-case rsil is 307 ns with every cell extracted
-       and 305 ns with the whole macro extracted (``make crossings``), and the design notes quote
-       it.
+     - The wake at ff, 85 C, 1.14 V with worst-case rsil is 307 ns with every cell extracted,
+       305 ns with the whole macro extracted and 304 ns with the standby decode added (``make
+       crossings``), and the design notes quote it.
      - ``make crossings`` on the whole macro extracted
 
 

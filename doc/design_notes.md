@@ -492,24 +492,25 @@ The source current is the tighter line, with 0.43 uA left at slow_cold and 0.37 
 The corners of the specification pair the slow process with the cold end and the low supply, and the
 fast process with the hot end and the high supply. `make crossings` runs each block's shortest bench
 once at the crossings of those ranges. The table is from its last run, on the whole macro's
-extracted layout (the top cell's flat extraction). Every bench worked at every crossing. The peaks
+extracted layout (the top cell's flat extraction) with the standby decode and stby tied low. Every bench worked at every crossing. The peaks
 are the larger of the two wakes, each over its final value:
 
 | Corner | iref (uA) | loop PM (deg), crossover (MHz) | startup (ns) | sink, source (uA) | from monitor (%) | wake (ns) | sink, source, stage, monitor peak | power-down (nA) | compliance sink, source (%) | Rout (MOhm) | class-AB ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 9.99 | 53.2, 4.16 | 505 | 10.07, 10.08 | +0.9, +0.9 | 256 | 1.00, 1.00, 1.00, 1.37 | 0.8 | 0.70, 0.58 | 6.91 | 0.990 |
-| ss, -40 C, 1.14 V, best-case rsil | 11.41 | 52.7, 5.66 | 507 | 11.29, 11.26 | -1.1, -1.3 | 255 | 1.00, 1.00, 1.04, 1.83 | 0.3 | 0.56, 0.42 | 6.67 | 0.841 |
-| ff, 85 C, 1.14 V, worst-case rsil | 8.77 | 53.9, 3.12 | 430 | 8.93, 8.94 | +1.8, +2.0 | 305 | 1.00, 1.00, 1.00, 1.00 | 38.0 | 0.92, 0.76 | 7.30 | 1.077 |
-| ss, -40 C, 1.32 V | 10.09 | 52.4, 5.35 | 560 | 10.10, 10.09 | +0.1, +0.0 | 237 | 1.01, 1.01, 1.13, 2.92 | 0.5 | 0.71, 0.42 | 7.17 | 0.945 |
-| sf, 27 C, 1.2 V | 9.97 | 53.3, 4.14 | 494 | 10.03, 10.03 | +0.6, +0.6 | 247 | 1.00, 1.00, 1.00, 1.50 | 1.3 | 0.71, 0.56 | 6.87 | 0.975 |
-| fs, 27 C, 1.2 V | 9.99 | 52.9, 4.17 | 516 | 10.11, 10.11 | +1.2, +1.2 | 271 | 1.00, 1.00, 1.00, 1.14 | 0.8 | 0.70, 0.59 | 6.95 | 1.004 |
+| tt, 27 C, 1.2 V | 9.99 | 53.1, 4.16 | 505 | 10.07, 10.08 | +0.9, +0.9 | 256 | 1.00, 1.00, 1.00, 1.36 | 0.9 | 0.70, 0.58 | 6.91 | 0.990 |
+| ss, -40 C, 1.14 V, best-case rsil | 11.41 | 52.7, 5.66 | 506 | 11.29, 11.26 | -1.1, -1.3 | 260 | 1.00, 1.00, 1.05, 1.81 | 0.4 | 0.56, 0.42 | 6.67 | 0.841 |
+| ff, 85 C, 1.14 V, worst-case rsil | 8.77 | 53.9, 3.12 | 429 | 8.93, 8.94 | +1.8, +2.0 | 304 | 1.00, 1.00, 1.00, 1.00 | 42.0 | 0.92, 0.76 | 7.30 | 1.077 |
+| ss, -40 C, 1.32 V | 10.09 | 52.4, 5.35 | 560 | 10.10, 10.09 | +0.1, +0.0 | 236 | 1.01, 1.01, 1.12, 2.90 | 0.5 | 0.71, 0.42 | 7.17 | 0.945 |
+| sf, 27 C, 1.2 V | 9.97 | 53.3, 4.14 | 494 | 10.03, 10.03 | +0.6, +0.6 | 247 | 1.00, 1.00, 1.00, 1.49 | 1.5 | 0.71, 0.56 | 6.87 | 0.975 |
+| fs, 27 C, 1.2 V | 9.99 | 52.9, 4.18 | 515 | 10.11, 10.11 | +1.2, +1.2 | 271 | 1.00, 1.00, 1.00, 1.12 | 1.0 | 0.70, 0.59 | 6.95 | 1.005 |
 
 Every peak is inside the limits of the peak rows, and ss, -40 C, 1.32 V with worst-case rsil is a
 row of its own (slow_cold with the supply at 1.32 V). With typical rsil there the first cut of the
 line buffer, with a 12 um pull-up and a 3u/1u limit, peaked at 1.095, 1.112 and 1.243 on the second
 wake, which set the pull-up and the limit as they are (see the entry on the peaks at 1.32 V). At ff,
-85 C and 1.14 V with worst-case rsil the wake is 305 ns, over the 300 ns of the stretch row, which
-no locked corner judges there. It was 307 ns with every cell extracted and estimated wire loads
+85 C and 1.14 V with worst-case rsil the wake is 304 ns, over the 300 ns of the stretch row, which
+no locked corner judges there. It was 305 ns on the whole macro before the standby decode, 307 ns
+with every cell extracted and estimated wire loads
 between them, 320 ns before the line buffer, and 310 ns on the schematic. The class-AB stage and vcn
 settle last at that crossing, on the smallest current of the ranges (8.8 uA). The mismatch at the
 extreme corners is kept as rows of the project's own configuration (see the entry on centring R
