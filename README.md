@@ -180,14 +180,17 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone of
-commit 0829c25 with an empty HOME it took 12 min 53 s on an 8-core design machine, with about 49
-min of CPU time (`/usr/bin/time`), of which the whole macro's `signoff run` with its five planted
-faults took most. 201 tests passed, every configuration ended `SIGNOFF PASS`, and the pending list
-was empty. The function, reference and class-AB benches bound their time step at 20 ns and simulate
-2 us enabled windows, which took them from about 41, 17 and 17 s of CPU a run to 7, 5 and 3 s with
-the same figures to six digits (ngspice rerun alone on copies of the run folders of `signoff sim
-signoff/biasgen.toml` at tt, all cells extracted, before the top cell was drawn). With the CPU time above, a 2-core machine would need about 25
-minutes.
+commit cac70ac with an empty HOME it took 15 min 26 s on an 8-core design machine, with 59.3 min of
+CPU time (3504 s user and 56 s system, `/usr/bin/time`), of which the whole macro's `signoff run`
+with its six planted faults took most. 214 tests passed, six configurations ended `SIGNOFF PASS`,
+and `signoff/biasgen.toml` ended `SIGNOFF OPEN` with the three standby rows of the pending list. The
+run kept 3.8 cores busy on average, so on a 2-core machine it would take about the CPU time over
+two, some 30 minutes, against CI's limit of 120. The function, reference and class-AB benches, whose
+20-sample runs at two corners make up most of the spec stage's CPU, bound their time step at 20 ns,
+save only the vectors that a figure reads and simulate 2 us enabled windows. That took them from
+about 41, 17 and 17 s of CPU a run to 7, 5 and 3 s with the same figures to six digits (ngspice rerun
+alone on copies of the run folders of `signoff sim signoff/biasgen.toml` at tt, all cells extracted,
+before the top cell was drawn).
 
 ## Layout of the repository
 
