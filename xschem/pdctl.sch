@@ -25,8 +25,8 @@ C {iopin.sym} -500 -280 0 0 {name=p17 lab=ntop}
 T {Every device of the buffers and the clamps is of minimum length. They carry no current once
 settled, so only their leakage with en low counts against the power-down budget.} -500 -960 0 0 0.25 0.25 {}
 T {on and off follow en alone and drive bmr, startup and the vpg and vng clamps. lon and loff
-also turn off with stby high, and drive casgen, abgen, the line clamps, the vcn assist and
-the monitor switch.} -500 -860 0 0 0.25 0.25 {}
+also turn off with stby high, and drive casgen, abgen, the line and ntop clamps, the vcn assist
+and bmr's monitor cut.} -500 -860 0 0 0.25 0.25 {}
 T {enable buffer} 0 -480 0 0 0.3 0.3 {}
 T {line enable} 600 -480 0 0 0.3 0.3 {}
 T {clamps} 1200 -480 0 0 0.3 0.3 {}

@@ -23,8 +23,8 @@ sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("ipin", "stby"
 sheet.text("Every device of the buffers and the clamps is of minimum length. They carry no current once\n"
            "settled, so only their leakage with en low counts against the power-down budget.", -500, -960, 0.25)
 sheet.text("on and off follow en alone and drive bmr, startup and the vpg and vng clamps. lon and loff\n"
-           "also turn off with stby high, and drive casgen, abgen, the line clamps, the vcn assist and\n"
-           "the monitor switch.", -500, -860, 0.25)
+           "also turn off with stby high, and drive casgen, abgen, the line and ntop clamps, the vcn assist\n"
+           "and bmr's monitor cut.", -500, -860, 0.25)
 sheet.text("enable buffer", 0, -480, 0.3)
 sheet.text("line enable", 600, -480, 0.3)
 sheet.text("clamps", 1200, -480, 0.3)
