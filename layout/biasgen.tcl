@@ -208,11 +208,12 @@ lassign [at pdctl -0.36 5.50] x y
 hwire metal3 $y 7.5 $x
 cut via3 7.5 $y
 
-# bmr's monitor cut joins loff on its riser
+# bmr's monitor cut comes down to pdctl's loff on that net's riser, drawn below
 lassign [at bmr 0.15 51.5] x y
+lassign [at pdctl -0.36 4.98] x2 y2
 hwire metal2 $y 9.8 $x
 stack metal2 9.8 $y metal4
-vwire metal4 9.8 $y $track(loff)
+vwire metal4 9.8 $y $y2
 
 # The line enables come down on Metal4 beside them to their own tracks.
 foreach {net lx ly} {lon 8.8 6.02 loff 9.8 4.98} {

@@ -533,7 +533,7 @@ def bench_standby(folder):
               f"value: {error}", file=sys.stderr)
 
     # power-down from standby, then stby toggled with en low
-    powerdown_floor = np.mean(column(columns, "i_vdd")[window(time, toggled - 0.1e-6, toggled)]) * 1e6
+    powerdown_floor = mean_over(time, column(columns, "i_vdd"), toggled - 0.1e-6, toggled) * 1e6
     check_parked(columns, time, en_falls[0] + 0.1e-6, en_rises[1], vdd, "in power-down")
     toggle = mean_over(time, column(columns, "i_vdd"), toggled, en_rises[1]) * 1e6 - powerdown_floor
     if toggle > TOGGLE_LIMIT_UA:

@@ -67,16 +67,32 @@ def test_stub_ports_follow_the_subcircuit(tmp_path, defines):
     assert stub_ports(tmp_path, *defines) == [(VERILOG_DIRECTIONS[direction(pin)], pin) for pin in pins]
 
 
+def top_level(tmp_path, powered):
+    """The case's top level, or the same with its USE_POWER_PINS guards dropped, so that it
+    connects vdd and vss whatever the define."""
+    case = os.path.join(CASES, "biasgen_top.v")
+    if not powered:
+        return case
+    with open(case) as handle:
+        text = handle.read()
+    lines = [line for line in text.splitlines(keepends=True)
+             if line.strip() not in ("`ifdef USE_POWER_PINS", "`endif")]
+    assert len(lines) == len(text.splitlines()) - 4, "the case no longer guards its supplies in two places"
+    path = tmp_path / "biasgen_top_powered.v"
+    path.write_text("".join(lines))
+    return str(path)
+
+
 # The powered top level connects vdd and vss whatever the define, so it needs USE_POWER_PINS.
-@pytest.mark.parametrize("top, defines, compiles", [
-    ("biasgen_top", (), True),
-    ("biasgen_top", ("-DUSE_POWER_PINS",), True),
-    ("biasgen_top_powered", ("-DUSE_POWER_PINS",), True),
-    ("biasgen_top_powered", (), False),
+@pytest.mark.parametrize("powered, defines, compiles", [
+    (False, (), True),
+    (False, ("-DUSE_POWER_PINS",), True),
+    (True, ("-DUSE_POWER_PINS",), True),
+    (True, (), False),
 ])
-def test_stub_in_a_top_level(tmp_path, top, defines, compiles):
-    command = [tool("iverilog"), "-g2012", *defines, "-o", str(tmp_path / "top.vvp"), "-s", top,
-               STUB, os.path.join(CASES, f"{top}.v")]
+def test_stub_in_a_top_level(tmp_path, powered, defines, compiles):
+    command = [tool("iverilog"), "-g2012", *defines, "-o", str(tmp_path / "top.vvp"), "-s", "biasgen_top",
+               STUB, top_level(tmp_path, powered)]
     result = subprocess.run(command, capture_output=True, text=True)
     if compiles:
         assert result.returncode == 0, result.stderr

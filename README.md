@@ -115,7 +115,8 @@ source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V
 the supply at the top of its range, where the start-up kick is strongest. `make loads` found that
 eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
 every corner (whole macro extracted), and the datasheet rates that. The monitor pin, a plain copy of
-vpg, peaks at up to 2.6 times its final current at slow_cold during a wake. The run's fault check
+vpg, peaks at 2.57 times its final current at slow_cold during a wake in the same run (3.40 times
+with the supply at 1.32 V, 1.36 at tt). The run's fault check
 plants six slips in copies of the project, and each is caught, as is the layout slip of bmr's own
 configuration (see the datasheet).
 

@@ -93,7 +93,7 @@ These rules go with them:
   up to 1.060, the source at 1.034 and the class-AB stage at 1.110 (one receiver and 1 pF at
   slow_cold), so a heavier wiring load costs wake time, not overshoot.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
-  V. During a wake it overshoots to about 2.6 times its final value at slow_cold (1.37 times at tt),
+  V. During a wake it overshoots to 2.57 times its final value at slow_cold (3.40 at 1.32 V, 1.36 at tt, wake bench of the run in "Results"),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
 - The macro holds no state, and every enable starts it from its clamped state. With en low every

@@ -928,6 +928,19 @@ overshoots: vcn is still 20 to 35 mV low 40 to 110 ns after the release, so the 
 underdriven while the vbnl loop comes up at full current, and vbn runs 8 mV past its final value
 (sink peak 1.097 against 1.10). The stronger vcn assist in the table did not move either figure.
 
+### Failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| held-loop trials kicked vbnl at every release: ntop fell 40 to 60 mV with a switch between ntop and the stack, rose 136 mV with the stack's cascode on the vcn line (sink peak 1.75), and rose 100 mV with the switch under the cascode (sink peak 1.68) (tt, schematic, ideal line enable) | the stack's inner nodes charge-share with ntop, the vcn line takes some 10 ns to turn the stack on while the copy keeps charging ntop, and the vbn buffer's gate-source capacitance lifts ntop as vbn rises | the held loop was dropped, and standby cuts the whole generator |
+| the standby bench printed no supply current in standby | the supply wobbled by 0.8 uA with a period of about 200 ns, although vpg and vng held to 0.1 mV, because the class-AB stage's gates wander under the bench's holding loop and couple into the line clamps | the standby current is a mean over the last fifth, as the power-down current is (the model bench reads it the same way) |
+| the standby bench printed nothing at fast_hot | its parking check held the delivered currents to 1 % of nominal, and a unit sink with its gates at vss leaks 132 nA there | the parking check uses the power-down check's 5 %, and only the entry row judges 1 %, leaving out its own figure when a current never gets under it |
+| the monitor failed the parking check just after en rose into standby (-10 uA for 1.6 ns at tt, schematic) | the start-up kick on vpg couples through the monitor copy's gate-drain capacitance, which no cut in its source can stop | the monitor is judged parked from 200 ns after en, and the datasheet gives the pulse |
+| the power-down row with stby high printed nothing | the bench raised stby from the start, so the enabled spell was standby and failed the liveness check | stby rises only after en has fallen |
+| the top cell failed DRC at its first build with the new pdctl (M3.d and V3.c1) | the line enables' risers carried Via3 cuts onto their Metal4 tracks, and pdctl's pins end in bare 0.2 um Metal3 stubs that give a Via3 no endcap | the risers meet their tracks on Metal4 without a cut, and each via onto a pdctl pin gets a 0.3 um Metal3 pad |
+| the planted assist fault no longer applied after the monitor switch was taken out of pdctl | its context in pdctl.sch had moved | the patch was made again from a copy with the same slip |
+| the floorplan picture printed the two probe labels of casgen's assist gates over each other | it labelled every text in the top cell as a pin | only labels within 5 um of the outline are pins |
+
 ## pdctl with the line enable
 
 This section describes pdctl as first redrawn, with a monitor switch M28. The switch was then taken
