@@ -181,12 +181,12 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 | `make plots` | the datasheet's curves in `doc/` from the last sign-off run and the records, the load curve from `build/records/load.csv` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. On a clean clone of
-commit cac70ac with an empty HOME it took 15 min 26 s on an 8-core design machine, with 59.3 min of
-CPU time (3504 s user and 56 s system, `/usr/bin/time`), of which the whole macro's `signoff run`
+commit a357797 with an empty HOME it took 15 min 17 s on an 8-core design machine, with 57.3 min of
+CPU time (3386 s user and 53 s system, `/usr/bin/time`), of which the whole macro's `signoff run`
 with its six planted faults took most. 214 tests passed, six configurations ended `SIGNOFF PASS`,
 and `signoff/biasgen.toml` ended `SIGNOFF OPEN` with the three standby rows of the pending list. The
-run kept 3.8 cores busy on average, so on a 2-core machine it would take about the CPU time over
-two, some 30 minutes, against CI's limit of 120. The function, reference and class-AB benches, whose
+run kept 3.7 cores busy on average, so on a 2-core machine it would take about the CPU time over
+two, some 29 minutes, against CI's limit of 120. The function, reference and class-AB benches, whose
 20-sample runs at two corners make up most of the spec stage's CPU, bound their time step at 20 ns,
 save only the vectors that a figure reads and simulate 2 us enabled windows. That took them from
 about 41, 17 and 17 s of CPU a run to 7, 5 and 3 s with the same figures to six digits (ngspice rerun
