@@ -4,10 +4,10 @@ biasgen is a power-gated bias macro for duty-cycled amplifiers on IHP SG13G2 at 
 beta-multiplier reference with its own start-up circuit sets a current of about 10 uA. PMOS copies
 of it feed a wide-swing cascode generator and a class-AB generator, which regenerate six gate-voltage
 lines that an amplifier mirrors with its own unit devices. A static enable powers the whole macro down,
-clamping every line to its off rail, and wakes it again in 253 to 293 ns over the corners. A second
-static input, stby, parks the lines while the reference keeps running (standby, 20.6 uA at tt), and
-the macro wakes from there in 151 to 295 ns (`signoff run signoff/biasgen.toml`, whole macro
-extracted, see the results below).
+clamping every line to its off rail, and wakes it again in 253 to 293 ns at tt, slow_cold and
+fast_hot. A second static input, stby, parks the lines while the reference keeps running (standby,
+20.6 uA at tt), and the macro wakes from there in 151 to 295 ns at the same corners (`signoff run
+signoff/biasgen.toml`, whole macro extracted, see the results below).
 
 ```
       en, stby ──► pdctl ──► clamps on every line, cuts in every branch
@@ -107,18 +107,24 @@ and plus three sigma.
 | powerdown_current_standby_high (nA) | at most 100 | | | 47.6 | whole macro extracted | met |
 | model_standby_wake (%) | at most 10 | 0.02 | 0.02 | 0.03 | model fitted to the whole macro extracted | met |
 
-The run ends `SIGNOFF OPEN`: every row of the specification is met, and three standby rows of the
-project's own stand in `signoff/pending` (the wake from standby and its 100 ns stretch, and the
-entry at fast_hot, where a unit sink's own off leakage is 1.03 % of its current). The datasheet's
-"Modes" section gives the standby figures and when standby pays. The rated-load rows put four unit receivers (a unit sink, a unit
-source and a class-AB stage each) and 4 pF on every line, and the rows at 1.32 V run slow_cold with
-the supply at the top of its range, where the start-up kick is strongest. `make loads` found that
-eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak row at
-every corner (whole macro extracted), and the datasheet rates that. The monitor pin, a plain copy of
-vpg, peaks at 2.57 times its final current at slow_cold during a wake in the same run (3.40 times
-with the supply at 1.32 V, 1.36 at tt). The run's fault check
-plants six slips in copies of the project, and each is caught, as is the layout slip of bmr's own
-configuration (see the datasheet).
+The run ends `SIGNOFF OPEN`: every row of the specification is met at the three corners, and three
+standby rows of the project's own stand in `signoff/pending` (the wake from standby and its 100 ns
+stretch, and the entry at fast_hot, where a unit sink's own off leakage is 1.03 % of its current).
+The datasheet's "Modes" section gives the standby figures and when standby pays. The rated-load rows
+put four unit receivers (a unit sink, a unit source and a class-AB stage each) and 4 pF on every
+line, and the rows at 1.32 V run slow_cold with the supply at the top of its range. `make loads`
+found that eight receivers and 4 pF on every line is the largest load that meets 1 us and every peak
+row at tt, slow_cold and fast_hot (whole macro extracted), and the datasheet rates that. The wake
+and peak figures and the rating hold at those corners (the peaks also at slow_cold with the supply
+at 1.32 V), not over the whole of the ranges. At 85 C (except with fast devices at the top of the
+supply) and with slow devices at 1.14 V and 27 C the wake takes longer and misses the 300 ns of the
+stretch row, while it stays within 1 us. At -40 C with fast devices, and with typical devices at the
+top of the supply, the sink and source overshoot well beyond 1.10 times their final values, most on
+a wake after a short power-down, which fails the project's own peak limits (datasheet, "Using the
+lines" and "Results"). The monitor pin, a plain copy of vpg, peaks at 2.57 times its final current
+at slow_cold during a wake in the same run (3.40 times with the supply at 1.32 V, 1.36 at tt). The
+run's fault check plants six slips in copies of the project, and each is caught, as is the layout
+slip of bmr's own configuration (see the datasheet).
 
 The top cell has its own configuration, `signoff/macro.toml`, whose run passes DRC, LVS, extraction
 and the LEF check of the whole macro, the function row on the top cell alone (8.11 to 12.86 uA over

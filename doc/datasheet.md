@@ -32,8 +32,7 @@ is a translinear loop of two stacked gate-source voltages on each side, with its
 inversion so that the stage's feeds stay saturated at the fast corner. Four slew assists speed up the wake. One
 in pdctl pulls vcn up, one in abgen pulls vabp down, and two in casgen pull vcp and vbp down, and each
 is turned off by its own line's current once that reaches a set share of its final value. With en
-low every inner node that no switch ties at enable is clamped to a rail, so every wake starts from
-the same state.
+low the lines and every inner node that no switch ties at enable are clamped to a rail.
 
 ## Pins
 
@@ -61,7 +60,7 @@ The subcircuit `biasgen` (`spice/biasgen.sp`) has its pins in this order:
 | Supply vdd | 1.14 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Output voltage of a unit sink or source | 0.25 | | vdd - 0.25 | V |
-| Load on each line, rated | | | eight unit receivers and 4 pF | |
+| Load on each line, rated at tt, slow_cold and fast_hot | | | eight unit receivers and 4 pF | |
 
 All figures are untrimmed.
 
@@ -86,18 +85,28 @@ These rules go with them:
   same body effect, and the abgen leg that sets vabp has its PMOS in wells tied the same way.
 - The figures hold with each line loaded by 1 pF of wiring and one unit receiver, as the benches
   load them. The macro is rated for eight unit receivers and 4 pF on every line, the largest load of
-  the sweep that wakes within 1 us at every corner with the sink and source within 10 % and the
-  class-AB stage within 20 % of their final values (see the load curve, `make loads` on the whole
-  macro extracted). With 8 pF on every line the wake at slow_cold takes 1.25 to 1.38 us for one to
-  eight receivers. No output overshoots beyond its limit anywhere in the sweep: the sink peaks at
-  up to 1.060, the source at 1.034 and the class-AB stage at 1.110 (one receiver and 1 pF at
-  slow_cold), so a heavier wiring load costs wake time, not overshoot.
+  the sweep that wakes within 1 us at tt, slow_cold and fast_hot with the sink and source within 10
+  % and the class-AB stage within 20 % of their final values (see the load curve, `make loads` on
+  the whole macro extracted, which runs those three corners). With 8 pF on every line the wake at
+  slow_cold takes 1.25 to 1.38 us for one to eight receivers. No output of the sweep overshoots
+  beyond its limit: the sink peaks at up to 1.060, the source at 1.034 and the class-AB stage at
+  1.110 (one receiver and 1 pF at slow_cold).
+- The peak figures and the rating hold at tt, slow_cold and fast_hot, and the peak figures also at
+  slow_cold with the supply at 1.32 V, not over the whole of the ranges. At -40 C with fast devices,
+  and with typical devices at the top of the supply, the sink and source overshoot well beyond 1.10
+  times their final values during a wake and the class-AB stage can pass 1.20, most on a wake that
+  follows a short power-down, which fails the project's own peak limits there. With fast devices at
+  the top of the supply the sink passes 1.10 slightly at 27 C too. No bench of the project runs
+  these crossings, and the wake bench wakes only from the operating point and after 2.5 us of
+  power-down; the runs that show them wake the whole macro extracted outside the project's benches.
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
   V. During a wake it overshoots to 2.57 times its final value at slow_cold (3.40 at 1.32 V, 1.36 at tt, wake bench of the run in "Results"),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
   carries nothing.
-- The macro holds no state, and every enable starts it from its clamped state. With en low every
-  line sits at its off rail and the supply current is only leakage.
+- With en low every line sits at its off rail and the supply current is only leakage. The nodes
+  behind the cut switches are not clamped, and at the cold end they keep part of their charge
+  through a power-down of a few microseconds, so a wake that follows a short power-down can
+  overshoot more and take longer than the first one.
 
 ## Modes
 
@@ -307,14 +316,19 @@ The margin is the distance from the worst figure to its limit.
 | powerdown_current_standby_high (nA) | at most 100 | | | 47.6 | 52.4 nA | whole macro extracted |
 | model_standby_wake (%) | at most 10 | 0.02 | 0.02 | 0.03 | 9.97 % | model fitted to the whole macro extracted |
 
-The run ends `SIGNOFF OPEN`. Every row of the specification is met, the stretch rows included, and
-so is every standby row but three, which stand in `signoff/pending`: the wake from standby misses
-150 ns and its 100 ns stretch (see "Modes" and the design notes' section on the standby mode), and
-the entry into standby misses 1 % at fast_hot on the receiver's own leakage. The standby rows are the
-project's own. The wake bench wakes the macro from its operating point and again after 2.5 us of power-down, and the
-rows take the slower wake and the larger peak. The rows at 1.32 V run slow_cold with the supply at
-the top of its range, where the start-up kick is strongest. The other crossings of the ranges are
-in the design notes (`make crossings`, whole macro extracted).
+The run ends `SIGNOFF OPEN`. At the three corners every row of the specification is met, the
+stretch rows included, and so is every standby row but three, which stand in `signoff/pending`: the
+wake from standby misses 150 ns and its 100 ns stretch (see "Modes" and the design notes' section on
+the standby mode), and the entry into standby misses 1 % at fast_hot on the receiver's own leakage.
+The standby rows are the project's own. The wake bench wakes the macro from its operating point and
+again after 2.5 us of power-down, and the rows take the slower wake and the larger peak. The rows at
+1.32 V run slow_cold with the supply at the top of its range. Six other crossings of the ranges are
+in the design notes (`make crossings`, whole macro extracted), and no bench of the project runs
+typical or fast devices at -40 C or slow or typical devices at 85 C. Beyond the three corners the
+wake takes longer at 85 C, except with fast devices at the top of the supply, and with slow devices
+at 1.14 V and 27 C, and misses the 300 ns of the stretch row there, while it stays within 1 us
+(ff, 85 C, 1.14 V in `make crossings`, the others in wakes of the whole macro extracted run outside
+the project's benches). The peaks beyond the corners run are under "Using the lines".
 
 The top cell and the drawn cells have their own configurations, each of which passes DRC, LVS,
 extraction, its own row and the project's measurement of the latch-up tie distance (LU.b) and of the
@@ -466,8 +480,8 @@ pulls it down:
 Wake time, the sink and source peaks over final and the class-AB stage's peak over its quiescent
 current against the load, 1 to 8 unit receivers and 1 to 8 pF on every line, at the three corners
 (`make loads`, whole macro extracted). Every load of the sweep up to eight receivers and 4 pF meets
-1 us and the peak limits at every corner, which sets the rated load. At 8 pF the wake at slow_cold
-passes 1 us:
+1 us and the peak limits at each of the three corners, which sets the rated load. At 8 pF the wake
+at slow_cold passes 1 us:
 
 ![wake and overshoot against load](plot_load.png)
 

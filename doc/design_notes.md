@@ -183,9 +183,13 @@ and casgen to vdd, and nmid and the feed mid-nodes (pfeedmid, pfeedmid1, pfeedmi
 the change the same scan finds only nodes that sit between an open cut and its device (the sources
 of the PMOS cuts, the start-up pull-up and injector, the assist cuts and the enable buffer's
 stacked pull-up), up to 0.29 V above vdd and 0.14 V below vss at slow_cold. Each of them is tied to
-its rail by its own cut within a few ns of enable, so it holds no state across a power-down. With
-the clamps and the P-side assists below, power-down is 45.6 nA at fast_hot against 100 nA (`signoff
-sim signoff/biasgen.toml powerdown --corner fast_hot --schematic`), and `make branches` lists each
+its rail by its own cut within a few ns of enable. The scan looked only for nodes beyond a rail.
+Nodes behind the cut switches that sit between the rails are not clamped (casgen's follower drains
+fdrain and bdrain, bmr's d2), and at the cold end they keep part of their charge through a
+power-down of a few microseconds, so a wake that follows a short power-down can overshoot more and
+take longer than the first one (see the entry on the crossings of the ranges). With the clamps and
+the P-side assists below, power-down is 45.6 nA at fast_hot against 100 nA (`signoff sim
+signoff/biasgen.toml powerdown --corner fast_hot --schematic`), and `make branches` lists each
 device's share in the entry on the enable buffer.
 
 With the clamps alone the stage peaked at 1.19 at tt and 1.29 at slow_cold after the second enable
@@ -199,9 +203,9 @@ pulls it down, and vng rises slowly because it carries eleven unit gates. Meanwh
 0.5u/0.13u, pulled vpg far below its final value, and the monitor peaked at 4.6 times its final
 current at slow_cold and 6.8 times at ss, -40 C, 1.32 V. The vcn assist takes its threshold from a
 vpg copy, so the dip reached the delivered currents too. We bounded the kick at its cause with a
-longer injector. The runs below are a copy of the wake deck with one enable from the clamped state,
-kept out of the project (schematic, with the inner clamps but before the P-side assists, so the
-source and stage peaks still carry the P-side problem). The wake is the last current within 2 %.
+longer injector. The runs below are a copy of the wake deck with one enable from the power-down
+operating point, kept out of the project (schematic, with the inner clamps but before the P-side
+assists, so the source and stage peaks still carry the P-side problem). The wake is the last current within 2 %.
 
 | Injector L | slow_cold: monitor, sink, source peak, wake (ns) | ss, -40 C, 1.32 V: monitor, sink, source peak, wake (ns) |
 |---|---|---|
@@ -355,7 +359,7 @@ wake at slow_cold passes 1 us. The supply current at tt went from 104.8 to 114.1
 ## Peaks at ss, -40 C, 1.32 V
 
 With the loop split, the source peaked at 1.19 times its final value on the first wake at ss,
--40 C and 1.32 V and at 1.29 on the second (sink 1.02, stage 1.00, schematic). The start-up kick is strongest there: the kick node climbs faster on its pull-up
+-40 C and 1.32 V and at 1.29 on the second (sink 1.02, stage 1.00, schematic). The start-up kick is strong there: the kick node climbs faster on its pull-up
 at the higher supply and reaches 1.13 V, vpg is pulled 80 mV under its final value, and the monitor
 peaks at 3.2 times its final current. vbnl arrives early and high, the vbp assist's threshold (0.7
 of a quarter unit on vbnl) keeps the assist on while vcp is still 0.1 V high, and vbp is pulled 25
@@ -504,8 +508,8 @@ are the larger of the two wakes, each over its final value:
 | sf, 27 C, 1.2 V | 9.97 | 53.3, 4.14 | 494 | 10.03, 10.03 | +0.6, +0.6 | 247 | 1.00, 1.00, 1.00, 1.49 | 1.5 | 0.71, 0.56 | 6.87 | 0.975 |
 | fs, 27 C, 1.2 V | 9.99 | 52.9, 4.18 | 515 | 10.11, 10.11 | +1.2, +1.2 | 271 | 1.00, 1.00, 1.00, 1.12 | 1.0 | 0.70, 0.59 | 6.95 | 1.005 |
 
-Every peak is inside the limits of the peak rows, and ss, -40 C, 1.32 V with worst-case rsil is a
-row of its own (slow_cold with the supply at 1.32 V). With typical rsil there the first cut of the
+At these six crossings every peak is inside the limits of the peak rows, and ss, -40 C, 1.32 V with
+worst-case rsil is a row of its own (slow_cold with the supply at 1.32 V). With typical rsil there the first cut of the
 line buffer, with a 12 um pull-up and a 3u/1u limit, peaked at 1.095, 1.112 and 1.243 on the second
 wake, which set the pull-up and the limit as they are (see the entry on the peaks at 1.32 V). At ff,
 85 C and 1.14 V with worst-case rsil the wake is 304 ns, over the 300 ns of the stretch row, which
@@ -515,6 +519,20 @@ between them, 320 ns before the line buffer, and 310 ns on the schematic. The cl
 settle last at that crossing, on the smallest current of the ranges (8.8 uA). The mismatch at the
 extreme corners is kept as rows of the project's own configuration (see the entry on centring R
 above).
+
+`make crossings` runs no typical or fast devices at -40 C and no slow or typical devices at 85 C,
+and its wake bench wakes only from the operating point and after 2.5 us of power-down. Wakes of
+the whole macro extracted run outside the project's benches at more crossings, and after shorter
+power-downs, show what the table does not. The wake takes longer at 85 C, except with fast devices
+at 1.32 V, and with slow devices at 1.14 V and 27 C, and misses the 300 ns of the stretch row there
+while it stays within 1 us. At -40 C with fast devices, and with typical devices at 1.32 V, the
+sink and source overshoot well beyond 1.10 times their final values and the class-AB stage can pass
+1.20, most on a wake after a short power-down, when the nodes behind the cut switches still hold
+part of their charge (see the entry on inner nodes beyond the rails in power-down). With fast
+devices at 1.32 V the sink passes 1.10 slightly at 27 C too. At ss, -40 C, 1.32 V the monitor peaks
+at 2.90 times its final current in the table above while the sink and source stay within 1.01, so
+the monitor's peak does not tell where the delivered currents overshoot. The datasheet states the
+peak figures, the load rating and the wake figures for the corners run only.
 
 ## Mismatched cut switches between cells
 
