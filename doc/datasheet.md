@@ -96,9 +96,9 @@ These rules go with them:
   and with typical devices at the top of the supply, the sink and source overshoot well beyond 1.10
   times their final values during a wake and the class-AB stage can pass 1.20, most on a wake that
   follows a short power-down, which fails the project's own peak limits there. With fast devices at
-  the top of the supply the sink passes 1.10 slightly at 27 C too. No bench of the project runs
-  these crossings, and the wake bench wakes only from the operating point and after 2.5 us of
-  power-down; the runs that show them wake the whole macro extracted outside the project's benches.
+  the top of the supply the sink passes 1.10 slightly at 27 C too (wakes of the whole macro
+  extracted run outside the project's benches; "Results" says which crossings the benches leave
+  out).
 - The monitor pin iref sources one reference current into a node held between 0.25 V and vdd - 0.25
   V. During a wake it overshoots to 2.57 times its final value at slow_cold (3.40 at 1.32 V, 1.36 at tt, wake bench of the run in "Results"),
   because it copies vpg directly while the start-up circuit pulls vpg down. Use it to observe the reference, not as a bias. Left open, it rises to vdd and
